@@ -4,8 +4,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op psrr iref startup stability noise trim
 CORNERS := tt slow_cold fast_hot
+LAYOUTS := $(wildcard layout/*.tcl)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: deps run test pytest signoff corners stability-deck res-check startup-extremes clean
+.PHONY: deps run test pytest layout signoff corners stability-deck res-check startup-extremes clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -14,10 +16,22 @@ deps:
 run: deps
 	signoff sim signoff/lemtrimref.toml op --corner tt
 
-test: deps pytest signoff
+test: deps pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# drawn blocks, each script run by Magic in build/mag
+layout:
+	@mkdir -p build/mag
+	@for script in $(LAYOUTS); do \
+		cell=$$(basename $$script .tcl); \
+		echo "layout $$cell"; \
+		rm -f build/mag/$$cell.mag; \
+		(cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$$script </dev/null >$$cell.log 2>&1) \
+			|| { tail -20 build/mag/$$cell.log; exit 1; }; \
+		test -s build/mag/$$cell.mag || { echo "layout: $$script wrote no build/mag/$$cell.mag"; tail -20 build/mag/$$cell.log; exit 1; }; \
+	done
 
 signoff:
 	@for config in $(CONFIGS); do \

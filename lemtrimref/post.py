@@ -21,6 +21,7 @@ from lemtrimref.measure import (
     read_wrdata,
     settle_time,
     steady_value,
+    unity_gain_frequency,
 )
 
 VREF_STEADY = 0.0005
@@ -145,6 +146,9 @@ def stability_figures(folder, args):
         frequency, loop_gain = read_loop_gain(path)
         try:
             margins[loop] = phase_margin_deg(frequency, loop_gain)
+            if loop == "ota":
+                ota_gain_db = 20 * math.log10(abs(loop_gain[0]))
+                ota_crossing_khz = unity_gain_frequency(frequency, loop_gain) / 1e3
         except MeasurementError as error:
             raise MeasurementError(f"{path}: {error}") from None
 
@@ -156,6 +160,8 @@ def stability_figures(folder, args):
         "input_pm_deg": margins["input"],
         "output_pm_deg": min(margins[loop] for loop in OUTPUT_LOOPS),
         "peaking_db": peaking,
+        "ota_dc_gain_db": ota_gain_db,
+        "ota_crossing_khz": ota_crossing_khz,
     }
     for loop in OUTPUT_LOOPS:
         figures[f"output_{loop}_pm_deg"] = margins[loop]

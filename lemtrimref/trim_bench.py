@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lemtrimref.measure import (OPERATING_WINDOWS, MeasurementError, box_drift_ppm, check_operating_point,
-                                read_wrdata, worst_error_mv)
+                                worst_error_mv)
 from lemtrimref.ngspice import SimulationError, run_deck
 
 TARGET = 0.600
@@ -19,13 +19,31 @@ SEARCH_SUPPLY = 1.8
 SUPPLIES = (1.62, 1.8, 1.98)
 TEMP_LOW, TEMP_HIGH = -40.0, 85.0
 
-# a code step is about 1.96 mV; a 12.5 C step of the sweep moves vref by about 1 mV at most
+# walked outwards from 27 C, about 12.5 C a step
+TEMPS_UP = (39.5, 52.0, 64.5, 77.0, 85.0)
+TEMPS_DOWN = (14.5, 2.0, -10.5, -23.0, -35.5, -40.0)
+
+# a code step is about 1.96 mV; a 12.5 C step moves vref by about 1 mV at most
 STEP_MV = (1.0, 3.0)
-TEMP_STEP = 12.5
 TEMP_JUMP_MV = 3.0
 TREE_DROP = 1e-4
-OPTRAN = "optran 0 0 0 100n 100u 0"
-OPTRAN_SWEEPS = ("optran 0 0 0 50n 40u 0", "optran 0 0 0 20n 50u 0")
+
+# The first point is a start-up transient with the sources on at once. Every
+# later point starts Newton from its neighbour's node voltages, and only if
+# that and gmin and source stepping all fail does ngspice fall back to a
+# transient from zero, which the window and jump checks then judge.
+OPTRAN_START = "optran 0 0 0 100n 100u 0"
+OPTRAN_CONTINUE = "optran 1 1 1 100n 100u 0"
+FALLBACK = "Transient op started"
+
+# supply walked from 1.8 V at 27 C in steps of at most 45 mV
+SUPPLY_STEP = 0.045
+
+# Nodes that a source drives take no node set, and neither do the code pins,
+# the tree and vref, which the code sets. A node set from another code put
+# the tree on a false point (vref at -0.57 V) on one mismatch sample.
+DRIVEN = {"vsupply", "irefload", "code0", "code1", "code2", "code3", "code4", "vref"}
+CODED = re.compile(r"(^|\.)trim[0-4]$|xtrim\.(trimb|pick)")
 
 CIRCUIT = """* lemtrimref trim run
 .include {header}
@@ -46,7 +64,7 @@ Viref irefload 0 0.5
 Riref iref irefload 10k
 
 Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 lemtrimref
-
+{nodeset}
 .options method=gear reltol=1e-4
 .control
 set wr_vecnames
@@ -56,6 +74,13 @@ option temp={temp}
 .endc
 .end
 """
+
+POINT = """{optran}
+op
+echo "vref = $&v(vref)"
+echo "iref = $&i(viref)"
+echo "na = $&v(xdut.xloops.na)"
+print all > {name}.nodes"""
 
 
 class TrimError(Exception):
@@ -67,9 +92,15 @@ def code_sources(code, supply):
     return "\n".join(f"Vcode{bit} code{bit} 0 dc {supply if code >> bit & 1 else 0}" for bit in reversed(range(5)))
 
 
-def deck(circuit, code, supply, control):
-    return CIRCUIT.format(**circuit, code_sources=code_sources(code, supply), supply=supply,
-                          temp=SEARCH_TEMP, control=control)
+def nodeset_lines(nodes):
+    """.nodeset lines for every node voltage of a neighbouring solution."""
+    names = [name for name in nodes if name not in DRIVEN and not CODED.search(name)]
+    return "\n".join(f".nodeset v({name})={nodes[name]:.10g}" for name in names)
+
+
+def deck(circuit, code, supply, temp, control, nodes=None):
+    return CIRCUIT.format(**circuit, code_sources=code_sources(code, supply), supply=supply, temp=temp,
+                          control=control, nodeset=nodeset_lines(nodes) if nodes else "")
 
 
 def printed(text, name):
@@ -79,39 +110,64 @@ def printed(text, name):
     return float(found[0])
 
 
-def sweep_once(folder, circuit, code, supply, name, optran):
-    control = "\n".join([optran, f"dc temp {TEMP_LOW:g} {TEMP_HIGH + 0.001:g} {TEMP_STEP:g}",
-                          f"wrdata {name}.txt v(vref) v(xdut.xloops.na)"])
-    run_deck(folder, name, deck(circuit, code, supply, control))
-    sweep = read_wrdata(folder / f"{name}.txt")
-    temperature, vref, na = sweep["temp-sweep"], sweep["v(vref)"], sweep["v(xdut.xloops.na)"]
-    if abs(temperature[0] - TEMP_LOW) > 0.01 or abs(temperature[-1] - TEMP_HIGH) > 0.01:
+def read_nodes(path):
+    """Node voltages from ngspice's 'print all', leaving out device-internal nodes and branch currents."""
+    nodes = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^(\S+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if "#" in name or "(" in name:
+            continue
+        nodes[name] = float(value)
+    if "vref" not in nodes:
+        raise TrimError(f"{path} holds no node voltage of vref")
+    return nodes
+
+
+def solve_point(folder, circuit, code, supply, temp, name, nodes=None):
+    """One operating point, from a start-up transient or continued from a neighbour's nodes."""
+    optran = OPTRAN_CONTINUE if nodes else OPTRAN_START
+    text = run_deck(folder, name, deck(circuit, code, supply, temp, POINT.format(optran=optran, name=name), nodes))
+    values = {key: printed(text, key) for key in ("vref", "iref", "na")}
+    check_operating_point(values)
+    fallback = bool(nodes) and FALLBACK in (folder / f"{name}.log").read_text()
+    return values, read_nodes(folder / f"{name}.nodes"), fallback
+
+
+def walk(folder, circuit, code, steps, nodes, previous, name):
+    """Points along (supply, temp) steps, each continued from the one before and held against it."""
+    points, fallbacks = [], 0
+    for index, (supply, temp) in enumerate(steps):
+        values, nodes, fallback = solve_point(folder, circuit, code, supply, temp, f"{name}{index}", nodes)
+        jump = abs(values["vref"] - previous) * 1e3
+        if jump > TEMP_JUMP_MV:
+            raise TrimError(f"vref jumps {jump:.2f} mV between neighbouring points at {supply:g} V and {temp:g} C, "
+                            "so a point is false")
+        previous = values["vref"]
+        points.append((supply, temp, previous))
+        fallbacks += fallback
+    return points, nodes, fallbacks
+
+
+def sweep_supply(folder, circuit, code, supply, index, base_nodes, base_vref):
+    """vref from -40 to 85 C at one supply, walked there from the 1.8 V, 27 C point and then outwards."""
+    count = int(np.ceil(round(abs(supply - SEARCH_SUPPLY) / SUPPLY_STEP, 6)))
+    supplies = [SEARCH_SUPPLY + (supply - SEARCH_SUPPLY) * (step + 1) / count for step in range(count)]
+    to_supply, first_nodes, fallbacks = walk(folder, circuit, code, [(level, SEARCH_TEMP) for level in supplies],
+                                             base_nodes, base_vref, f"s{index}_supply")
+    first = to_supply[-1][2] if to_supply else base_vref
+    points = {SEARCH_TEMP: first}
+    for direction, temps in (("up", TEMPS_UP), ("down", TEMPS_DOWN)):
+        walked, _, fallback = walk(folder, circuit, code, [(supply, temp) for temp in temps],
+                                   first_nodes, first, f"s{index}_{direction}")
+        points.update({temp: vref for _, temp, vref in walked})
+        fallbacks += fallback
+    temperature = np.array(sorted(points))
+    if temperature[0] != TEMP_LOW or temperature[-1] != TEMP_HIGH:
         raise TrimError(f"sweep at {supply} V covers {temperature[0]} to {temperature[-1]} C, not -40 to 85 C")
-    jump = np.max(np.abs(np.diff(vref))) * 1e3
-    if jump > TEMP_JUMP_MV:
-        raise TrimError(f"vref jumps {jump:.2f} mV between two temperatures at {supply} V, "
-                        "so a point of the sweep is false")
-    at_search = {"vref": float(np.interp(SEARCH_TEMP, temperature, vref)),
-                 "na": float(np.interp(SEARCH_TEMP, temperature, na))}
-    check_operating_point(at_search, windows={key: OPERATING_WINDOWS[key] for key in at_search})
-    return temperature, vref
-
-
-def sweep_supply(folder, circuit, code, supply, index):
-    """vref from -40 to 85 C at one supply.
-
-    Every point takes its own transient operating point with the sources on
-    at once, because Newton steps between temperatures landed on false
-    solutions of the res_xhigh_po bodies and of the start-up. A sweep whose
-    transient fails or whose curve jumps is run once more with a finer step.
-    """
-    faults = []
-    for attempt, optran in enumerate(OPTRAN_SWEEPS):
-        try:
-            return sweep_once(folder, circuit, code, supply, f"sweep{index}_{attempt}", optran)
-        except (TrimError, SimulationError, MeasurementError) as error:
-            faults.append(f"{optran}: {error}")
-    raise TrimError(f"no sweep at {supply} V succeeded: " + "; ".join(faults))
+    return temperature, np.array([points[temp] for temp in temperature]), fallbacks
 
 
 def main():
@@ -129,9 +185,8 @@ def main():
         # operating point at 27 C, 1.8 V, code 16, from a transient with the sources on at once
         # The tree carries no DC current, so every tap of the string is the vref of its code.
         taps = " ".join(f"v(xdut.xloops.xtrim.tap{code})" for code in CODES)
-        control = "\n".join([OPTRAN, "op", 'echo "vref = $&v(vref)"', 'echo "iref = $&i(viref)"',
-                              'echo "na = $&v(xdut.xloops.na)"', f"print {taps}"])
-        text = run_deck(folder, "search", deck(circuit, CODE_NOMINAL, SEARCH_SUPPLY, control))
+        control = POINT.format(optran=OPTRAN_START, name="search") + f"\nprint {taps}"
+        text = run_deck(folder, "search", deck(circuit, CODE_NOMINAL, SEARCH_SUPPLY, SEARCH_TEMP, control))
         check_operating_point({name: printed(text, name) for name in ("vref", "iref", "na")})
         by_code = np.array([printed(text, f"v(xdut.xloops.xtrim.tap{code})") for code in CODES])
         if abs(by_code[CODE_NOMINAL] - printed(text, "vref")) > TREE_DROP:
@@ -142,19 +197,32 @@ def main():
             raise TrimError(f"a code step lies outside {STEP_MV[0]} to {STEP_MV[1]} mV, so the operating point is "
                             f"false: {np.round(by_code * 1e3, 2).tolist()} mV")
         code = int(np.argmin(np.abs(by_code - TARGET)))
+        search_nodes = read_nodes(folder / "search.nodes")
 
-        # temperature sweep at each supply, at the chosen code
-        curves = {supply: sweep_supply(folder, circuit, code, supply, index) for index, supply in enumerate(SUPPLIES)}
+        # the chosen code at 27 C and 1.8 V, then a temperature sweep at each supply
+        base, base_nodes, fallbacks = solve_point(folder, circuit, code, SEARCH_SUPPLY, SEARCH_TEMP, "base",
+                                                  search_nodes)
+        if abs(base["vref"] - by_code[code]) > TREE_DROP:
+            raise TrimError(f"vref at code {code} reads {base['vref'] * 1e3:.3f} mV, where its tap read "
+                            f"{by_code[code] * 1e3:.3f} mV")
+        curves = {}
+        for index, supply in enumerate(SUPPLIES):
+            temperature, vref, fallback = sweep_supply(folder, circuit, code, supply, index, base_nodes,
+                                                       base["vref"])
+            curves[supply] = (temperature, vref)
+            fallbacks += fallback
     except (TrimError, SimulationError, MeasurementError, OSError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
 
     nearest = min(SUPPLIES, key=lambda supply: abs(supply - corner_supply))
     print(f"code = {code}")
+    print(f"code_margin = {min(code, CODES[-1] - code)}")
     print(f"vref_27c_mv = {by_code[code] * 1e3:.4f}")
     print(f"vref_code16_mv = {by_code[CODE_NOMINAL] * 1e3:.4f}")
     print(f"vref_error_mv = {worst_error_mv([vref for _, vref in curves.values()], TARGET):.4f}")
     print(f"tc_box_ppm = {box_drift_ppm(*curves[nearest]):.4f}")
+    print(f"fallback_points = {fallbacks}")
     for supply, (temperature, vref) in curves.items():
         label = f"{supply:.2f}".replace(".", "v")
         print(f"tc_box_ppm_{label} = {box_drift_ppm(temperature, vref):.4f}")

@@ -23,13 +23,36 @@ XR1 nb e2 vss sky130_fd_pr__res_xhigh_po_5p73 l=173.8  ; 61 kOhm, 5.73 um wide f
 * The tap sits at two thirds of na, 0.53 V at slow_cold, because the OTA's
 * degenerated pair needs that much less common mode to keep its tail in
 * saturation at 1.62 V.
-XR2A1 na sa vss sky130_fd_pr__res_xhigh_po_5p73 l=574.67   ; 203 kOhm, a third of R2
-XR2A2a sa ra1 vss sky130_fd_pr__res_xhigh_po_5p73 l=574.67 ; two units below the tap
-XR2A2b ra1 vss vss sky130_fd_pr__res_xhigh_po_5p73 l=574.67
+* Each 574.67 um unit is drawn as three straight 191.56 um bars in series,
+* near the length of R1, so that the bars interleave with R1 and the other
+* shunt. The four extra heads add 61 Ohm (300 ppm) to every unit alike.
+
+* R2A1, 203 kOhm, a third of R2
+XR2A1a na r2a1_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2A1b r2a1_ab r2a1_bc vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2A1c r2a1_bc sa vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+
+* R2A2a and R2A2b, the two units below the tap
+XR2A2aa sa r2a2a_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2A2ab r2a2a_ab r2a2a_bc vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2A2ac r2a2a_bc ra1 vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2A2ba ra1 r2a2b_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2A2bb r2a2b_ab r2a2b_bc vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2A2bc r2a2b_bc vss vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 
 * shunt over R1 and Q2, same units
-XR2B1 nb sb vss sky130_fd_pr__res_xhigh_po_5p73 l=574.67
-XR2B2a sb rb1 vss sky130_fd_pr__res_xhigh_po_5p73 l=574.67
-XR2B2b rb1 vss vss sky130_fd_pr__res_xhigh_po_5p73 l=574.67
+
+* R2B1
+XR2B1a nb r2b1_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2B1b r2b1_ab r2b1_bc vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2B1c r2b1_bc sb vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+
+* R2B2a and R2B2b
+XR2B2aa sb r2b2a_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2B2ab r2b2a_ab r2b2a_bc vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2B2ac r2b2a_bc rb1 vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2B2ba rb1 r2b2b_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2B2bb r2b2b_ab r2b2b_bc vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2B2bc r2b2b_bc vss vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 
 .ends bgr_core

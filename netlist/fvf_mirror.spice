@@ -44,8 +44,9 @@ XMPB db y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=15 ad=5.8 as=5.8 pd=40.58 p
 XMXC nbias y dx dx sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMBC ncas y db db sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* input, MNIN at the current density of the OTA load (1.5 uA against 1 uA at w=3)
-XMNIN nin ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=20 ad=1.3 as=1.3 pd=9.58 ps=9.58
+* input, MNIN at the current density of the OTA load (1.5 uA against 1 uA at w=24)
+XMNIN1 nin ctl ninm vss sky130_fd_pr__nfet_01v8_lvt w=36 l=20 ad=10.44 as=10.44 pd=72.58 ps=72.58  ; two in series, as the OTA load
+XMNIN2 ninm ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=20 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMNC x ncas nin vss sky130_fd_pr__nfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * follower and its bias IB1, 0.5 uA
@@ -59,11 +60,13 @@ Xsuper vdd vss x vx ino nbias ncas fvf_mirror_stage
 * a diode, so that each bottom device sees about 0.15 V whatever vdd does.
 XMR nr nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMRC nbias ncas nr vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB ncas nd vss sky130_fd_pr__res_xhigh_po_0p69 l=31.7
+XRB ncas nd vss sky130_fd_pr__res_xhigh_po_5p73 l=283.6  ; 100 kOhm, the core's width so the drop tracks its resistors
 XMD nd nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vx, 0.30 V below vdd
-XRX vdd vx vss sky130_fd_pr__res_xhigh_po_0p69 l=46.5
+* Rx has the core's width, so the drop is a resistor ratio times the bank
+* current at every resistor corner.
+XRX vdd vx vss sky130_fd_pr__res_xhigh_po_5p73 l=416.1
 XMX nx nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMXN vx ncas nx vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCVX vx vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
