@@ -15,6 +15,7 @@ XCload vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * load node held at 0.5 V until 60 us, then swept slowly to 0.1 V and up to 1.0 V
 Viref irefload 0 pwl(0 0.5 60u 0.5 100u 0.1 200u 1.0)
 Riref iref irefload 100
+Cwireiref iref 0 200f
 
 Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 lemtrimref
 

@@ -11,8 +11,10 @@ Rtrim1 trim1 0 1k
 Rtrim0 trim0 0 1k
 
 XCload vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-Viref irefload 0 0.5
-Riref iref irefload 10k
+* next stage on iref: a bias input's nfet diode, near 0.5 V at 2 uA, and its wiring
+Viref iref irefd 0
+XMiref irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Cwireiref iref 0 200f
 
 Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 lemtrimref
 

@@ -134,7 +134,7 @@ def startup_figures(folder, args):
         settle = settle_time(time, vref, ramp_end, SETTLE_BAND)
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None
-    return {"settle_us": settle * 1e6, "vref_final_mv": vref[-1] * 1e3}
+    return {"settle_us": settle * 1e6, "vref_final_mv": vref[-1] * 1e3, "vref_peak_mv": np.max(vref) * 1e3}
 
 
 def stability_figures(folder, args):

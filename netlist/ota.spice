@@ -19,33 +19,24 @@ XRDA tail srca vss sky130_fd_pr__res_xhigh_po_5p73 l=217.2
 XRDB tail srcb vss sky130_fd_pr__res_xhigh_po_5p73 l=217.2
 
 * load at the current density of MNIN, so that out rests at the diode voltage
-* The degeneration multiplies the load's threshold mismatch by the ratio of its
-* gm to the pair's, so the load is large: two w=24 l=20 devices in series a
-* side (the kit's lvt cards stop at l=20), 960 um2. Its W/L is low enough
-* that the pair keeps its VSD above the diode at fast_hot.
-XMNA1 da da dam vss sky130_fd_pr__nfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMNA2 dam da vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMNB1 out da outm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMNB2 outm da vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* The pair's degeneration multiplies the load's threshold mismatch by the
+* ratio of the load's gm to the pair's. Four times the old area halves that
+* term, and 50 kOhm under each device divides it by 1 + gm RL, about 1.6.
+* The drop costs 50 mV of the pair's VSD, which is 0.13 V at fast_hot.
+* A longer load in series kept its density but put a pole near the crossing.
+XMNA da da dar vss sky130_fd_pr__nfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRLA dar vss vss sky130_fd_pr__res_xhigh_po_5p73 l=141.9   ; 50 kOhm
+XMNB out da outr vss sky130_fd_pr__nfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRLB outr vss vss sky130_fd_pr__res_xhigh_po_5p73 l=141.9
 
-* compensation on the output, sixteen 30 um MIM units, about 29 pF
-* The long load puts a pole near the crossing, so the crossing is held near
-* 30 kHz. PSRR at 1 kHz no longer rests on this loop's gain there.
+* compensation on the output, six 30 um MIM units, about 11 pF
+* MNIN's degeneration lowers the loop gain, so less capacitance holds the
+* crossing near 40 kHz, which the start-up's settling needs.
 XCCa out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCCb out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCCc out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCCd out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCCe out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCg out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCh out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCi out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCj out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCk out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCl out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCm out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCn out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCo out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCp out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends ota

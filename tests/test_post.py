@@ -74,11 +74,13 @@ def iref_files(folder, write_wrdata, write_values, point):
     write_wrdata(folder / "iref.txt", "time", time, {"v(iref)": node, "i(viref)": current})
 
 
-def startup_files(folder, write_wrdata, tail_drift=0.0):
+def startup_files(folder, write_wrdata, tail_drift=0.0, spike=0.0):
     time = np.linspace(0, 60e-6, 6001)
     vdd = np.minimum(time / 10e-6, 1) * 1.8
     since = np.maximum(time - 11e-6, 0)
     vref = 0.6 * (1 - np.exp(-since / 2e-6)) * (1 + tail_drift * time / 60e-6)
+    # an overshoot that peaks at 15 us, 0.7 V on the sample there
+    vref = vref + spike * np.maximum(0, 1 - np.abs(time - 15e-6) / 0.5e-6)
     write_wrdata(folder / "startup.txt", "time", time, {"v(vdd)": vdd, "v(vref)": vref})
 
 
@@ -183,6 +185,15 @@ def test_startup(bench, capsys):
     assert code == 0
     assert figures["settle_us"] == pytest.approx(1 + 2 * math.log(100), abs=0.01)
     assert figures["vref_final_mv"] == pytest.approx(600, rel=1e-6)
+    assert figures["vref_peak_mv"] == pytest.approx(600, rel=1e-6)
+
+
+def test_startup_peak(bench, capsys):
+    bench("startup", spike=0.7 - 0.6 * (1 - math.exp(-2)))
+    code, figures, _ = run_post(capsys, *STARTUP)
+    assert code == 0
+    assert figures["vref_peak_mv"] == pytest.approx(700, rel=1e-6)
+    assert figures["vref_final_mv"] == pytest.approx(600, rel=1e-6)
 
 
 def test_stability(bench, capsys):
@@ -193,6 +204,7 @@ def test_stability(bench, capsys):
         "ota_pm_deg": 63, "input_pm_deg": 71, "output_pm_deg": 52,
         "peaking_db": 20 * math.log10(1 / math.sqrt(0.75)),
         "output_c1_pm_deg": 52, "output_c2_pm_deg": 70, "output_cv_pm_deg": 65, "output_ci_pm_deg": 61,
+        "ota_dc_gain_db": 40, "ota_crossing_khz": 0.1,
     }
     assert figures == pytest.approx(expected, abs=0.01)
 

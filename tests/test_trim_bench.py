@@ -29,3 +29,30 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert trim_bench.main() != 0
     assert "is not set" in capsys.readouterr().err
+
+
+def test_read_nodes_keeps_node_voltages(tmp_path):
+    path = tmp_path / "point.nodes"
+    path.write_text("vref = 5.99e-01\nxdut.xloops.na = 6.7e-01\n"
+                    "q.xdut.xloops.xcore.xq1.qpnp#emitter = 6.6e-01\ni(viref) = 2e-06\nnot a value line\n")
+    assert trim_bench.read_nodes(path) == {"vref": 0.599, "xdut.xloops.na": 0.67}
+
+
+@pytest.mark.parametrize("text", ["", "xdut.xloops.na = 0.67\n"])
+def test_read_nodes_needs_vref(tmp_path, text):
+    path = tmp_path / "point.nodes"
+    path.write_text(text)
+    with pytest.raises(trim_bench.TrimError):
+        trim_bench.read_nodes(path)
+
+
+def test_read_nodes_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        trim_bench.read_nodes(tmp_path / "none.nodes")
+
+
+def test_nodeset_leaves_out_driven_and_coded_nodes():
+    nodes = {"vdd": 1.8, "vsupply": 1.8, "vref": 0.6, "trim3": 0.0, "xdut.xloops.xtrim.pick2_1": 0.6,
+             "xdut.xloops.xtrim.trimb0": 1.8, "xdut.xloops.xtrim.tap16": 0.6, "xdut.xloops.na": 0.676}
+    lines = trim_bench.nodeset_lines(nodes).splitlines()
+    assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(xdut.xloops.xtrim.tap16)=0.6", ".nodeset v(xdut.xloops.na)=0.676"]
