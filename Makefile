@@ -7,7 +7,7 @@ CORNERS := tt slow_cold fast_hot
 LAYOUTS := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: deps run test pytest layout signoff corners stability-deck res-check startup-extremes clean
+.PHONY: deps run test pytest layout signoff corners crossings noise-contributors stability-deck res-check startup-extremes clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -53,6 +53,12 @@ res-check:
 
 startup-extremes: deps
 	$(PYTHON) benches/checks/startup_extremes.py
+
+crossings: deps
+	$(PYTHON) benches/checks/crossings.py
+
+noise-contributors: deps
+	$(PYTHON) benches/checks/noise_contributors.py
 
 clean:
 	rm -rf build .pytest_cache

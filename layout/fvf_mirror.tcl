@@ -9,9 +9,8 @@ set copy_w 10        ;# XMXC XMBC, w=40 as nf=4
 set copy_l 0.5
 set mf_w 4           ;# XMF
 set mf_l 1
-set mnin_w 18        ;# XMNIN1 XMNIN2 in series, w=36 each as nf=2
+set mnin_w 18        ;# XMNIN
 set mnin_l 20
-set mnin_nf 2
 set mnc_w 12         ;# XMNC, w=48 as nf=4
 set mnc_l 4
 set mib_w 2          ;# XMIB XMIBC
@@ -32,6 +31,8 @@ set rx_bar 41.61     ;# XRX, l=416.1 as ten bars
 set rx_bars 10
 set rb_bar 35.45     ;# XRB, l=283.6 as eight bars
 set rb_bars 8
+set rlin_bar 47.3    ;# XRLIN, l=94.6 as two bars
+set rlin_bars 2
 
 # start from an empty cell even if an old fvf_mirror.mag is on the path
 cellname create fvf_mirror
@@ -325,7 +326,7 @@ set row2_y [expr {$chA_bot - 0.6 - $row2_half}]
 
 # Channel B: ports and shared nets of row 2 above, shared nets, stage
 # outputs and supplies of the stages and resistors below
-set b_nets {nd nbias ncas vx x d1 d2 dv di}
+set b_nets {nd nbias ncas vx x d1 d2 dv di ninr}
 set chB_top [expr {$row2_y - $row2_half - 0.9}]
 set chB_mid [chan B1 $chB_top [concat ctl ing c1g c2g cvg cig na nb top iref $b_nets]]
 set chB_bot [chan B2 [expr {$chB_mid - $pitch}] [concat $b_nets ino c1o c2o cvo cio vdd vss]]
@@ -341,23 +342,19 @@ ring_up MIB [sx MIB 1] vss
 drop B1 ncas [gx MIBC 0] [gy MIBC]
 drop B1 nbias [gx MIB 0] [gy MIB]
 
-# input pair MNIN2 MNIN1 in series on one ring, then their cascode MNC;
-# ninm and nin are joined in metal2 below the drain vias of MNC
-set x [expr {[rright MIB] + 1.0 + [mosrx $mnin_l $mnin_nf]}]
-mos MNIN2 sky130_fd_pr__nfet_01v8_lvt $x $row2_y $mnin_w $mnin_l $mnin_nf bot 0 {viagt 90}
-set x [expr {$x + 2 * [mosrx $mnin_l $mnin_nf]}]
-mos MNIN1 sky130_fd_pr__nfet_01v8_lvt $x $row2_y $mnin_w $mnin_l $mnin_nf bot 0 {viagt 90}
-mos MNC sky130_fd_pr__nfet_01v8_lvt [expr {[rright MNIN1] + 2.0 + [mosrx $mnc_l 4]}] $row2_y \
+# input MNIN, mirrored so that its drain faces the sources of its cascode
+# MNC; nin is joined in metal2 below the drain vias of MNC
+set x [expr {[rright MIB] + 1.0 + [mosrx $mnin_l 1]}]
+mos MNIN sky130_fd_pr__nfet_01v8_lvt $x $row2_y $mnin_w $mnin_l 1 bot 1 {viagt 90}
+mos MNC sky130_fd_pr__nfet_01v8_lvt [expr {[rright MNIN] + 2.0 + [mosrx $mnc_l 4]}] $row2_y \
     $mnc_w $mnc_l 4 bot 0 {viagt 90}
-for {set j 1} {$j <= $mnin_nf} {incr j 2} {tie MNIN2 $j top}
-ring_up MNIN2 [sx MNIN2 1] vss
+ring_up MNIN [gx MNIN 0] vss
 ring_up MNC [gx MNC 0] vss
-gatestrap MNIN2 {} [expr {[gx MNIN1 [expr {$mnin_nf - 1}]] + $mnin_l / 2.0 - 0.02}]
-drop B1 ctl [gx MNIN2 0] [gy MNIN2]
+gatestrap MNIN
+drop B1 ctl [gx MNIN 0] [gy MNIN]
+sd_down MNIN 1 ninr
 foreach j {0 2 4} {sd_up MNC $j x}
-set y [expr {max([dbot MNIN1], [dbot MNC]) + 0.6}]
-join_m2 $y [concat [strips MNIN1 0] [strips MNC 1]]
-join_m2 [expr {$y + 1.0}] [concat [strips MNIN2 0] [strips MNIN1 1]]
+join_m2 [expr {max([dbot MNIN], [dbot MNC]) + 0.6}] [concat [strips MNIN 0] [strips MNC 1]]
 gatestrap MNC
 drop B1 ncas [gx MNC 0] [gy MNC]
 
@@ -514,16 +511,20 @@ rect m1 3.0 [expr {$n_rail - 0.4}] [expr {$stage_end + 0.1}] [expr {$n_rail + 0.
 rect m1 0.8 [expr {$p_rail - 0.4}] [rright MP_HI] [expr {$p_rail + 0.115}]
 
 
-# Rb and Rx as straight bars in series, Cvx over Rx
+# Rb, Rx and Rlin as straight bars in series, Cvx over Rx
 set rb_half [expr {($rb_bars * 5.73 + ($rb_bars - 1) * 0.48) / 2.0 + 0.565}]
 set rx_half [expr {($rx_bars * 5.73 + ($rx_bars - 1) * 0.48) / 2.0 + 0.565}]
+set rlin_half [expr {($rlin_bars * 5.73 + ($rlin_bars - 1) * 0.48) / 2.0 + 0.565}]
 set res_top [expr {$chB_bot - 0.9}]
 set rb_x [expr {$stage_end + 3.0 + $rb_half}]
 set rx_x [expr {$rb_x + $rb_half + 1.5 + $rx_half}]
+set rlin_x [expr {$rx_x + $rx_half + 1.5 + $rlin_half}]
 res RB sky130_fd_pr__res_xhigh_po_5p73 $rb_x [expr {$res_top - ($rb_bar - 0.16) / 2.0 - 2.725}] 5.73 $rb_bar $rb_bars
 res RX sky130_fd_pr__res_xhigh_po_5p73 $rx_x [expr {$res_top - ($rx_bar - 0.16) / 2.0 - 2.725}] 5.73 $rx_bar $rx_bars
+res RLIN sky130_fd_pr__res_xhigh_po_5p73 $rlin_x [expr {$res_top - ($rlin_bar - 0.16) / 2.0 - 2.725}] 5.73 $rlin_bar $rlin_bars
 series RB top
 series RX top
+series RLIN top
 drop B2 nd [bx RB 0] [by RB top]
 drop B2 ncas [expr {[bx RB [expr {$rb_bars - 1}]] + 0.8}] [by RB top]
 drop B2 vss [bx RB 3] [rring RB]
@@ -544,9 +545,15 @@ via2 $x9 $y
 m4v $x9 $cvx_y $y
 m4h $cvx_y [expr {$rx_x + $cvx_w / 2.0 - 1.0}] $x9
 
+# Rlin from ninr down to vss, its far end strapped in metal1 to the ring
+set x [bx RLIN [expr {$rlin_bars - 1}]]
+drop B2 ninr [bx RLIN 0] [by RLIN top]
+rect m1 [expr {$x - 1.0}] [by RLIN top] [expr {$x + 1.0}] [rring RLIN]
+drop B2 vss $x [rring RLIN]
+
 
 # shared nets of channel B joined right of everything that reaches it
-set x [expr {max($rx_x + $rx_half, [rright MD]) + 1.5}]
+set x [expr {max($rlin_x + $rlin_half, [rright MD]) + 1.5}]
 foreach net $b_nets {
     link B1 B2 $net $x
     set x [expr {$x + 0.7}]
