@@ -1,13 +1,14 @@
 # lemtrimref: simulations, tests and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op psrr iref startup stability noise trim
 CORNERS := tt slow_cold fast_hot
 LAYOUTS := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: deps run test pytest layout signoff corners crossings noise-contributors stability-deck res-check startup-extremes clean
+.PHONY: deps run test pytest layout layout-png signoff corners crossings noise-contributors stability-deck res-check startup-extremes clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -32,6 +33,10 @@ layout:
 			|| { tail -20 build/mag/$$cell.log; exit 1; }; \
 		test -s build/mag/$$cell.mag || { echo "layout: $$script wrote no build/mag/$$cell.mag"; tail -20 build/mag/$$cell.log; exit 1; }; \
 	done
+
+# one PNG of each drawn block for doc/, from build/mag
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py
 
 signoff:
 	@for config in $(CONFIGS); do \

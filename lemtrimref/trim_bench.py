@@ -138,38 +138,74 @@ def solve_point(folder, circuit, code, supply, temp, name, nodes=None):
     return values, read_nodes(folder / f"{name}.nodes"), fallback
 
 
-def walk(folder, circuit, code, steps, nodes, previous, name):
+def held_point(folder, circuit, code, supply, temp, name, nodes, previous):
+    """A point checked against its neighbour's vref."""
+    values, nodes, fallback = solve_point(folder, circuit, code, supply, temp, name, nodes)
+    jump = abs(values["vref"] - previous) * 1e3
+    if jump > TEMP_JUMP_MV:
+        raise TrimError(f"vref jumps {jump:.2f} mV between neighbouring points at {supply:g} V and {temp:g} C, "
+                        "so a point is false")
+    return values, nodes, fallback
+
+
+def continued_point(folder, circuit, code, step, name, nodes, previous, last):
+    """One point continued from its neighbour.
+
+    A step that fails is taken again in two halves, and then from a start-up
+    transient at that point, because a res_xhigh_po body can overflow on a
+    Newton step that lands far off. Every try keeps the window and jump checks.
+    """
+    supply, temp = step
+    faults = []
+    try:
+        return held_point(folder, circuit, code, supply, temp, name, nodes, previous) + (0,)
+    except (TrimError, SimulationError, MeasurementError) as error:
+        faults.append(f"continued: {error}")
+    try:
+        middle = ((supply + last[0]) / 2, (temp + last[1]) / 2)
+        _, half_nodes, _ = held_point(folder, circuit, code, *middle, f"{name}h", nodes, previous)
+        return held_point(folder, circuit, code, supply, temp, f"{name}b", half_nodes, previous) + (1,)
+    except (TrimError, SimulationError, MeasurementError) as error:
+        faults.append(f"in two halves: {error}")
+    try:
+        return held_point(folder, circuit, code, supply, temp, f"{name}t", None, previous) + (1,)
+    except (TrimError, SimulationError, MeasurementError) as error:
+        faults.append(f"from a start-up transient: {error}")
+    raise TrimError(f"no point at {supply:g} V and {temp:g} C: " + "; ".join(faults))
+
+
+def walk(folder, circuit, code, steps, nodes, previous, name, start):
     """Points along (supply, temp) steps, each continued from the one before and held against it."""
-    points, fallbacks = [], 0
-    for index, (supply, temp) in enumerate(steps):
-        values, nodes, fallback = solve_point(folder, circuit, code, supply, temp, f"{name}{index}", nodes)
-        jump = abs(values["vref"] - previous) * 1e3
-        if jump > TEMP_JUMP_MV:
-            raise TrimError(f"vref jumps {jump:.2f} mV between neighbouring points at {supply:g} V and {temp:g} C, "
-                            "so a point is false")
-        previous = values["vref"]
-        points.append((supply, temp, previous))
+    points, fallbacks, retries, last = [], 0, 0, start
+    for index, step in enumerate(steps):
+        values, nodes, fallback, retried = continued_point(folder, circuit, code, step, f"{name}{index}", nodes,
+                                                           previous, last)
+        previous, last = values["vref"], step
+        points.append((*step, previous))
         fallbacks += fallback
-    return points, nodes, fallbacks
+        retries += retried
+    return points, nodes, fallbacks, retries
 
 
 def sweep_supply(folder, circuit, code, supply, index, base_nodes, base_vref):
     """vref from -40 to 85 C at one supply, walked there from the 1.8 V, 27 C point and then outwards."""
     count = int(np.ceil(round(abs(supply - SEARCH_SUPPLY) / SUPPLY_STEP, 6)))
     supplies = [SEARCH_SUPPLY + (supply - SEARCH_SUPPLY) * (step + 1) / count for step in range(count)]
-    to_supply, first_nodes, fallbacks = walk(folder, circuit, code, [(level, SEARCH_TEMP) for level in supplies],
-                                             base_nodes, base_vref, f"s{index}_supply")
+    to_supply, first_nodes, fallbacks, retries = walk(folder, circuit, code,
+                                                      [(level, SEARCH_TEMP) for level in supplies], base_nodes,
+                                                      base_vref, f"s{index}_supply", (SEARCH_SUPPLY, SEARCH_TEMP))
     first = to_supply[-1][2] if to_supply else base_vref
     points = {SEARCH_TEMP: first}
     for direction, temps in (("up", TEMPS_UP), ("down", TEMPS_DOWN)):
-        walked, _, fallback = walk(folder, circuit, code, [(supply, temp) for temp in temps],
-                                   first_nodes, first, f"s{index}_{direction}")
+        walked, _, fallback, retried = walk(folder, circuit, code, [(supply, temp) for temp in temps],
+                                            first_nodes, first, f"s{index}_{direction}", (supply, SEARCH_TEMP))
         points.update({temp: vref for _, temp, vref in walked})
         fallbacks += fallback
+        retries += retried
     temperature = np.array(sorted(points))
     if temperature[0] != TEMP_LOW or temperature[-1] != TEMP_HIGH:
         raise TrimError(f"sweep at {supply} V covers {temperature[0]} to {temperature[-1]} C, not -40 to 85 C")
-    return temperature, np.array([points[temp] for temp in temperature]), fallbacks
+    return temperature, np.array([points[temp] for temp in temperature]), fallbacks, retries
 
 
 def main():
@@ -207,12 +243,13 @@ def main():
         if abs(base["vref"] - by_code[code]) > TREE_DROP:
             raise TrimError(f"vref at code {code} reads {base['vref'] * 1e3:.3f} mV, where its tap read "
                             f"{by_code[code] * 1e3:.3f} mV")
-        curves = {}
+        curves, retries = {}, 0
         for index, supply in enumerate(SUPPLIES):
-            temperature, vref, fallback = sweep_supply(folder, circuit, code, supply, index, base_nodes,
-                                                       base["vref"])
+            temperature, vref, fallback, retried = sweep_supply(folder, circuit, code, supply, index, base_nodes,
+                                                                base["vref"])
             curves[supply] = (temperature, vref)
             fallbacks += fallback
+            retries += retried
     except (TrimError, SimulationError, MeasurementError, OSError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
@@ -222,9 +259,11 @@ def main():
     print(f"code_margin = {min(code, CODES[-1] - code)}")
     print(f"vref_27c_mv = {by_code[code] * 1e3:.4f}")
     print(f"vref_code16_mv = {by_code[CODE_NOMINAL] * 1e3:.4f}")
+    print(f"vref_code16_error_mv = {(by_code[CODE_NOMINAL] - TARGET) * 1e3:.4f}")
     print(f"vref_error_mv = {worst_error_mv([vref for _, vref in curves.values()], TARGET):.4f}")
     print(f"tc_box_ppm = {box_drift_ppm(*curves[nearest]):.4f}")
     print(f"fallback_points = {fallbacks}")
+    print(f"retried_points = {retries}")
     for supply, (temperature, vref) in curves.items():
         label = f"{supply:.2f}".replace(".", "v")
         print(f"tc_box_ppm_{label} = {box_drift_ppm(temperature, vref):.4f}")

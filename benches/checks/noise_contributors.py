@@ -6,8 +6,8 @@ import math
 import re
 import subprocess
 import sys
-from pathlib import Path
 
+# startup_extremes puts the project root on the path, so it is imported first
 from startup_extremes import NETLISTS, ROOT, Case, CheckError, include, kit_header
 
 from lemtrimref.measure import MeasurementError, check_operating_point, noise_at_nv, read_values, read_wrdata
@@ -130,8 +130,9 @@ def contributors(folder):
 
     # the bench's own spectrum must agree with the band
     spectrum = read_wrdata(folder / "noise.txt")
-    if "onoise_spectrum" not in spectrum:
-        raise MeasurementError(f"{folder / 'noise.txt'}: no vector onoise_spectrum")
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in spectrum:
+            raise MeasurementError(f"{folder / 'noise.txt'}: no vector {name}")
     bench = noise_at_nv(spectrum["frequency"], spectrum["onoise_spectrum"], 1e3)
     if abs(bench - total) > SUM_TOLERANCE * total:
         raise MeasurementError(f"band total {total:.1f} nV/rtHz differs from the bench's {bench:.1f} nV/rtHz at 1 kHz")
