@@ -14,10 +14,10 @@ hand from the kit's model cards. For the first review one of them also built
 the first plan as transistors in scratch space and simulated it at tt and at
 -40 and 85 C. That build is not kept, and its figures below serve only as
 evidence for a fault. Rows A1 to D5 come from the first review and S1 to S3
-from the second. The fix column describes the netlists as they stand now. In
+from the second, and R1 to R7 from the review of the first circuit. The fix column describes the netlists as they stand now. In
 the last column "now" marks a check that exists in the project and "later" one
 that waits for layout, the Python model, the planted faults or the datasheet.
-No bench figure is quoted here.
+Each figure in the last column names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -222,11 +222,10 @@ No bench figure is quoted here.
        point use the checked point of A4, from optran with every source on at
        once. A supply ramp inside optran gave a false point at slow_cold.
      - Now: the dead operating point cases of A4, and the run time printed by
-       .ci/run. The trim bench now reads every code from the taps of the
-       string at one operating point and gives each temperature of its sweeps
-       its own transient operating point, because Newton steps between
-       temperatures also found false points (design note "False operating
-       points in the DC testbenches").
+       .ci/run. The trim bench reads every code from the taps of the string
+       at one start-up transient, then reaches each supply and temperature by
+       a node set from the neighbouring point (R3), with the window and jump
+       checks on every point.
    * - S1
      - The design is centred on a simulator error. ngspice drops the body
        coefficient that adds about +50 ppm/C in silicon, so a part that just
@@ -238,10 +237,10 @@ No bench figure is quoted here.
        are to hold the model's silicon estimate to 50 ppm/C and 6 mV. Note
        that the tilt spends about 1 mV of the trimmed-error table, more than
        its 0.8 mV reserve.
-     - Now: trim bench on the tilted core. In the signoff run of this
-       version the least-squares slope at tt and 1.8 V is -29.5 ppm/C, the box
-       drift 36.6 ppm/C and the trimmed error 2.4 mV. Later: the
-       silicon-estimate rows, which wait for the model and are listed in
+     - Now: trim bench on the tilted core. In the whole signoff run at
+       commit 20476e0 the box drift is 31.6, 34.1 and 14.4 ppm/C at tt,
+       slow_cold and fast_hot and the trimmed error at most 2.0 mV. Later:
+       the silicon-estimate rows, which wait for the model and are listed in
        signoff/pending.
    * - S2
      - At ss, -40 C, 1.62 V with low resistors and 6 mV of adverse tap
@@ -262,10 +261,86 @@ No bench figure is quoted here.
        because signoff samples a row without corners at tt only. This takes
        the trim bench from 23 to 63 runs.
      - Now: the project row vref_trimmed_mismatch_corners, 20 samples at
-       slow_cold and at fast_hot, which brings the trim bench to 63 runs and
-       the whole signoff run to about 14 minutes. The case held: one sample
-       at slow_cold misses the limit (7.4 mV), while all 20 at tt pass, and
-       the row is listed in signoff/pending.
+       slow_cold and at fast_hot. The case held on the first circuit (7.4 mV
+       on one slow_cold sample). After R1 the worst sample is 3.73 mV at
+       slow_cold and 3.30 mV at fast_hot (whole run at commit 20476e0).
+   * - R1
+     - Untrimmed spread of 12.4 mV sigma at tt, against 5 mV in the plan.
+       Over the 20 signoff seeds the OTA's closed-loop offset gives 10.7 mV,
+       nearly all from its nfet load (60 um2 a device), whose mismatch the
+       pair's degeneration multiplies by the ratio of the load's gm to the
+       pair's. Sample 17 lies beyond the trim's reach and misses by 7.44 mV
+       at slow_cold.
+     - misses a row (vref_trimmed_mismatch_corners)
+     - The load has four times its area (w=12 l=20) and 50 kOhm under each
+       device, MNIN the same degeneration scaled to its current, and the
+       degeneration resistors the core's 5.73 um width. A longer load in
+       series cut the spread further but put a pole near the OTA loop's
+       crossing (design note "OTA load, loop speed and start-up").
+     - Now: trim bench on 20 samples at each corner. Whole run at commit
+       20476e0: 7.6 mV sigma at tt, worst trimmed sample 3.82, 3.73 and
+       3.30 mV. The project row code_margin misses on one sample (code 1 at
+       slow_cold) and is listed.
+   * - R2
+     - PSRR 52.4 dB at slow_cold. The OTA tail pfet is near triode at
+       1.62 V, so the supply enters at DC, and the OTA loop has only 30 to
+       36 dB of gain.
+     - misses a row (psrr)
+     - The pair sits in n-wells tied to its own sources, which lowers its VSG
+       by about 60 mV and keeps the tail saturated. The stability bench
+       prints the OTA loop's gain at 10 Hz and its crossing.
+     - Now: psrr bench at every corner, 62.1, 58.9 and 58.0 dB on the
+       extracted core (whole run at commit 20476e0). The loop's gain at
+       10 Hz is 14.1 dB at fast_hot against 34.5 dB at tt, because the pair
+       has about 0.13 V of VSD there.
+   * - R3
+     - The trim bench takes a start-up transient at every temperature, 33 a
+       run and most of CI's time, and could not sweep a working circuit at
+       fast_hot, -40 to -15 C.
+     - blocks the design
+     - Continuation: node sets from the neighbouring point, a 45 mV supply
+       step and a 12.5 C temperature step, the code pins and tree left out of
+       the node sets, and a failed point taken again in two halves and then
+       from a start-up transient (design note "Trim bench by continuation").
+     - Now: every trim run of the whole run passes, 63 runs with 6 retried
+       points and no fallback, about 35 s a run at tt.
+   * - R4
+     - Start-up at slow_cold releases only after the ramp, restarts several
+       times, overshoots to 640 mV and settles 18.2 us after the ramp
+       against 20 us, and no row samples it.
+     - margin risk (startup_settle)
+     - The faster OTA loop of R1 settles the start-up 12.8 to 16.2 us after
+       the ramp. Six start-up changes (clamped pull-ups, hysteresis) did not
+       give one release and 12 us at every corner together with the slow_cold
+       samples (design note "Start-up settling, attempts").
+     - Now: the project row startup_settle_samples, 20 samples at slow_cold,
+       14.7 to 17.0 us, and the startup bench prints the peak vref. One
+       release within 12 us is not met and is listed, and so is the crossing
+       ff, 85 C, 1.98 V, res high (21.8 us).
+   * - R5
+     - Rx and RB are 0.69 um res_xhigh_po against 5.73 um in the core, so
+       the vx drop is no exact resistor ratio over the resistor corners.
+     - margin risk
+     - Rx and RB are 5.73 um wide, at the same resistance.
+     - Now: the op bench prints every bank drain against vx at each corner
+       (0.22 to 0.29 mV).
+   * - R6
+     - The mirror's transfer is taken into 10 kOhm and 0.5 V with no
+       capacitance on iref, while the next stage is a bias input.
+     - margin risk (mirror_peaking)
+     - Every whole-circuit bench loads iref with an nfet diode (w=32 l=2,
+       near 0.5 V at 2 uA) and 200 fF of wiring. The iref bench keeps its
+       forced sweep and adds the wiring.
+     - Now: stability, op and iref benches. Peaking is 0 dB at every corner.
+   * - R7
+     - Noise 1.85 to 1.88 uV/rtHz at 1 kHz with no breakdown.
+     - stretch row
+     - The load change of R1 cuts the OTA's part. Q1's flicker noise is now
+       the largest term.
+     - Now: make noise-contributors, the five largest devices before and
+       after R1 (design note "Noise contributors at 1 kHz"): 1876 and
+       1199 nV/rtHz at tt on the schematics. The stretch row prints 1101 to
+       1256 nV/rtHz on the extracted core.
 
 The first review also worked through the OTA loop sign, the PMOS orientation of
 the FVF input and its DC levels at tt, the OTA's input and output range at

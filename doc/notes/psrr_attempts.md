@@ -1,6 +1,6 @@
 # PSRR at slow_cold, attempts
 
-The psrr row asks for 55 dB at 1 kHz with 10 pF on vref at every corner. It is met at tt and fast_hot and missed at slow_cold (ss, 1.62 V, -40 C). A fifth attempt met it at every corner but broke the trim bench, and was taken back. Each figure below comes from the psrr bench run by signoff, either whole (`signoff run`) or alone (`signoff sim signoff/lemtrimref.toml psrr --corner CORNER`).
+The psrr row asks for 55 dB at 1 kHz with 10 pF on vref at every corner. It is now met at every corner: the whole signoff run at commit 20476e0, with the core, the OTA and the mirror extracted, gives 62.1, 58.9 and 58.0 dB at tt, slow_cold and fast_hot. Attempt 5 met it first but broke the trim bench and was taken back, and attempt 6 keeps its source-tied pair with a trim bench that sweeps it. Each figure below comes from the psrr bench run by signoff, either whole (`signoff run`) or alone (`signoff sim signoff/lemtrimref.toml psrr --corner CORNER`).
 
 | attempt | change | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -9,6 +9,8 @@ The psrr row asks for 55 dB at 1 kHz with 10 pF on vref at every corner. It is m
 | 3 | taps at two thirds of na, pair 120 by 10 um | 56.7 dB | 41.2 dB | 59.2 dB |
 | 4 | 75 kOhm degeneration, 14 pF | 56.7 dB | 52.4 dB | 59.2 dB |
 | 5 (taken back) | pair in source-tied n-wells, load and MNIN four times wider, 17 pF | 64.6 dB | 61.6 dB | 65.6 dB |
+| 6 | pair in source-tied n-wells, load w=12 l=20 over 50 kOhm, MNIN to match, 11 pF | 64.4 dB | 60.9 dB | 59.3 dB |
+| 6, extracted | the same, with bgr_core, ota and fvf_mirror extracted | 62.1 dB | 58.9 dB | 58.0 dB |
 
 ## Cause
 
@@ -24,6 +26,6 @@ Attempt 5 tied each pair device's n-well to its own source. Without body effect 
 
 The whole signoff run of that commit then failed the trim bench at fast_hot and on two tt samples. At fast_hot, 1.98 V and -40 to -15 C the transient operating point that the bench takes at each temperature had not settled (vref 0.8 to 1.13 V), and a longer one failed with "timestep too small". A transient with the real supply ramp settles there to 599.4 mV within 30 us, so the circuit works, but the bench could not show it within CI's time. The netlists went back to attempt 4, and the row stays in signoff/pending with its best figure on the signed-off netlists, 52.4 dB at slow_cold.
 
-## Next step
+## Attempt 6, kept
 
-Attempt 5 is the fix for the circuit. It needs a trim bench that reaches each temperature by continuation rather than by a start-up transient: node sets from the 27 C point and `dc temp` in 2.5 C steps gave a smooth curve at the failing crossing, but took 2.5 s a point, which is too slow for 63 runs in CI as it stands.
+The trim bench now reaches each temperature by node-set continuation (design note "Trim bench by continuation"), so the source-tied pair of attempt 5 could come back. Its load and MNIN were changed again for mismatch and for the loop's speed (design note "OTA load, loop speed and start-up"). The figures of attempt 6 come from `signoff sim signoff/lemtrimref.toml psrr --corner CORNER --schematic`, those of the extracted row from the whole signoff run. fast_hot is now the lowest, because the pair has about 0.13 V of VSD there and the OTA loop's gain at 10 Hz falls to 14 dB.

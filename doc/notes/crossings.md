@@ -1,0 +1,18 @@
+# Benches at the crossings
+
+Each CI bench ran once on nominal devices at the four crossings of process, supply, temperature and passives that the specification's ranges allow, with `make crossings` (benches/checks/crossings.py) on 2026-12-25, on the netlists of commit 0783056, which the later commits up to this note leave unchanged. The script uses the schematics of every block, not the extracted layouts, and the kit's corner files with the resistor and capacitor corner named in the case. The trim bench sweeps its own supplies and temperatures, so at a crossing it differs from the signoff corner only in the process and passives.
+
+| crossing | op: vref, iref, idd | psrr | iref change | start-up settling, peak | OTA margin, gain at 10 Hz | input and output loop margins | trim: error, drift |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V, res and cap high | 599.74 mV, 1.739 uA, 26.0 uA | 63.2 dB | 0.26 % | 11.9 us, 600.4 mV | 62.4 deg, 37.3 dB | 89.6, 93.4 deg | 2.41 mV, 36.1 ppm/C |
+| ff, 85 C, 1.62 V, res and cap low | 597.55 mV, 2.344 uA, 35.9 uA | 58.2 dB | 0.19 % | 16.5 us, 613.7 mV | 68.9 deg, 14.2 dB | 73.9, 75.3 deg | 2.46 mV, 32.4 ppm/C |
+| ss, -40 C, 1.62 V, res and cap low | 599.47 mV, 2.351 uA, 34.3 uA | 60.5 dB | 0.19 % | 7.9 us, 612.9 mV | 55.3 deg, 37.4 dB | 81.9, 86.5 deg | 2.41 mV, 34.6 ppm/C |
+| ff, 85 C, 1.98 V, res and cap high | 597.07 mV, 1.732 uA, 27.2 uA | 59.9 dB | 0.26 % | 21.8 us, 855.7 mV | 70.3 deg, 17.4 dB | 80.8, 82.6 deg | 3.21 mV, 40.9 ppm/C |
+
+Every bench ran and every figure but one lies inside its limit. Mirror peaking was 0 dB at each crossing.
+
+## Miss at ff, 85 C, 1.98 V, res and cap high
+
+The start-up settles 21.8 us after the ramp, over the 20 us limit, and vref peaks at 856 mV. The start-up releases at 8 us, the core current droops while the supply is still rising, na falls to 25 mV above the replica, and the start-up fires once more at 11 us. Its pull-up then drives ctl 78 mV past the working level, and the loop overshoots by 43 % in current before it settles. Hysteresis on the comparator removes the second pulse there (15.8 us) but slows the slow_cold samples past 20 us (design note "Start-up settling, attempts"). The case is on the pending list.
+
+The OTA loop's gain at 10 Hz is 14 to 17 dB at both fast and hot crossings, against 37 dB at the cold ones, because the pair has only about 0.13 V of VSD there (design note "OTA load, loop speed and start-up"). PSRR and the trimmed error still hold there.
