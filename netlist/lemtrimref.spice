@@ -1,6 +1,7 @@
 * lemtrimref top level
-* Wire loads are estimates until the blocks are drawn: about 0.1 fF per um of
-* metal 1 to 2, from the floorplan's net lengths.
+* The wires between blocks are estimates, about 0.1 fF per um of metal 1 to 2
+* from the floorplan's net lengths, because the top level is not drawn. Wires
+* inside bgr_core, ota and fvf_mirror come from their extraction.
 
 * every loop brought out: OTA output and MNIN gate, and each gain stage of the mirror and the gate it drives
 .subckt lemtrimref_loops vdd vss vref iref trim4 trim3 trim2 trim1 trim0
@@ -12,7 +13,7 @@ Xmirror vdd vss ctl y na nb top iref ino ing c1o c1g c2o c2g cvo cvg cio cig fvf
 Xstartup vdd vss na y ctlo startup
 Xtrim vdd vss top vref trim4 trim3 trim2 trim1 trim0 trim
 
-* estimated wire loads
+* estimated wire loads between blocks
 Cwna na vss 40f      ; core to mirror, about 300 um
 Cwnb nb vss 40f
 Cwsa sa vss 20f      ; core to OTA
