@@ -310,7 +310,7 @@ Each figure in the last column names the run that made it.
        against 20 us, and no row samples it.
      - margin risk (startup_settle)
      - The faster OTA loop of R1 settles the start-up 12.8 to 16.2 us after
-       the ramp. Six start-up changes (clamped pull-ups, hysteresis) did not
+       the ramp. Seven start-up changes (clamped pull-ups, hysteresis, a filter on the start node) did not
        give one release and 12 us at every corner together with the slow_cold
        samples (design note "Start-up settling, attempts").
      - Now: the project row startup_settle_samples, 20 samples at slow_cold,

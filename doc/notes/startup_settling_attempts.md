@@ -10,13 +10,14 @@ The review of the first circuit asked for one clean release with no restart puls
 | 4 | ctl pull-up twice as long (w=0.42 l=4) | 18.5 us | 23.8 us | 17.8 us |
 | 5 | hysteresis: a pfet (w=6 l=2) on the replica side of the comparator, switched in after release | 17.4 us | 15.4 us | 8.8 us |
 | 6 | the same with w=14 | 16.9 us | 17.3 us | 8.3 us |
+| 7 | a 0.2 pF MIM on the start node, so that a short dip after release cannot fire it again | 21.1 us | 14.8 us | 21.0 us |
 | kept | the start-up unchanged (pull-up w=0.42 l=2) | 15.5 us | 15.3 us | 11.8 us |
 
 ## Cause
 
 After release the OTA must bring ctl to its working level, and from there the loop settles with its small-signal time constant, about 4 us at a 40 kHz crossing. The settling time after the ramp is therefore close to 4 us times the log of the current error at release over 1 %. At release ctl sits 0.1 to 0.3 V under its working level, because the start-up's pull-up has a few microseconds to charge the compensation capacitance. A clamp that sets ctl while the start-up runs only helps if it lands within a few mV of the working level, and a clamp fed by a pull-up whose current moves several times over the corners does not (attempts 1 and 2). At slow_cold the core current droops after release while the supply is still rising, na falls under the replica level and the start-up fires once more (at 12 us).
 
-Hysteresis stops the restart at the crossing that misses (design note "Benches at the crossings": ff, 85 C, 1.98 V, res and cap high settles in 15.8 us with attempt 6 instead of 21.8 us), but slows the samples at slow_cold to up to 21.1 us (attempt 6) and 22.2 us (attempt 5), over the 20 us limit, so it was not kept.
+Hysteresis stops the restart at the crossing that misses (design note "Benches at the crossings": ff, 85 C, 1.98 V, res and cap high settles in 15.8 us with attempt 6 instead of 21.8 us), but slows the samples at slow_cold to up to 21.1 us (attempt 6) and 22.2 us (attempt 5), over the 20 us limit, so it was not kept. A capacitor on the start node (attempt 7) delays the release as well, the pull-down then drives the bank far past its working current, and vref peaks at 1.41 V at tt and 1.59 V at the crossing.
 
 ## Next step
 
