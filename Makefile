@@ -8,7 +8,7 @@ CORNERS := tt slow_cold fast_hot
 LAYOUTS := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: deps run test pytest layout layout-png signoff corners crossings noise-contributors stability-deck res-check startup-extremes clean
+.PHONY: deps run test pytest layout layout-png datasheet-runs plots signoff corners crossings noise-contributors stability-deck res-check startup-extremes clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -33,6 +33,16 @@ layout:
 			|| { tail -20 build/mag/$$cell.log; exit 1; }; \
 		test -s build/mag/$$cell.mag || { echo "layout: $$script wrote no build/mag/$$cell.mag"; tail -20 build/mag/$$cell.log; exit 1; }; \
 	done
+
+# trim curves for the datasheet, then its plots from the last signoff run
+datasheet-runs: deps
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/lemtrimref.toml trim --corner $$corner --samples 0 -j 1 --out build/datasheet/trim.$$corner || exit 1; \
+	done
+
+plots:
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy matplotlib
+	$(PYTHON) doc/make_plots.py
 
 # one PNG of each drawn block for doc/, from build/mag
 layout-png: layout

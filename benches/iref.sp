@@ -12,8 +12,11 @@ Rtrim0 trim0 0 1k
 
 XCload vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* load node held at 0.5 V until 60 us, then swept slowly to 0.1 V and up to 1.0 V
-Viref irefload 0 pwl(0 0.5 60u 0.5 100u 0.1 200u 1.0)
+* load node held at 0.5 V until 60 us, then swept slowly to 90 mV, held there
+* and swept up to 1.0 V
+* The post reads the rise from 111 us, past the kink, because the 200 fF of
+* wiring carries 1.8 nA while the node rises and none while it is held.
+Viref irefload 0 pwl(0 0.5 60u 0.5 100u 0.09 110u 0.09 210u 1.0)
 Riref iref irefload 100
 Cwireiref iref 0 200f
 
@@ -24,7 +27,7 @@ Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 lemtrimref
 set wr_vecnames
 set wr_singlescale
 save v(vref) v(iref) i(viref) v(xdut.xloops.na)
-tran 50n 200u
+tran 50n 210u
 
 * checked point before the sweep
 meas tran vref_at find v(vref) at=59u

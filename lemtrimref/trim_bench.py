@@ -254,6 +254,15 @@ def main():
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
 
+    # curves for the datasheet's plots
+    with open(folder / "curves.csv", "w") as table:
+        table.write("supply_v,temp_c,vref_mv\n")
+        for supply, (temperature, vref) in curves.items():
+            table.writelines(f"{supply:g},{temp:g},{value * 1e3:.4f}\n" for temp, value in zip(temperature, vref))
+    with open(folder / "codes.csv", "w") as table:
+        table.write("code,vref_mv\n")
+        table.writelines(f"{index},{value * 1e3:.4f}\n" for index, value in enumerate(by_code))
+
     nearest = min(SUPPLIES, key=lambda supply: abs(supply - corner_supply))
     print(f"code = {code}")
     print(f"code_margin = {min(code, CODES[-1] - code)}")

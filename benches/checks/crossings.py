@@ -28,7 +28,7 @@ CROSSINGS = (
 DECKS = {
     "op": [],
     "psrr": [],
-    "iref": ["--sweep-from-us", "100"],
+    "iref": ["--sweep-from-us", "111"],
     "startup": ["--ramp-end-us", "10"],
     "stability": [],
 }

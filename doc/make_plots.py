@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Typical curves for doc/datasheet.md, drawn from the signoff run folders."""
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+try:
+    import matplotlib
+except ImportError:
+    sys.exit("make_plots: matplotlib is not installed (pip install matplotlib)")
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
+from matplotlib.patches import Patch  # noqa: E402
+
+from lemtrimref.measure import MeasurementError, read_wrdata  # noqa: E402
+
+RECORD = Path("build/signoff/lemtrimref/spec")
+RECORD_NAME = "signoff run at 20476e0"
+TRIM_RUNS = Path("build/datasheet")
+PLOTS = Path("doc/plots")
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
+SUPPLY_STYLES = {1.62: "--", 1.8: "-", 1.98: ":"}
+
+# 800 x 500 pixels
+SIZE = (8, 5)
+DPI = 100
+
+IREF_SWEEP_FROM = 100e-6
+LOW_BAND = (0.1, 10.0)
+RAMP_END = 10e-6
+
+
+class PlotError(Exception):
+    pass
+
+
+# Reading run folders
+
+def wrdata(path, *names):
+    try:
+        data = read_wrdata(path)
+    except MeasurementError as error:
+        raise PlotError(str(error)) from None
+    for name in names:
+        if name not in data:
+            raise PlotError(f"{path}: no column '{name}' (found {', '.join(data)})")
+    return [data[name] for name in names]
+
+
+def table(path, *names):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror or error}") from None
+    if not rows:
+        raise PlotError(f"{path} holds no rows")
+    for name in names:
+        if name not in rows[0]:
+            raise PlotError(f"{path}: no column '{name}' (found {', '.join(rows[0])})")
+    try:
+        return [np.array([float(row[name]) for row in rows]) for name in names]
+    except (TypeError, ValueError):
+        raise PlotError(f"{path}: a value in {', '.join(names)} is not a number") from None
+
+
+def record_file(bench, corner):
+    return RECORD / bench / corner / f"{bench}.txt"
+
+
+def trim_file(corner, name):
+    return TRIM_RUNS / f"trim.{corner}" / "spec" / "trim" / corner / name
+
+
+# Figures
+
+def figure(title, run):
+    fig, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.set_title(f"{title}\n{run}", fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    return fig, axes
+
+
+def save(fig, name):
+    path = PLOTS / name
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
+
+
+def vref_temperature():
+    fig, axes = figure("Vref against temperature after the 27 C trim (trimmed, extracted core, OTA and mirror)",
+                       "signoff sim trim --samples 0, build/datasheet/trim.CORNER")
+    handles = []
+    for corner in CORNERS:
+        codes, by_code = table(trim_file(corner, "codes.csv"), "code", "vref_mv")
+        code = int(codes[np.argmin(np.abs(by_code - 600.0))])
+        supply, temperature, vref = table(trim_file(corner, "curves.csv"), "supply_v", "temp_c", "vref_mv")
+        for level, style in SUPPLY_STYLES.items():
+            chosen = np.isclose(supply, level)
+            if not chosen.any():
+                raise PlotError(f"{trim_file(corner, 'curves.csv')}: no curve at {level:g} V")
+            order = np.argsort(temperature[chosen])
+            axes.plot(temperature[chosen][order], vref[chosen][order], style, marker=".", markersize=4,
+                      color=COLOURS[corner])
+        handles.append(Line2D([], [], color=COLOURS[corner], label=f"{corner}, code {code}"))
+
+    # one legend entry for each corner and each supply
+    handles += [Line2D([], [], color="grey", linestyle=style, label=f"{level:g} V")
+                for level, style in SUPPLY_STYLES.items()]
+    handles.append(Patch(color="green", alpha=0.1, label="600 mV +-6 mV"))
+    axes.axhspan(594, 606, color="green", alpha=0.06)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("vref (mV)")
+    axes.set_xlim(-40, 85)
+    axes.legend(handles=handles, fontsize=8, ncol=3, loc="lower center")
+    save(fig, "vref_temperature.png")
+
+
+def vref_code():
+    path = trim_file("tt", "codes.csv")
+    codes, vref = table(path, "code", "vref_mv")
+    fig, axes = figure("Vref against trim code at tt, 27 C, 1.8 V (extracted core, OTA and mirror)",
+                       "signoff sim trim --samples 0, build/datasheet/trim.tt")
+    axes.plot(codes, vref, "o-", color=COLOURS["tt"], markersize=4)
+    axes.axhline(600, color="grey", linewidth=0.8)
+    steps = np.diff(vref)
+    axes.text(0.02, 0.95, f"step {steps.min():.2f} to {steps.max():.2f} mV", transform=axes.transAxes,
+              va="top", fontsize=9)
+    axes.set_xlabel("code (trim4..trim0)")
+    axes.set_ylabel("vref (mV)")
+    axes.set_xticks(range(0, 32, 4))
+    save(fig, "vref_code.png")
+
+
+def psrr():
+    fig, axes = figure("Supply rejection at vref with 10 pF, code 16 (untrimmed, extracted core, OTA and mirror)",
+                       f"{RECORD_NAME}, spec/psrr/CORNER")
+    for corner in CORNERS:
+        frequency, supply, vref = wrdata(record_file("psrr", corner), "frequency", "v(vdd)", "v(vref)")
+        if not (np.iscomplexobj(supply) and np.iscomplexobj(vref)):
+            raise PlotError(f"{record_file('psrr', corner)}: v(vdd) and v(vref) must be complex")
+        axes.semilogx(frequency, 20 * np.log10(np.abs(supply) / np.abs(vref)), color=COLOURS[corner], label=corner)
+    axes.axhline(55, color="grey", linestyle="--", linewidth=0.8, label="55 dB at 1 kHz")
+    axes.axvline(1e3, color="grey", linewidth=0.5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.legend(fontsize=9)
+    save(fig, "psrr.png")
+
+
+def noise():
+    fig, axes = figure("Output noise density at vref, code 16 (untrimmed, extracted core, OTA and mirror)",
+                       f"{RECORD_NAME}, spec/noise/CORNER; resistor bodies are silent in ngspice")
+    for corner in CORNERS:
+        frequency, density = wrdata(record_file("noise", corner), "frequency", "onoise_spectrum")
+        band = (frequency >= LOW_BAND[0] * 0.999) & (frequency <= LOW_BAND[1] * 1.001)
+        if frequency.min() > LOW_BAND[0] * 1.001 or frequency.max() < LOW_BAND[1] * 0.999 or band.sum() < 2:
+            raise PlotError(f"{record_file('noise', corner)}: the spectrum does not cover 0.1 to 10 Hz")
+        spectrum, axis = density[band] ** 2, frequency[band]
+        power = np.sum(np.diff(axis) * (spectrum[1:] + spectrum[:-1]) / 2)
+        axes.loglog(frequency, density * 1e9, color=COLOURS[corner],
+                    label=f"{corner}, {np.sqrt(power) * 1e6:.0f} uV rms in 0.1 to 10 Hz")
+    axes.axhline(250, color="grey", linestyle="--", linewidth=0.8, label="250 nV/rtHz at 1 kHz (stretch)")
+    axes.axvline(1e3, color="grey", linewidth=0.5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise density (nV/rtHz)")
+    axes.legend(fontsize=9)
+    save(fig, "noise.png")
+
+
+def startup():
+    fig, axes = figure("Start-up on a 10 us supply ramp through 10 Ohm, code 16 (untrimmed)",
+                       f"{RECORD_NAME}, spec/startup/CORNER")
+    for corner in CORNERS:
+        time, vdd, vref = wrdata(record_file("startup", corner), "time", "v(vdd)", "v(vref)")
+        axes.plot(time * 1e6, vdd, ":", color=COLOURS[corner], linewidth=1, label=f"{corner}, vdd")
+        axes.plot(time * 1e6, vref, color=COLOURS[corner], label=f"{corner}, vref")
+    axes.axvline(RAMP_END * 1e6, color="grey", linewidth=0.5)
+    axes.axvline((RAMP_END + 20e-6) * 1e6, color="grey", linestyle="--", linewidth=0.8)
+    axes.text((RAMP_END + 20e-6) * 1e6, 1.0, " settled by 20 us\n after the ramp", fontsize=8, va="center")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("voltage (V)")
+    axes.legend(fontsize=8, ncol=3, loc="lower right")
+    save(fig, "startup.png")
+
+
+def iref():
+    fig, axes = figure("Change of the iref output as its node swings from 0.1 to 1.0 V (untrimmed)",
+                       f"{RECORD_NAME}, spec/iref/CORNER")
+    for corner in CORNERS:
+        path = record_file("iref", corner)
+        time, node, current = wrdata(path, "time", "v(iref)", "i(viref)")
+        # The sample at the turn of the ramp still carries the falling ramp's
+        # displacement current (about 5 nA), so the curve starts one sample later.
+        rising = time > IREF_SWEEP_FROM
+        if not rising.any():
+            raise PlotError(f"{path}: nothing recorded after {IREF_SWEEP_FROM * 1e6:g} us")
+        node, current = node[rising], current[rising]
+        if node.min() > 0.101 or node.max() < 0.999:
+            raise PlotError(f"{path}: the sweep {node.min():g} to {node.max():g} V misses 0.1 to 1.0 V")
+        reference = np.interp(0.5, node, current)
+        axes.plot(node, (current / reference - 1) * 1e6, color=COLOURS[corner], label=corner)
+    axes.set_xlabel("v(iref) (V)")
+    axes.set_ylabel("change from the value at 0.5 V (ppm)")
+    axes.set_xlim(0.1, 1.0)
+    axes.legend(fontsize=9)
+    save(fig, "iref.png")
+
+
+def main():
+    os.chdir(ROOT)
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    try:
+        for plot in (vref_temperature, vref_code, psrr, noise, startup, iref):
+            plot()
+    except PlotError as error:
+        print(f"make_plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -37,7 +37,7 @@ Every figure below comes from one whole run, `signoff run` on each configuration
 | untrimmed_corners (project row) | 592 to 608 mV | | 600.4 | 600.0 | untrimmed | met |
 | untrimmed_spread_samples (project row, stretch) | within +-15 mV at 3 sigma | -18.6 to +26.9 | | | untrimmed | missed, stretch |
 | iref_typical | 1.9 to 2.1 uA | 2.001 | | | untrimmed | met |
-| iref_regulation | at most 1 % | 0.26 | 0.30 | 0.22 | untrimmed | met |
+| iref_regulation | at most 1 % | 0.0010 | 0.0013 | 0.0008 | untrimmed | met (single-bench runs, see below) |
 | supply_current | at most 60 uA | 30.2 | | | untrimmed | met |
 | psrr | at least 55 dB | 62.1 | 58.9 | 58.0 | untrimmed | met |
 | startup_settle | at most 20 us | 15.8 | 16.2 | 12.8 | untrimmed | met |
@@ -58,6 +58,8 @@ The three drawn blocks also sign off alone, each in its own configuration, with 
 | bgr_core | 33432 um2 | 196 fF | balance_current, 1.6 to 2.5 uA | 2.00 | 1.74 | 2.35 |
 | ota | 37238 um2 | 1532 fF | dc_gain, at least 30 dB | 41.9 | 41.9 | 39.6 |
 | fvf_mirror | 40517 um2 | 2348 fF | copy_error, at most 0.5 % | 0.00003 | 0.00002 | 0 |
+
+The iref_regulation figures come from `signoff sim signoff/lemtrimref.toml iref --corner CORNER` on the same day, after the iref deck was changed to hold its node at 90 mV before the rising sweep. In the whole run the first sample of the rise still carried the current of the 200 fF of wiring from the falling ramp, which read 0.22 to 0.30 %.
 
 The noise figure leaves out the thermal noise of every res_xhigh_po body, which ngspice does not model (design note "res_xhigh_po body in ngspice"). The mirror's copy error is taken on nominal devices, so it shows the bank's wiring, not its mismatch.
 

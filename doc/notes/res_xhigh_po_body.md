@@ -24,7 +24,7 @@ The noise figures from .noise leave out every resistor body. At the vref pin the
 
 ## What the project does
 
-- R2/R1 is set midway rather than centred. R1's length gives a simulated slope of about -25 ppm/C, so that silicon, about 50 ppm/C more positive, lands near +25 ppm/C. The trim bench at tt and 1.8 V in the signoff run of this version gives a least-squares slope of -29.5 ppm/C and a box drift of 36.6 ppm/C. Centring for the simulation alone would have left the whole 50 ppm/C to silicon.
+- R2/R1 is set midway rather than centred. R1's length gives a simulated slope of about -25 ppm/C, so that silicon, about 50 ppm/C more positive, lands near +25 ppm/C. The trim bench at tt and 1.8 V gave a least-squares slope of -29.5 ppm/C and a box drift of 36.6 ppm/C in the whole signoff run at commit 5f6bb1f, and a box drift of 31.6 ppm/C in the whole run at commit 20476e0, with the core, the OTA and the mirror extracted. Centring for the simulation alone would have left the whole 50 ppm/C to silicon.
 - The Python model applies the kit's body coefficient at each corner and reports the silicon drift estimate beside every simulated drift figure.
 - The model adds the thermal noise of each resistor body to the .noise figures.
 - The second trim field for the temperature slope is the first step after the specification is met, because it corrects this slope in silicon.
