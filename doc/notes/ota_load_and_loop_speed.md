@@ -16,6 +16,6 @@ The series load keeps the load's density, so its gm per current stays low, and a
 
 ## Fix
 
-The adopted load is one w=12 l=20 device a side (four times the first circuit's area) over a 50 kOhm res_xhigh_po, which divides the load's term by 1 + gm RL, about 1.6, and MNIN gets the same degeneration scaled to its 1.5 uA (33 kOhm) so that ctl still rests at the load's diode voltage. MNIN's degeneration lowers the loop gain, so 11 pF gives a crossing near 40 kHz with about 60 degrees. The drop costs the pair 50 mV of VSD, which leaves 0.13 V at fast_hot, where the OTA loop's gain at 10 Hz falls to 14 dB (36 dB at tt). A 30 kOhm load resistor raised that to 21.8 dB but cut the margin to 53 degrees and slowed the start-up at tt to 19.2 us, so 50 kOhm stays.
+The adopted load is one w=12 l=20 device a side (four times the first circuit's area) over a 50 kOhm res_xhigh_po, which divides the load's term by 1 + gm RL, about 1.6, and MNIN gets the same degeneration scaled to its 1.5 uA (33 kOhm) so that ctl still rests at the load's diode voltage. MNIN's degeneration lowers the loop gain, so 11 pF gives a crossing near 40 kHz with about 60 degrees. The drop costs the pair 50 mV of VSD, which leaves 0.13 V at fast_hot, where the OTA loop's gain at 10 Hz falls to 14 dB (36 dB at tt). The trimmed curve at fast_hot stays flat from 64.5 to 77 C and then rises about 0.6 mV by 85 C at every supply, where tt and slow_cold keep falling (`signoff sim signoff/lemtrimref.toml trim --corner fast_hot --samples 0`, the datasheet's plot). The bench's 12.5 C steps do not show the shape between those points, and the low loop gain there is a likely cause that no run has checked yet. A 30 kOhm load resistor raised the gain to 21.8 dB but cut the margin to 53 degrees and slowed the start-up at tt to 19.2 us, so 50 kOhm stays.
 
 A source resistor under the w=12 load without MNIN's own resistor and with 100 kOhm was tried first and failed at fast_hot: the pair went into triode and the loop gain at 10 Hz was 0.2.
