@@ -163,7 +163,12 @@ Each figure in the last column names the run that made it.
      - Circuit faults go into blocks that stay schematic (startup, trim) or
        patch the schematic and the layout script together. One of them must
        move a model figure.
-     - Later: the faults check of the signoff run. No fault entry exists yet.
+     - Now: the faults check of the signoff runs. The layout fault (a Q2
+       emitter off its strap) patches layout/bgr_core.tcl and is caught by
+       lvs in signoff/bgr_core.toml. The circuit fault in the schematic trim
+       block (a swapped selector of level 3) is caught by function_typical
+       on the op bench (615.9 mV at tt, from `signoff sim` on a patched copy).
+       Later: the fault that moves a model figure.
    * - D1
      - With plain cascodes on MP1 and MP2 the scratch build at tt, 1.8 V left
        their drains 22 to 29 mV off vx, and the ratio of Vref current to core

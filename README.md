@@ -121,4 +121,4 @@ Every whole-circuit bench loads vref with 10 pF and iref with an nfet diode near
 
 ## Documents
 
-The design review (in doc) holds the review table of the plan and of the first circuit, and the design notes (in doc/notes) hold a short note on each design failure met so far, with its cause and fix.
+The datasheet (doc/datasheet.md) gives the pins, operating conditions, electrical characteristics from the last whole run, typical curves and the trim procedure. Its plots come from `make datasheet-runs plots` (doc/make_plots.py, which needs matplotlib), and the layout pictures from `make layout-png`. The design review (in doc) holds the review table of the plan and of the first circuit, and the design notes (in doc/notes) hold a short note on each design failure met so far, with its cause and fix.
