@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: deps run test pytest layout layout-png datasheet-runs plots signoff corners crossings noise-contributors stability-deck res-check startup-extremes clean
 
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest
 
 # main job: the reference at tt, printing vref_mv, iref_ua and idd_ua
 run: deps

@@ -168,7 +168,9 @@ Each figure in the last column names the run that made it.
        lvs in signoff/bgr_core.toml. The circuit fault in the schematic trim
        block (a swapped selector of level 3) is caught by function_typical
        on the op bench (615.9 mV at tt, from `signoff sim` on a patched copy).
-       Later: the fault that moves a model figure.
+       The start-up fault (the replica's feed on the sense input) moves the
+       model bench's agreement figure to 13.1 mV at tt and is caught by
+       model_agreement.
    * - D1
      - With plain cascodes on MP1 and MP2 the scratch build at tt, 1.8 V left
        their drains 22 to 29 mV off vx, and the ratio of Vref current to core

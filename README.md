@@ -23,7 +23,7 @@ The OTA moves ctl until the taps sa and sb are level, which makes na equal nb an
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run` on each configuration in signoff/, on 2026-12-25 at commit 20476e0. The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". A sampled row gives the range over its 20 fixed-seed mismatch samples. The Python model does not exist yet.
+Every figure below comes from one whole run, `signoff run` on each configuration in signoff/, on 2026-12-25 at commit 20476e0. The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". A sampled row gives the range over its 20 fixed-seed mismatch samples. The model rows were added after that run, and their figures come from `signoff sim signoff/lemtrimref.toml model --corner CORNER` on the same day (design note "Python model").
 
 | row | limit | tt | slow_cold | fast_hot | trim state | status |
 |---|---|---|---|---|---|---|
@@ -48,8 +48,10 @@ Every figure below comes from one whole run, `signoff run` on each configuration
 | output_loop_phase_margin | at least 50 deg | 71.8 | 83.9 | 62.5 | untrimmed | met |
 | mirror_peaking | at most 1 dB | 0 | 0 | 0 | untrimmed | met |
 | noise_1khz (stretch) | at most 250 nV/rtHz | 1175 | 1101 | 1256 | untrimmed | missed, stretch |
-| model_agreement | at most 1 mV | | | | trimmed, model | not built |
-| untrimmed_spread (stretch) | at most 15 mV | | | | untrimmed, model | not built |
+| model_agreement | at most 1 mV | 0.040 | 0.059 | 0.044 | trimmed, model against transistors | met |
+| silicon_drift (project row) | at most 50 ppm/C | 42.0 | 44.1 | 54.6 | trimmed, model | missed at fast_hot |
+| silicon_error (project row) | at most 6 mV | 2.43 | 2.22 | 2.63 | trimmed, model | met |
+| untrimmed_spread (stretch) | at most 15 mV | 25.4 | 26.3 | 24.5 | untrimmed, model | missed, stretch |
 
 The three drawn blocks also sign off alone, each in its own configuration, with SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the extracted block. The planted layout fault (a Q2 emitter left off its strap) is caught there by LVS.
 
@@ -89,7 +91,7 @@ make run     # the reference at tt: prints vref_mv, iref_ua and idd_ua
 make test    # pytest on the measurement code, the layouts, then signoff run on each configuration
 ```
 
-Both commands install the Python packages that the project imports (numpy, pytest). `.ci/run` also installs make and calls `make test`.
+Both commands install the Python packages that the project imports (numpy, scipy, pytest). `.ci/run` also installs make and calls `make test`.
 
 Longer runs outside CI:
 
@@ -115,6 +117,7 @@ Longer runs outside CI:
 | stability | benches/stability.sp, a Tian probe on each loop | ota_pm_deg, input_pm_deg, output_pm_deg, peaking_db, ota_dc_gain_db (at 10 Hz), ota_crossing_khz |
 | noise | benches/noise.sp, .noise at vref | vref_1k_nv |
 | trim | `python3 -m lemtrimref.trim_bench` | code, code_margin, vref_error_mv, tc_box_ppm, vref_code16_error_mv |
+| model | `python3 -m lemtrimref.model_bench`: block runs, the model, then a whole-circuit sweep at the model's code | agreement_mv, model_code, silicon_drift_ppm, silicon_error_mv, spread_3sigma_mv |
 | balance, gain, mirror | benches/blocks/*.sp, one drawn block alone | balance_ua, gain_db, copy_error_pct |
 
 Every whole-circuit bench loads vref with 10 pF and iref with an nfet diode near 0.5 V and 200 fF of wiring, the next stages. Every deck that works at a DC point (psrr, stability, noise) takes it from a transient and fails unless vref, iref and na lie in their windows. The trim bench takes one start-up transient at 27 C and 1.8 V and reaches every other supply and temperature by a node set from the neighbouring point, with the same windows and a 3 mV jump check on every point (design note "Trim bench by continuation"). The figures are computed by `lemtrimref.post` and `lemtrimref.measure`, which tests/ covers with curves of known answer.

@@ -61,7 +61,7 @@ vref comes from a tap of a 150 kOhm string, so its source resistance is about 15
 
 Typical is the tt corner (typical devices, 1.8 V, 27 C). Minimum and maximum are taken over tt, slow_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and fast_hot (ff, resistors and capacitors low, 1.98 V, 85 C), and over the mismatch samples where the row says so. Every sample set is the 20 fixed seeds of signoff.
 
-Unless the run column says otherwise, every figure comes from the run of record, `signoff run signoff/lemtrimref.toml` at commit 20476e0 on 2026-12-25, whose bench folders are build/signoff/lemtrimref/spec/BENCH/CORNER. The run column gives the bench. In the state column, "mixed" means that bgr_core, ota and fvf_mirror are simulated from their Magic extraction (capacitance only) while startup and trim stay schematics with estimated wire loads between the blocks. signoff reports such a run as "on the schematic". Nothing in the table comes from the Python model, which is not built yet.
+Unless the run column says otherwise, every figure comes from the run of record, `signoff run signoff/lemtrimref.toml` at commit 20476e0 on 2026-12-25, whose bench folders are build/signoff/lemtrimref/spec/BENCH/CORNER. The run column gives the bench. In the state column, "mixed" means that bgr_core, ota and fvf_mirror are simulated from their Magic extraction (capacitance only) while startup and trim stay schematics with estimated wire loads between the blocks. signoff reports such a run as "on the schematic". Nothing in the table comes from the Python model; its figures are in the section on the silicon estimate.
 
 ### Reference voltage and trim
 
@@ -197,9 +197,17 @@ The mirror's eight bank units form one mirror-symmetric row of fingers on the ga
 
 ## Silicon estimate
 
-No silicon estimate is given yet, because the Python model that makes it is not built. Every drift and trimmed-error figure above is a simulation figure, and the silicon part is expected to differ from it.
+Every drift and trimmed-error figure above is a simulation figure. The Python model (design note "Python model") restores the kit's body coefficient in R1, R2 and R3, trims at 27 C and 1.8 V as a tester would, and gives the silicon estimate beside the simulated figures. The model itself agrees with the transistors within 0.040, 0.059 and 0.044 mV over -40 to 85 C at tt, slow_cold and fast_hot. The figures come from `signoff sim signoff/lemtrimref.toml model --corner CORNER` on 2026-12-25.
 
-The design note "res_xhigh_po body in ngspice" explains why. ngspice builds the body of every res_xhigh_po as a behavioural resistor, which ignores the kit's temperature coefficient (about -2470 ppm/C at 2000 Ohm/sq) and produces no thermal noise. Resistor ratios cancel the lost coefficient in vref, but the core current does not. In silicon the current rises as the resistors fall, which pushes VEB of Q1 up, and the note puts the result at about 50 ppm/C more positive drift than in simulation. We therefore tilted R2/R1 so that the simulated slope sits near -25 ppm/C, and silicon should land near +25 ppm/C. The note also says that the noise figures lack every resistor body, about 50 nV/rtHz from the string below the tap at vref alone. The model is to apply the kit's coefficient and add the missing noise, and project rows will then hold the silicon estimate to 50 ppm/C and 6 mV.
+| corner | drift, simulated | drift, silicon estimate | trimmed error, simulated | trimmed error, silicon estimate |
+|---|---|---|---|---|
+| tt | 31.5 ppm/C | 42.0 ppm/C | 2.04 mV | 2.43 mV |
+| slow_cold | 33.9 ppm/C | 44.1 ppm/C | 1.97 mV | 2.22 mV |
+| fast_hot | 13.8 ppm/C | 54.6 ppm/C | 1.05 mV | 2.63 mV |
+
+The silicon estimate misses the 50 ppm/C limit at fast_hot by 4.6 ppm/C, and meets the 6 mV limit at every corner. The second trim field for the temperature slope, the specification's later work, is the step that corrects this in silicon.
+
+The design note "res_xhigh_po body in ngspice" explains why. ngspice builds the body of every res_xhigh_po as a behavioural resistor, which ignores the kit's temperature coefficient (about -2470 ppm/C at 2000 Ohm/sq) and produces no thermal noise. Resistor ratios cancel the lost coefficient in vref, but the core current does not. In silicon the current rises as the resistors fall, which pushes VEB of Q1 up, and the note puts the result at about 50 ppm/C more positive drift than in simulation. We therefore tilted R2/R1 so that the simulated slope sits near -25 ppm/C, and silicon should land near +25 ppm/C. The note also says that the noise figures lack every resistor body, about 50 nV/rtHz from the string below the tap at vref alone. The model applies the kit's coefficient, and its 0.1 to 10 Hz noise (74 to 77 uV rms) adds the bodies' thermal noise for the core and the string.
 
 ## Not characterised
 
@@ -207,14 +215,12 @@ The following rows and parts have no figure in this datasheet or miss their limi
 
 | item | state | reason |
 |---|---|---|
-| model_agreement (model against transistors, at most 1 mV) | not measured | The Python model and its bench are not built yet. |
-| untrimmed_spread (stretch, at most 15 mV from the model) | not measured | It comes from the model's mismatch study, which is not built yet. |
-| silicon estimate rows (50 ppm/C and 6 mV) | not measured | They hold the model's silicon estimate and wait for the model. |
+| untrimmed_spread (stretch, at most 15 mV from the model) | missed, 24.5 to 26.3 mV at 3 sigma | The model's study of 10,000 draws puts the OTA offset (18.6 mV) and MP1 against MP2 (14.7 mV) first. |
+| silicon_drift (model, at most 50 ppm/C) | missed at fast_hot, 54.6 ppm/C | ngspice drops the res_xhigh_po body coefficient, and the tilt of R2/R1 that allows for it leaves fast_hot over. |
 | noise_1khz (stretch, at most 250 nV/rtHz) | missed, 1101 to 1256 nV/rtHz | The kit pnp's flicker noise sets it. Q1 alone gives 727 nV/rtHz at tt, and no binding margin is spent on this row. |
 | untrimmed_spread_samples (stretch, +-15 mV at 3 sigma) | missed, -18.6 to +26.9 mV | The OTA load's mismatch, multiplied by the pair's degeneration, leaves a sigma of 7.6 mV at tt. |
 | code_margin (at least 2) | missed, 1 on slow_cold sample 2 | That sample reads 30 mV high untrimmed, about 3.4 sigma from the mean. 59 of 60 samples meet the row, and the trimmed error of every sample is within its limit. |
 | start-up with a single release in 12 us | not met | The start-up fires a second time at slow_cold and settles 12.8 to 16.2 us after the ramp. The 20 us limit is met. Seven attempts are recorded in the design note "Start-up settling, attempts". |
 | start-up at ff, 85 C, 1.98 V, resistors and capacitors high | missed, 21.8 us | At that crossing the start-up restarts once and vref peaks at 856 mV (design note "Benches at the crossings"). The hysteresis that mends it slows the slow_cold samples past 20 us. |
-| planted faults | two of three | The layout fault and the trim-tree fault are planted. The circuit fault that moves a model figure comes with the model. |
-| model histogram and model curves | not drawn | The model is not built. |
+| model histogram and model curves | not drawn | The model's figures are in the design note "Python model"; no plot of them is drawn yet. |
 | start-up, trim and top level | not drawn | They are simulated as schematics with estimated wire loads. |
