@@ -15,8 +15,7 @@ the first plan as transistors in scratch space and simulated it at tt and at
 -40 and 85 C. That build is not kept, and its figures below serve only as
 evidence for a fault. Rows A1 to D5 come from the first review and S1 to S3
 from the second, and R1 to R7 from the review of the first circuit. The fix column describes the netlists as they stand now. In
-the last column "now" marks a check that exists in the project and "later" one
-that waits for layout, the Python model, the planted faults or the datasheet.
+the last column "now" marks a check that exists in the project.
 Each figure in the last column names the run that made it.
 
 .. list-table::
@@ -79,8 +78,9 @@ Each figure in the last column names the run that made it.
        project row untrimmed_corners.
      - Now: trim bench with 20 mismatch samples at tt (vref_trimmed_mismatch)
        and at slow_cold and fast_hot (vref_trimmed_mismatch_corners), and
-       function_corners on the op bench. Later: the model's mismatch study.
-       Rows not met are in signoff/pending.
+       function_corners on the op bench, and the model's mismatch study of
+       10,000 draws (design note "Python model"). Rows not met are in
+       signoff/pending.
    * - A3, B4
      - The error table gave the supply 1.0 mV over 1.62 to 1.98 V, which is
        2.8 mV/V or 51 dB. Nothing filters below 1 kHz, so a design built to
@@ -101,8 +101,9 @@ Each figure in the last column names the run that made it.
        2.5 mV mismatch after trim and 0.8 mV reserve. The shunts are 5.73 um
        wide (at least 2.85 um is needed) and the bank devices are 300 um2.
        Note that the tilt of S1 spends part of this table.
-     - Now: trim bench with 20 samples at tt. Later: the model's yield study
-       at -40, 27 and 85 C, and the corner samples of S3.
+     - Now: trim bench with 20 samples at each corner (S3), and the model's
+       yield study over supply and temperature at each corner: 99.98 to
+       100 % of parts within 6 mV after trim.
    * - C4, A3
      - A 2 uA string (about 350 kOhm below the tap) with 10 pF has a time
        constant of 3.7 to 4 us, and the OTA regulates only once vdd passes
@@ -141,8 +142,9 @@ Each figure in the last column names the run that made it.
        estimate beside every drift figure.
      - Now: the one-resistor deck (benches/checks/res_xhigh_po.sp) at -40, 27
        and 85 C with .noise, run by hand with ngspice and not part of signoff.
-       Later: the model's silicon estimate at each corner and in the
-       datasheet.
+       The model's silicon estimate at each corner, in the datasheet and in
+       the project rows silicon_drift (42.0, 44.1 and 54.6 ppm/C, missed at
+       fast_hot and listed) and silicon_error (2.2 to 2.6 mV).
    * - A2, C2, D
      - The noise budget left out the core's own noise. The tap dividers
        (about 43 nV/rtHz each, passed with a gain near 8), R1, the pnps' shot
@@ -154,7 +156,9 @@ Each figure in the last column names the run that made it.
        the supply current. The budget expects several uV/rtHz, the row stays
        printed with its figure, and no binding margin is spent on it. ngspice
        gives the resistor bodies no noise, so the model is to add it.
-     - Now: noise bench at every corner. Later: the model's noise breakdown.
+     - Now: noise bench at every corner, the five largest contributors at
+       1 kHz (make noise-contributors), and the model's 0.1 to 10 Hz noise
+       with the bodies' thermal noise of the core and string added.
    * - C5
      - The planned fault "Q2 wired as seven units" patches the bgr_core
        schematic. Once bgr_core is drawn signoff simulates its extracted
@@ -179,8 +183,8 @@ Each figure in the last column names the run that made it.
      - MP1, MP2, MPV and MPI each have a cascode (MC1, MC2, MCVa with MCVb,
        MCI) driven by its own copy of the same gain stage (Xhold1, Xhold2,
        Xholdv, Xholdi). The MPV stage drives both of its cascode units.
-     - Now: trim bench at every corner. Later: the print of bank drains
-       against vx (see A1).
+     - Now: trim bench at every corner, and the op bench's print of every
+       bank drain against vx (see A1).
    * - D2
      - The scratch build gave 55.9 dB at 1 kHz at tt. MNIN's drain sits at x,
        which follows vdd, and the nfet bias moved 3.2 mV/V because its feeder
@@ -217,7 +221,7 @@ Each figure in the last column names the run that made it.
        cvg, cio and cig). lemtrimref_loops also brings out the OTA loop (ctlo
        and ctl), and lemtrimref joins every pair.
      - Now: stability bench, with a voltage and a current probe on each pair,
-       on the schematic. Later: the same bench on the extracted mirror.
+       on the extracted mirror, whose layout labels each pair as two ports.
    * - D5
      - A plain .op of the whole circuit failed gmin and source stepping, and
        the silent transient fallback returned vref = 406 mV. Currents at the
@@ -246,9 +250,9 @@ Each figure in the last column names the run that made it.
        its 0.8 mV reserve.
      - Now: trim bench on the tilted core. In the whole signoff run at
        commit 20476e0 the box drift is 31.6, 34.1 and 14.4 ppm/C at tt,
-       slow_cold and fast_hot and the trimmed error at most 2.0 mV. Later:
-       the silicon-estimate rows, which wait for the model and are listed in
-       signoff/pending.
+       slow_cold and fast_hot and the trimmed error at most 2.0 mV. The
+       model's silicon estimate is 42.0, 44.1 and 54.6 ppm/C, so the project
+       row silicon_drift misses at fast_hot and is listed.
    * - S2
      - At ss, -40 C, 1.62 V with low resistors and 6 mV of adverse tap
        offset, the start-up can hang, because the pull-down on y has no
