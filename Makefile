@@ -34,11 +34,12 @@ layout:
 		test -s build/mag/$$cell.mag || { echo "layout: $$script wrote no build/mag/$$cell.mag"; tail -20 build/mag/$$cell.log; exit 1; }; \
 	done
 
-# trim curves for the datasheet, then its plots from the last signoff run
+# trim curves and the model's draws for the datasheet, then its plots from the last signoff run
 datasheet-runs: deps
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/lemtrimref.toml trim --corner $$corner --samples 0 -j 1 --out build/datasheet/trim.$$corner || exit 1; \
 	done
+	signoff sim signoff/lemtrimref.toml model --corner tt -j 1 --out build/datasheet/model.tt
 
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy matplotlib

@@ -220,11 +220,29 @@ def iref():
     save(fig, "iref.png")
 
 
+def model_histogram():
+    path = TRIM_RUNS / "model.tt" / "spec" / "model" / "tt" / "draws.csv"
+    untrimmed, worst = table(path, "untrimmed_mv", "trimmed_worst_mv")
+    fig, (before, after) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    fig.suptitle(f"Model mismatch study at tt, {untrimmed.size} draws (model)\n"
+                 "signoff sim model --corner tt, build/datasheet/model.tt", fontsize=10)
+    before.hist(untrimmed - 600, bins=60, color="grey")
+    before.set_xlabel("vref - 600 mV at code 16, untrimmed (mV)")
+    before.set_ylabel("draws")
+    after.hist(worst, bins=60, color="tab:green")
+    after.axvline(6, color="grey", linestyle="--", linewidth=0.8, label="6 mV")
+    after.set_xlabel("worst |vref - 600 mV| after trim (mV)")
+    after.legend(fontsize=9)
+    for axes in (before, after):
+        axes.grid(True, alpha=0.3)
+    save(fig, "model_trimmed_error.png")
+
+
 def main():
     os.chdir(ROOT)
     PLOTS.mkdir(parents=True, exist_ok=True)
     try:
-        for plot in (vref_temperature, vref_code, psrr, noise, startup, iref):
+        for plot in (vref_temperature, vref_code, psrr, noise, startup, iref, model_histogram):
             plot()
     except PlotError as error:
         print(f"make_plots: {error}", file=sys.stderr)

@@ -756,6 +756,10 @@ def main():
         per_temp, groups = draw_mismatch(rng, DRAWS, layout, kit, gains, r3_nominal, unit_current,
                                          model.thermal_voltage(np.array(TEMPS)))
         study = yield_study(fitted, per_temp, groups, DRAWS)
+        with open(folder / "draws.csv", "w") as table:
+            table.write("untrimmed_mv,code,trimmed_worst_mv\n")
+            table.writelines(f"{untrimmed * 1e3:.4f},{code},{worst * 1e3:.4f}\n"
+                             for untrimmed, code, worst in zip(study["untrimmed"], study["code"], study["worst"]))
 
         # silicon estimate
         in_silicon = fitted.in_silicon()

@@ -209,6 +209,10 @@ The silicon estimate misses the 50 ppm/C limit at fast_hot by 4.6 ppm/C, and mee
 
 The design note "res_xhigh_po body in ngspice" explains why. ngspice builds the body of every res_xhigh_po as a behavioural resistor, which ignores the kit's temperature coefficient (about -2470 ppm/C at 2000 Ohm/sq) and produces no thermal noise. Resistor ratios cancel the lost coefficient in vref, but the core current does not. In silicon the current rises as the resistors fall, which pushes VEB of Q1 up, and the note puts the result at about 50 ppm/C more positive drift than in simulation. We therefore tilted R2/R1 so that the simulated slope sits near -25 ppm/C, and silicon should land near +25 ppm/C. The note also says that the noise figures lack every resistor body, about 50 nV/rtHz from the string below the tap at vref alone. The model applies the kit's coefficient, and its 0.1 to 10 Hz noise (74 to 77 uV rms) adds the bodies' thermal noise for the core and the string.
 
+![Model mismatch study at tt](plots/model_trimmed_error.png)
+
+The model's mismatch study at tt (10,000 draws with a fixed seed, `signoff sim signoff/lemtrimref.toml model --corner tt --out build/datasheet/model.tt`) spreads the untrimmed value over about +-30 mV and puts every draw but one in ten thousand within 6 mV after the 27 C trim. The study counts threshold and resistor-body mismatch only (design note "Python model").
+
 ## Not characterised
 
 The following rows and parts have no figure in this datasheet or miss their limit. signoff/pending lists them.
@@ -222,5 +226,4 @@ The following rows and parts have no figure in this datasheet or miss their limi
 | code_margin (at least 2) | missed, 1 on slow_cold sample 2 | That sample reads 30 mV high untrimmed, about 3.4 sigma from the mean. 59 of 60 samples meet the row, and the trimmed error of every sample is within its limit. |
 | start-up with a single release in 12 us | not met | The start-up fires a second time at slow_cold and settles 12.8 to 16.2 us after the ramp. The 20 us limit is met. Seven attempts are recorded in the design note "Start-up settling, attempts". |
 | start-up at ff, 85 C, 1.98 V, resistors and capacitors high | missed, 21.8 us | At that crossing the start-up restarts once and vref peaks at 856 mV (design note "Benches at the crossings"). The hysteresis that mends it slows the slow_cold samples past 20 us. |
-| model histogram and model curves | not drawn | The model's figures are in the design note "Python model"; no plot of them is drawn yet. |
 | start-up, trim and top level | not drawn | They are simulated as schematics with estimated wire loads. |
