@@ -23,7 +23,7 @@ The OTA moves ctl until the taps sa and sb are level, which makes na equal nb an
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run` on each configuration in signoff/, on 2026-12-25 at commit 20476e0. The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". A sampled row gives the range over its 20 fixed-seed mismatch samples. The model rows were added after that run, and their figures come from `signoff sim signoff/lemtrimref.toml model --corner CORNER` on the same day (design note "Python model").
+Every figure below comes from one whole run, `.ci/run` on a clean clone of commit 6c20745 on 2026-12-25 (`signoff run` on each configuration in signoff/, 842 s). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". A sampled row gives the range over its 20 fixed-seed mismatch samples.
 
 | row | limit | tt | slow_cold | fast_hot | trim state | status |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below comes from one whole run, `signoff run` on each configuration
 | untrimmed_corners (project row) | 592 to 608 mV | | 600.4 | 600.0 | untrimmed | met |
 | untrimmed_spread_samples (project row, stretch) | within +-15 mV at 3 sigma | -18.6 to +26.9 | | | untrimmed | missed, stretch |
 | iref_typical | 1.9 to 2.1 uA | 2.001 | | | untrimmed | met |
-| iref_regulation | at most 1 % | 0.0010 | 0.0013 | 0.0008 | untrimmed | met (single-bench runs, see below) |
+| iref_regulation | at most 1 % | 0.0010 | 0.0013 | 0.0008 | untrimmed | met |
 | supply_current | at most 60 uA | 30.2 | | | untrimmed | met |
 | psrr | at least 55 dB | 62.1 | 58.9 | 58.0 | untrimmed | met |
 | startup_settle | at most 20 us | 15.8 | 16.2 | 12.8 | untrimmed | met |
@@ -61,7 +61,7 @@ The three drawn blocks also sign off alone, each in its own configuration, with 
 | ota | 37238 um2 | 1532 fF | dc_gain, at least 30 dB | 41.9 | 41.9 | 39.6 |
 | fvf_mirror | 40517 um2 | 2348 fF | copy_error, at most 0.5 % | 0.00003 | 0.00002 | 0 |
 
-The iref_regulation figures come from `signoff sim signoff/lemtrimref.toml iref --corner CORNER` on the same day, after the iref deck was changed to hold its node at 90 mV before the rising sweep. In the whole run the first sample of the rise still carried the current of the 200 fF of wiring from the falling ramp, which read 0.22 to 0.30 %.
+The iref bench holds its node at 90 mV before the rising sweep. Before that change (whole run at commit 20476e0) the first sample of the rise still carried the current of the 200 fF of wiring from the falling ramp and the row read 0.22 to 0.30 %. Every other figure of that run is the same as in the table.
 
 The noise figure leaves out the thermal noise of every res_xhigh_po body, which ngspice does not model (design note "res_xhigh_po body in ngspice"). The mirror's copy error is taken on nominal devices, so it shows the bank's wiring, not its mismatch.
 

@@ -61,7 +61,7 @@ vref comes from a tap of a 150 kOhm string, so its source resistance is about 15
 
 Typical is the tt corner (typical devices, 1.8 V, 27 C). Minimum and maximum are taken over tt, slow_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and fast_hot (ff, resistors and capacitors low, 1.98 V, 85 C), and over the mismatch samples where the row says so. Every sample set is the 20 fixed seeds of signoff.
 
-Unless the run column says otherwise, every figure comes from the run of record, `signoff run signoff/lemtrimref.toml` at commit 20476e0 on 2026-12-25, whose bench folders are build/signoff/lemtrimref/spec/BENCH/CORNER. The run column gives the bench. In the state column, "mixed" means that bgr_core, ota and fvf_mirror are simulated from their Magic extraction (capacitance only) while startup and trim stay schematics with estimated wire loads between the blocks. signoff reports such a run as "on the schematic". Nothing in the table comes from the Python model; its figures are in the section on the silicon estimate.
+Unless the run column says otherwise, every figure comes from the run of record, `signoff run signoff/lemtrimref.toml` at commit 20476e0 on 2026-12-25, whose bench folders are build/signoff/lemtrimref/spec/BENCH/CORNER. The run column gives the bench. In the state column, "mixed" means that bgr_core, ota and fvf_mirror are simulated from their Magic extraction (capacitance only) while startup and trim stay schematics with estimated wire loads between the blocks. signoff reports such a run as "on the schematic". The clean-clone CI run of commit 6c20745 on the same day repeated every figure of the run of record except the iref change, which the fixed deck gives as in the table, and it gave the model's figures of the section on the silicon estimate. Nothing in the table comes from the Python model; its figures are in the section on the silicon estimate.
 
 ### Reference voltage and trim
 
