@@ -7,8 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lemtrimref.measure import (OPERATING_WINDOWS, MeasurementError, box_drift_ppm, check_operating_point,
-                                worst_error_mv)
+from lemtrimref.measure import MeasurementError, box_drift_ppm, check_operating_point, worst_error_mv
 from lemtrimref.ngspice import SimulationError, run_deck
 
 TARGET = 0.600
