@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op psrr iref startup stability noise trim
-CORNERS := tt slow_cold fast_hot
+CORNERS := tt slow_cold fast_hot fs_hot
 LAYOUTS := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -14,7 +14,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest
 
 # main job: the reference at tt, printing vref_mv, iref_ua and idd_ua
-run: deps
+run: deps layout
 	signoff sim signoff/lemtrimref.toml op --corner tt
 
 test: deps pytest layout signoff
