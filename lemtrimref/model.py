@@ -258,22 +258,6 @@ NOMINAL = Mismatch()
 
 
 @dataclass
-class Silicon:
-    """res_xhigh_po body coefficient, which ngspice drops, and each resistor's body at each temperature."""
-    rs: float
-    tc1: float
-    tc2: float
-    tnom: float
-    body_r1: np.ndarray
-    body_r2: np.ndarray
-    body_r3: np.ndarray     # temps x 32
-
-    def factor(self, temp):
-        delta = np.asarray(temp) - self.tnom
-        return self.tc1 * delta + self.tc2 * delta ** 2
-
-
-@dataclass
 class Model:
     """lemtrimref at one corner: Vref = R3(code) times MPV's copy of the branch current.
 
@@ -286,7 +270,6 @@ class Model:
     core: Core
     string: String
     forward: Forward
-    silicon: Silicon = None
 
     def __post_init__(self):
         self.temps = self.pnp.temps
@@ -296,17 +279,6 @@ class Model:
 
     def index(self, temp):
         return _index(self.temps, temp)
-
-    def in_silicon(self):
-        """The same model with the body coefficient restored on R1, R2 and R3."""
-        if self.silicon is None:
-            raise ModelError("the model holds no body coefficient")
-        change = self.silicon.factor(self.temps)
-        core = replace(self.core, r1=self.core.r1 + self.silicon.body_r1 * change,
-                       r2a=self.core.r2a + self.silicon.body_r2 * change,
-                       r2b=self.core.r2b + self.silicon.body_r2 * change)
-        r3 = self.string.r3 + (self.silicon.body_r3 * change[:, None])[:, None, :]
-        return Model(self.pnp, core, String(self.temps, self.string.current, r3), self.forward, None)
 
     def solve(self, index, supply, mismatch=NOMINAL):
         """Banba cell in the loop at one temperature: the Q1 current that makes the OTA's input what it needs.

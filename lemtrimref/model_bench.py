@@ -140,13 +140,12 @@ def kit_number(text, pattern, what):
 
 
 def kit_coefficients(header):
-    """Mismatch slopes and the res_xhigh_po body coefficient, read from the files the header includes."""
+    """Mismatch slopes and the res_xhigh_po sheet resistance, read from the files the header includes."""
     files = kit_files(header)
     header_text = Path(header).read_text()
     try:
         glob = files["models_global.spice"].read_text()
         bjt = files["models_bjt.spice"].read_text()
-        resistors = files["models_resistors.spice"].read_text()
         res_name = next(name for name in files if name.startswith("parameters_res_"))
         res_parameters = files[res_name].read_text()
     except (KeyError, StopIteration, OSError) as error:
@@ -156,9 +155,6 @@ def kit_coefficients(header):
     corner_factor = float(kit_number(header_text, rf"corner_factor\s*=\s*{number}", "corner factor")[0])
     rs_base, rs_corner = kit_number(res_parameters, rf"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{{{number}\+"
                                     rf"corner_factor\*{number}\}}", "res_xhigh_po sheet resistance")
-    tc1_base, tc1_per_rs, tc2, tnom = kit_number(
-        resistors, rf"\.model resbody r tc1 = \{{{number}-{number}\*sw_sky130_fd_pr__res_xhigh_po_rs\}} "
-        rf"tc2 = {number} tnom = {number}", "res_xhigh_po body coefficient")
     rs = float(rs_base) + corner_factor * float(rs_corner)
     found = re.search(rf"(?s)\.subckt\s+{PNP}\b.*?\.ends", bjt)
     bjt = found.group(0) if found else ""
@@ -174,9 +170,6 @@ def kit_coefficients(header):
         "pnp_is": factor * float(pnp_scale) * float(kit_number(
             glob, rf"sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is = {number}", "pnp IS mismatch")[0]),
         "rs": rs,
-        "tc1": float(tc1_base) - float(tc1_per_rs) * rs,
-        "tc2": float(tc2),
-        "tnom": float(tnom),
     }
 
 
@@ -467,7 +460,6 @@ def read_printed(path, names):
 
 def read_bars(folder, currents):
     bodies = {name: [] for name in currents}
-    shares = {name: [] for name in currents}
     for index in range(len(TEMPS)):
         for name, current in currents.items():
             end, inner, outer = read_printed(folder / f"bars_{index}.txt",
@@ -476,8 +468,7 @@ def read_bars(folder, currents):
             if not 0 < body <= end / current:
                 raise ModelBenchError(f"bars at {TEMPS[index]} C: body of {name} reads {body:.4g} Ohm")
             bodies[name].append(body)
-            shares[name].append(body * current / end)
-    return {name: np.array(values) for name, values in bodies.items()}, shares
+    return {name: np.array(values) for name, values in bodies.items()}
 
 
 def read_devices(folder):
@@ -711,7 +702,7 @@ def main():
         string = read_string(folder)
         deck, bar_currents = bars_deck(header, layout)
         run_deck(folder, "bars", deck)
-        bars, shares = read_bars(folder, bar_currents)
+        bars = read_bars(folder, bar_currents)
         run_deck(folder, "devices", devices_deck(header, layout, supply))
         devices = read_devices(folder)
 
@@ -722,11 +713,7 @@ def main():
         forward = read_forward(folder, supply, loads)
 
         # the model and its code, as a tester would pick it
-        body_r3 = np.array([bars["base"][index] * len(layout["base"]) + model.CODES * bars["segment"][index]
-                            for index in range(len(TEMPS))])
-        silicon = model.Silicon(kit["rs"], kit["tc1"], kit["tc2"], kit["tnom"], bars["r1"],
-                                bars["r2"] * (len(layout["shunt_a_above"]) + len(layout["shunt_a_below"])), body_r3)
-        fitted = model.Model(pnp, core, string, forward, silicon)
+        fitted = model.Model(pnp, core, string, forward)
         trim_index = fitted.index(model.TRIM_TEMP)
         by_code = fitted.vref(trim_index, model.TRIM_SUPPLY)
         code = int(model.nearest_code(by_code))
@@ -761,11 +748,7 @@ def main():
             table.writelines(f"{untrimmed * 1e3:.4f},{code},{worst * 1e3:.4f}\n"
                              for untrimmed, code, worst in zip(study["untrimmed"], study["code"], study["worst"]))
 
-        # silicon estimate
-        in_silicon = fitted.in_silicon()
-        silicon_by_code = in_silicon.vref(trim_index, model.TRIM_SUPPLY)
-        silicon_code = int(model.nearest_code(silicon_by_code))
-        silicon_curves = [in_silicon.curve(level, silicon_code) for level in SUPPLIES]
+        # curves over supply, sensitivities and VEB1 for the printout
         model_curves = [fitted.curve(level, code) for level in SUPPLIES]
         sensitivity = fitted.sensitivities(model.TRIM_SUPPLY, model.TRIM_TEMP, model.CODE_NOMINAL)
         veb1 = np.array([pnp.veb(1, index, fitted.solve(index, supply)["q1"]) for index in range(len(TEMPS))])
@@ -786,9 +769,6 @@ def main():
     print(f"model_drift_ppm = {box_drift_ppm(temps, curve):.4f}")
     print(f"transistor_drift_ppm = {box_drift_ppm(temperature, transistor):.4f}")
     print(f"model_error_mv = {max(np.abs(level - model.TARGET).max() for level in model_curves) * 1e3:.4f}")
-    print(f"silicon_code = {silicon_code}")
-    print(f"silicon_drift_ppm = {box_drift_ppm(temps, silicon_curves[SUPPLIES.index(forward.supply)]):.4f}")
-    print(f"silicon_error_mv = {max(np.abs(level - model.TARGET).max() for level in silicon_curves) * 1e3:.4f}")
     print(f"fallback_points = {fallbacks}")
     print(f"retried_points = {retries}")
     for index, temp in enumerate(TEMPS):
@@ -819,8 +799,6 @@ def main():
     print(f"sens_mp1_mp2_mv_per_pct = {(sensitivity['mp2'] - sensitivity['mp1']) / 2 * 1e3 / 100:.4f}")
     print(f"sens_mpv_mv_per_pct = {sensitivity['mpv'] * 1e3 / 100:.4f}")
     print(f"sens_tap_mv_per_pct = {(sensitivity['ka'] - sensitivity['kb']) / 2 * 1e3 / 100:.4f}")
-    print(f"body_share_r1 = {shares['r1'][index]:.5f}")
-    print(f"body_tc1_ppm = {kit['tc1'] * 1e6:.1f}")
 
     # noise
     for name, value in noise.items():

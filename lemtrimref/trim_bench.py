@@ -1,13 +1,19 @@
-"""Trim bench: code search at 27 C and 1.8 V, then Vref over temperature and supply at that code."""
+"""Trim bench: code search at 27 C and 1.8 V, then Vref over temperature and supply at that code.
+
+trim_sweep holds the search and the sweep, with the operating-point windows as an argument, so that the
+silicon bench (lemtrimref.silicon_bench) runs the same steps on its renamed circuit with its own windows.
+"""
 
 import os
 import re
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from lemtrimref.measure import MeasurementError, box_drift_ppm, check_operating_point, worst_error_mv
+from lemtrimref.measure import (OPERATING_WINDOWS, MeasurementError, box_drift_ppm, check_operating_point,
+                                worst_error_mv)
 from lemtrimref.ngspice import SimulationError, run_deck
 
 TARGET = 0.600
@@ -26,6 +32,12 @@ TEMPS_DOWN = (14.5, 2.0, -10.5, -23.0, -35.5, -40.0)
 STEP_MV = (1.0, 3.0)
 TEMP_JUMP_MV = 3.0
 TREE_DROP = 1e-4
+
+# A point that jumps more than TEMP_JUMP_MV from its neighbour is kept only
+# when the continued try, the try in two half steps and the try from a
+# start-up transient all land within this of one another: then the step is
+# the circuit's, and the rows judge it.
+JUMP_AGREEMENT_MV = 0.1
 
 # The first point is a start-up transient with the sources on at once. Every
 # later point starts Newton from its neighbour's node voltages, and only if
@@ -47,7 +59,7 @@ CODED = re.compile(r"(^|\.)trim[0-4]$|xtrim\.(trimb|pick)")
 CIRCUIT = """* lemtrimref trim run
 .include {header}
 .include {cells}
-.include {root}/netlist/lemtrimref.spice
+.include {top}
 Vsupply vsupply 0 dc {supply}
 Rsupply vsupply vdd 10
 
@@ -81,11 +93,56 @@ op
 echo "vref = $&v(vref)"
 echo "iref = $&i(viref)"
 echo "na = $&v(xdut.xloops.na)"
+echo "vsupply_current = $&i(vsupply)"
 print all > {name}.nodes"""
+
+# values that every point prints; idd is the supply current, -i(vsupply)
+POINT_VALUES = ("vref", "iref", "na", "vsupply_current")
 
 
 class TrimError(Exception):
     pass
+
+
+@dataclass
+class Point:
+    """One solved point: its printed values, its node voltages, and how it was reached."""
+    values: dict
+    nodes: dict
+    fallback: bool = False
+    retried: bool = False
+    jumped: bool = False
+
+
+@dataclass
+class Tally:
+    """Points of a run that ngspice reached by its own transient, that were retried, and kept with a real step."""
+    fallbacks: int = 0
+    retries: int = 0
+    jumps: int = 0
+
+    def add(self, point):
+        self.fallbacks += point.fallback
+        self.retries += point.retried
+        self.jumps += point.jumped
+
+
+@dataclass
+class Curve:
+    """One supply's temperature sweep, each array in rising temperature."""
+    temperature: np.ndarray
+    vref: np.ndarray
+    iref: np.ndarray
+    idd: np.ndarray
+
+
+@dataclass
+class TrimResult:
+    """The code search at 27 C and 1.8 V and the sweeps at the chosen code."""
+    by_code: np.ndarray
+    code: int
+    curves: dict = field(default_factory=dict)
+    tally: Tally = field(default_factory=Tally)
 
 
 def code_sources(code, supply):
@@ -100,15 +157,21 @@ def nodeset_lines(nodes):
 
 
 def deck(circuit, code, supply, temp, control, nodes=None):
+    """A point's deck. circuit holds header, cells and root, and may name its own top level as top."""
+    circuit = {"top": f"{circuit['root']}/netlist/lemtrimref.spice", **circuit}
     return CIRCUIT.format(**circuit, code_sources=code_sources(code, supply), supply=supply, temp=temp,
                           control=control, nodeset=nodeset_lines(nodes) if nodes else "")
 
 
 def printed(text, name):
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+    """The one number printed as 'name = value' on a line of its own."""
+    found = re.findall(rf"(?m)^{re.escape(name)}[ \t]*=[ \t]*(\S*)[ \t]*$", text)
     if len(found) != 1:
         raise TrimError(f"expected one value of {name}, found {len(found)}")
-    return float(found[0])
+    try:
+        return float(found[0])
+    except ValueError:
+        raise TrimError(f"{name} reads '{found[0]}', not a number") from None
 
 
 def read_nodes(path):
@@ -127,84 +190,172 @@ def read_nodes(path):
     return nodes
 
 
-def solve_point(folder, circuit, code, supply, temp, name, nodes=None):
-    """One operating point, from a start-up transient or continued from a neighbour's nodes."""
+def solve_point(folder, circuit, code, supply, temp, name, nodes=None, windows=OPERATING_WINDOWS):
+    """One operating point, from a start-up transient or continued from a neighbour's nodes, inside the windows."""
     optran = OPTRAN_CONTINUE if nodes else OPTRAN_START
     text = run_deck(folder, name, deck(circuit, code, supply, temp, POINT.format(optran=optran, name=name), nodes))
-    values = {key: printed(text, key) for key in ("vref", "iref", "na")}
-    check_operating_point(values)
+    values = {key: printed(text, key) for key in POINT_VALUES}
+    values["idd"] = -values.pop("vsupply_current")
+    check_operating_point(values, windows)
     fallback = bool(nodes) and FALLBACK in (folder / f"{name}.log").read_text()
-    return values, read_nodes(folder / f"{name}.nodes"), fallback
+    return Point(values, read_nodes(folder / f"{name}.nodes"), fallback)
 
 
-def held_point(folder, circuit, code, supply, temp, name, nodes, previous):
-    """A point checked against its neighbour's vref."""
-    values, nodes, fallback = solve_point(folder, circuit, code, supply, temp, name, nodes)
-    jump = abs(values["vref"] - previous) * 1e3
-    if jump > TEMP_JUMP_MV:
-        raise TrimError(f"vref jumps {jump:.2f} mV between neighbouring points at {supply:g} V and {temp:g} C, "
-                        "so a point is false")
-    return values, nodes, fallback
+def jump_mv(point, previous):
+    return abs(point.values["vref"] - previous) * 1e3
 
 
-def continued_point(folder, circuit, code, step, name, nodes, previous, last):
+def continued_point(folder, circuit, code, step, name, nodes, previous, last, windows=OPERATING_WINDOWS):
     """One point continued from its neighbour.
 
-    A step that fails is taken again in two halves, and then from a start-up
+    A step that fails, or whose vref jumps more than TEMP_JUMP_MV from its
+    neighbour's, is taken again in two halves, and then from a start-up
     transient at that point, because a res_xhigh_po body can overflow on a
-    Newton step that lands far off. Every try keeps the window and jump checks.
+    Newton step that lands far off. Every try keeps the windows. The first try
+    within TEMP_JUMP_MV of the neighbour gives the point. When all three tries
+    are solved and all jump, the point is kept if they agree within
+    JUMP_AGREEMENT_MV (a real step of the circuit, which the rows judge), and
+    is false otherwise. The middle point of the halves is only a start for the
+    second half and is held to the windows alone.
     """
     supply, temp = step
-    faults = []
-    try:
-        return held_point(folder, circuit, code, supply, temp, name, nodes, previous) + (0,)
-    except (TrimError, SimulationError, MeasurementError) as error:
-        faults.append(f"continued: {error}")
-    try:
-        middle = ((supply + last[0]) / 2, (temp + last[1]) / 2)
-        _, half_nodes, _ = held_point(folder, circuit, code, *middle, f"{name}h", nodes, previous)
-        return held_point(folder, circuit, code, supply, temp, f"{name}b", half_nodes, previous) + (1,)
-    except (TrimError, SimulationError, MeasurementError) as error:
-        faults.append(f"in two halves: {error}")
-    try:
-        return held_point(folder, circuit, code, supply, temp, f"{name}t", None, previous) + (1,)
-    except (TrimError, SimulationError, MeasurementError) as error:
-        faults.append(f"from a start-up transient: {error}")
+    middle = ((supply + last[0]) / 2, (temp + last[1]) / 2)
+    tries = {
+        "continued": lambda: solve_point(folder, circuit, code, supply, temp, name, nodes, windows),
+        "in two halves": lambda: solve_point(
+            folder, circuit, code, supply, temp, f"{name}b",
+            solve_point(folder, circuit, code, *middle, f"{name}h", nodes, windows).nodes, windows),
+        "from a start-up transient": lambda: solve_point(folder, circuit, code, supply, temp, f"{name}t", None,
+                                                         windows),
+    }
+    faults, jumped = [], {}
+    for number, (method, solve) in enumerate(tries.items()):
+        try:
+            point = solve()
+        except (TrimError, SimulationError, MeasurementError) as error:
+            faults.append(f"{method}: {error}")
+            continue
+        point.retried = number > 0
+        jump = jump_mv(point, previous)
+        if jump <= TEMP_JUMP_MV:
+            return point
+        jumped[method] = point
+        faults.append(f"{method}: vref jumps {jump:.2f} mV from its neighbour to {point.values['vref'] * 1e3:.3f} mV")
+    if len(jumped) == len(tries):
+        levels = [point.values["vref"] * 1e3 for point in jumped.values()]
+        if max(levels) - min(levels) <= JUMP_AGREEMENT_MV:
+            point = jumped["continued"]
+            point.retried, point.jumped = True, True
+            return point
+        faults.append(f"the three tries differ by {max(levels) - min(levels):.3f} mV, more than "
+                      f"{JUMP_AGREEMENT_MV:g} mV, so a point is false")
     raise TrimError(f"no point at {supply:g} V and {temp:g} C: " + "; ".join(faults))
 
 
-def walk(folder, circuit, code, steps, nodes, previous, name, start):
+def walk(folder, circuit, code, steps, nodes, previous, name, start, tally, windows=OPERATING_WINDOWS):
     """Points along (supply, temp) steps, each continued from the one before and held against it."""
-    points, fallbacks, retries, last = [], 0, 0, start
+    points, last = [], start
     for index, step in enumerate(steps):
-        values, nodes, fallback, retried = continued_point(folder, circuit, code, step, f"{name}{index}", nodes,
-                                                           previous, last)
-        previous, last = values["vref"], step
-        points.append((*step, previous))
-        fallbacks += fallback
-        retries += retried
-    return points, nodes, fallbacks, retries
+        point = continued_point(folder, circuit, code, step, f"{name}{index}", nodes, previous, last, windows)
+        tally.add(point)
+        nodes, previous, last = point.nodes, point.values["vref"], step
+        points.append((step, point.values))
+    return points, nodes
 
 
-def sweep_supply(folder, circuit, code, supply, index, base_nodes, base_vref):
-    """vref from -40 to 85 C at one supply, walked there from the 1.8 V, 27 C point and then outwards."""
+def sweep_curve(folder, circuit, code, supply, index, base, tally, windows=OPERATING_WINDOWS):
+    """vref, iref and idd from -40 to 85 C at one supply, walked there from the 1.8 V, 27 C point and then outwards."""
     count = int(np.ceil(round(abs(supply - SEARCH_SUPPLY) / SUPPLY_STEP, 6)))
     supplies = [SEARCH_SUPPLY + (supply - SEARCH_SUPPLY) * (step + 1) / count for step in range(count)]
-    to_supply, first_nodes, fallbacks, retries = walk(folder, circuit, code,
-                                                      [(level, SEARCH_TEMP) for level in supplies], base_nodes,
-                                                      base_vref, f"s{index}_supply", (SEARCH_SUPPLY, SEARCH_TEMP))
-    first = to_supply[-1][2] if to_supply else base_vref
+    to_supply, first_nodes = walk(folder, circuit, code, [(level, SEARCH_TEMP) for level in supplies], base.nodes,
+                                  base.values["vref"], f"s{index}_supply", (SEARCH_SUPPLY, SEARCH_TEMP), tally,
+                                  windows)
+    first = to_supply[-1][1] if to_supply else base.values
     points = {SEARCH_TEMP: first}
     for direction, temps in (("up", TEMPS_UP), ("down", TEMPS_DOWN)):
-        walked, _, fallback, retried = walk(folder, circuit, code, [(supply, temp) for temp in temps],
-                                            first_nodes, first, f"s{index}_{direction}", (supply, SEARCH_TEMP))
-        points.update({temp: vref for _, temp, vref in walked})
-        fallbacks += fallback
-        retries += retried
+        walked, _ = walk(folder, circuit, code, [(supply, temp) for temp in temps], first_nodes, first["vref"],
+                         f"s{index}_{direction}", (supply, SEARCH_TEMP), tally, windows)
+        points.update({temp: values for (_, temp), values in walked})
     temperature = np.array(sorted(points))
     if temperature[0] != TEMP_LOW or temperature[-1] != TEMP_HIGH:
         raise TrimError(f"sweep at {supply} V covers {temperature[0]} to {temperature[-1]} C, not -40 to 85 C")
-    return temperature, np.array([points[temp] for temp in temperature]), fallbacks, retries
+    return Curve(temperature, *(np.array([points[temp][key] for temp in temperature])
+                                for key in ("vref", "iref", "idd")))
+
+
+def sweep_supply(folder, circuit, code, supply, index, base_nodes, base_vref, windows=OPERATING_WINDOWS):
+    """vref from -40 to 85 C at one supply: temperature, vref, fallback points and retried points."""
+    tally = Tally()
+    # only the base's vref and nodes are given; its other values stay unread
+    base = Point({"vref": base_vref, "iref": np.nan, "na": np.nan, "idd": np.nan}, base_nodes)
+    curve = sweep_curve(folder, circuit, code, supply, index, base, tally, windows)
+    return curve.temperature, curve.vref, tally.fallbacks, tally.retries
+
+
+def trim_sweep(folder, circuit, windows=OPERATING_WINDOWS):
+    """The code search at 27 C and 1.8 V, then the chosen code from -40 to 85 C at each supply.
+
+    One start-up transient at code 16 gives every tap; each later point is
+    continued from its neighbour. Every point is held to the windows.
+    """
+    # operating point at 27 C, 1.8 V, code 16, from a transient with the sources on at once
+    # The tree carries no DC current, so every tap of the string is the vref of its code.
+    taps = " ".join(f"v(xdut.xloops.xtrim.tap{code})" for code in CODES)
+    control = POINT.format(optran=OPTRAN_START, name="search") + f"\nprint {taps}"
+    text = run_deck(folder, "search", deck(circuit, CODE_NOMINAL, SEARCH_SUPPLY, SEARCH_TEMP, control))
+    check_operating_point({name: printed(text, name) for name in ("vref", "iref", "na")}, windows)
+    by_code = np.array([printed(text, f"v(xdut.xloops.xtrim.tap{code})") for code in CODES])
+    if abs(by_code[CODE_NOMINAL] - printed(text, "vref")) > TREE_DROP:
+        raise TrimError(f"vref differs from tap {CODE_NOMINAL} by more than {TREE_DROP * 1e3:g} mV, "
+                        "so the tree carries current")
+    steps_mv = np.diff(by_code) * 1e3
+    if np.any(steps_mv < STEP_MV[0]) or np.any(steps_mv > STEP_MV[1]):
+        raise TrimError(f"a code step lies outside {STEP_MV[0]} to {STEP_MV[1]} mV, so the operating point is "
+                        f"false: {np.round(by_code * 1e3, 2).tolist()} mV")
+    result = TrimResult(by_code, int(np.argmin(np.abs(by_code - TARGET))))
+    search_nodes = read_nodes(folder / "search.nodes")
+
+    # the chosen code at 27 C and 1.8 V, then a temperature sweep at each supply
+    base = solve_point(folder, circuit, result.code, SEARCH_SUPPLY, SEARCH_TEMP, "base", search_nodes, windows)
+    result.tally.add(base)
+    if abs(base.values["vref"] - by_code[result.code]) > TREE_DROP:
+        raise TrimError(f"vref at code {result.code} reads {base.values['vref'] * 1e3:.3f} mV, where its tap read "
+                        f"{by_code[result.code] * 1e3:.3f} mV")
+    for index, supply in enumerate(SUPPLIES):
+        result.curves[supply] = sweep_curve(folder, circuit, result.code, supply, index, base, result.tally, windows)
+    return result
+
+
+def nearest_supply(supply):
+    return min(SUPPLIES, key=lambda level: abs(level - supply))
+
+
+def supply_label(supply):
+    return f"{supply:.2f}".replace(".", "v")
+
+
+def trim_figures(result, corner_supply):
+    """The 'name = value' lines that the trim bench and the silicon bench share."""
+    curves = result.curves
+    nearest = curves[nearest_supply(corner_supply)]
+    lines = [
+        f"code = {result.code}",
+        f"code_margin = {min(result.code, CODES[-1] - result.code)}",
+        f"vref_27c_mv = {result.by_code[result.code] * 1e3:.4f}",
+        f"vref_code16_mv = {result.by_code[CODE_NOMINAL] * 1e3:.4f}",
+        f"vref_code16_error_mv = {(result.by_code[CODE_NOMINAL] - TARGET) * 1e3:.4f}",
+        f"vref_error_mv = {worst_error_mv([curve.vref for curve in curves.values()], TARGET):.4f}",
+        f"tc_box_ppm = {box_drift_ppm(nearest.temperature, nearest.vref):.4f}",
+        f"fallback_points = {result.tally.fallbacks}",
+        f"retried_points = {result.tally.retries}",
+        f"jump_points = {result.tally.jumps}",
+    ]
+    for supply, curve in curves.items():
+        label = supply_label(supply)
+        lines += [f"tc_box_ppm_{label} = {box_drift_ppm(curve.temperature, curve.vref):.4f}",
+                  f"vref_min_mv_{label} = {curve.vref.min() * 1e3:.4f}",
+                  f"vref_max_mv_{label} = {curve.vref.max() * 1e3:.4f}"]
+    return lines
 
 
 def main():
@@ -219,64 +370,21 @@ def main():
     circuit = dict(header=header, cells=cells, root=root)
 
     try:
-        # operating point at 27 C, 1.8 V, code 16, from a transient with the sources on at once
-        # The tree carries no DC current, so every tap of the string is the vref of its code.
-        taps = " ".join(f"v(xdut.xloops.xtrim.tap{code})" for code in CODES)
-        control = POINT.format(optran=OPTRAN_START, name="search") + f"\nprint {taps}"
-        text = run_deck(folder, "search", deck(circuit, CODE_NOMINAL, SEARCH_SUPPLY, SEARCH_TEMP, control))
-        check_operating_point({name: printed(text, name) for name in ("vref", "iref", "na")})
-        by_code = np.array([printed(text, f"v(xdut.xloops.xtrim.tap{code})") for code in CODES])
-        if abs(by_code[CODE_NOMINAL] - printed(text, "vref")) > TREE_DROP:
-            raise TrimError(f"vref differs from tap {CODE_NOMINAL} by more than {TREE_DROP * 1e3:g} mV, "
-                            "so the tree carries current")
-        steps_mv = np.diff(by_code) * 1e3
-        if np.any(steps_mv < STEP_MV[0]) or np.any(steps_mv > STEP_MV[1]):
-            raise TrimError(f"a code step lies outside {STEP_MV[0]} to {STEP_MV[1]} mV, so the operating point is "
-                            f"false: {np.round(by_code * 1e3, 2).tolist()} mV")
-        code = int(np.argmin(np.abs(by_code - TARGET)))
-        search_nodes = read_nodes(folder / "search.nodes")
-
-        # the chosen code at 27 C and 1.8 V, then a temperature sweep at each supply
-        base, base_nodes, fallbacks = solve_point(folder, circuit, code, SEARCH_SUPPLY, SEARCH_TEMP, "base",
-                                                  search_nodes)
-        if abs(base["vref"] - by_code[code]) > TREE_DROP:
-            raise TrimError(f"vref at code {code} reads {base['vref'] * 1e3:.3f} mV, where its tap read "
-                            f"{by_code[code] * 1e3:.3f} mV")
-        curves, retries = {}, 0
-        for index, supply in enumerate(SUPPLIES):
-            temperature, vref, fallback, retried = sweep_supply(folder, circuit, code, supply, index, base_nodes,
-                                                                base["vref"])
-            curves[supply] = (temperature, vref)
-            fallbacks += fallback
-            retries += retried
+        result = trim_sweep(folder, circuit)
+        # curves for the datasheet's plots
+        with open(folder / "curves.csv", "w") as table:
+            table.write("supply_v,temp_c,vref_mv\n")
+            for supply, curve in result.curves.items():
+                table.writelines(f"{supply:g},{temp:g},{value * 1e3:.4f}\n"
+                                 for temp, value in zip(curve.temperature, curve.vref))
+        with open(folder / "codes.csv", "w") as table:
+            table.write("code,vref_mv\n")
+            table.writelines(f"{index},{value * 1e3:.4f}\n" for index, value in enumerate(result.by_code))
+        figures = trim_figures(result, corner_supply)
     except (TrimError, SimulationError, MeasurementError, OSError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
-
-    # curves for the datasheet's plots
-    with open(folder / "curves.csv", "w") as table:
-        table.write("supply_v,temp_c,vref_mv\n")
-        for supply, (temperature, vref) in curves.items():
-            table.writelines(f"{supply:g},{temp:g},{value * 1e3:.4f}\n" for temp, value in zip(temperature, vref))
-    with open(folder / "codes.csv", "w") as table:
-        table.write("code,vref_mv\n")
-        table.writelines(f"{index},{value * 1e3:.4f}\n" for index, value in enumerate(by_code))
-
-    nearest = min(SUPPLIES, key=lambda supply: abs(supply - corner_supply))
-    print(f"code = {code}")
-    print(f"code_margin = {min(code, CODES[-1] - code)}")
-    print(f"vref_27c_mv = {by_code[code] * 1e3:.4f}")
-    print(f"vref_code16_mv = {by_code[CODE_NOMINAL] * 1e3:.4f}")
-    print(f"vref_code16_error_mv = {(by_code[CODE_NOMINAL] - TARGET) * 1e3:.4f}")
-    print(f"vref_error_mv = {worst_error_mv([vref for _, vref in curves.values()], TARGET):.4f}")
-    print(f"tc_box_ppm = {box_drift_ppm(*curves[nearest]):.4f}")
-    print(f"fallback_points = {fallbacks}")
-    print(f"retried_points = {retries}")
-    for supply, (temperature, vref) in curves.items():
-        label = f"{supply:.2f}".replace(".", "v")
-        print(f"tc_box_ppm_{label} = {box_drift_ppm(temperature, vref):.4f}")
-        print(f"vref_min_mv_{label} = {vref.min() * 1e3:.4f}")
-        print(f"vref_max_mv_{label} = {vref.max() * 1e3:.4f}")
+    print("\n".join(figures))
     return 0
 
 

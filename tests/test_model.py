@@ -153,19 +153,6 @@ def test_sensitivity_to_offset_has_the_closed_form_sign_and_size():
     assert sensitivity["mpv"] == pytest.approx(fitted.vref(6, 1.8)[16], rel=1e-6)
 
 
-def test_silicon_restores_the_body_coefficient():
-    fitted = ideal_model()
-    count = TEMPS.size
-    body = np.ones(count)
-    fitted.silicon = model.Silicon(2000, -2.47e-3, 2.7e-6, 25.0, R1 * body, R2 * body,
-                                   np.tile(BASE + SEGMENT * model.CODES, (count, 1)))
-    silicon = fitted.in_silicon()
-    cold = int(np.flatnonzero(TEMPS == -40)[0])
-    assert silicon.core.r1[cold] == pytest.approx(R1 * (1 + 2.47e-3 * 65 + 2.7e-6 * 65 ** 2))
-    # every resistor scales alike, so Vref only moves through VEB1, lower at the lower current
-    assert silicon.vref(cold, 1.8)[16] < fitted.vref(cold, 1.8)[16]
-
-
 def test_solve_outside_the_pnp_sweep_fails():
     fitted = ideal_model(vid=0.2)
     with pytest.raises(model.ModelError):

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from lemtrimref import trim_bench
@@ -9,7 +10,8 @@ def test_printed_reads_one_value():
     assert trim_bench.printed(text, "iref") == pytest.approx(2e-6)
 
 
-@pytest.mark.parametrize("text", ["iref = 2e-06\n", "vref = 0.6\nvref = 0.7\n", "vref = \n"])
+@pytest.mark.parametrize("text", ["iref = 2e-06\n", "vref = 0.6\nvref = 0.7\n", "vref = \n",
+                                  "vref = \nDoing analysis at TEMP = 27\n", "vref = nothing\n"])
 def test_printed_rejects_missing_or_repeated(text):
     with pytest.raises(trim_bench.TrimError):
         trim_bench.printed(text, "vref")
@@ -56,3 +58,73 @@ def test_nodeset_leaves_out_driven_and_coded_nodes():
              "xdut.xloops.xtrim.trimb0": 1.8, "xdut.xloops.xtrim.tap16": 0.6, "xdut.xloops.na": 0.676}
     lines = trim_bench.nodeset_lines(nodes).splitlines()
     assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(xdut.xloops.xtrim.tap16)=0.6", ".nodeset v(xdut.xloops.na)=0.676"]
+
+
+def fake_solver(monkeypatch, levels, fail=()):
+    """A solver in place of ngspice: each try at the point gives the vref that levels names for it.
+
+    A point's name ends in "b" for the second of two half steps, "h" for the middle point and "t" for the
+    start-up transient; the continued try has the plain name. Tries named in fail raise a simulation error.
+    """
+    calls = []
+
+    def solve(folder, circuit, code, supply, temp, name, nodes=None, windows=None):
+        method = {"b": "halves", "h": "middle", "t": "transient"}.get(name[-1], "continued")
+        calls.append(method)
+        if method in fail:
+            raise trim_bench.SimulationError(f"ngspice run {name} failed: no convergence")
+        vref = levels[method]
+        return trim_bench.Point({"vref": vref, "iref": 2e-6, "na": 0.67, "idd": 30e-6}, {"vref": vref})
+
+    monkeypatch.setattr(trim_bench, "solve_point", solve)
+    return calls
+
+
+def continue_from(previous=0.600):
+    return trim_bench.continued_point(None, {}, 16, (1.8, 39.5), "p", {"vref": previous}, previous, (1.8, 27.0))
+
+
+def test_real_step_is_kept(monkeypatch):
+    step = 0.604
+    calls = fake_solver(monkeypatch, {"continued": step, "middle": 0.602, "halves": step, "transient": step})
+    point = continue_from()
+    assert point.jumped and point.retried
+    assert point.values["vref"] == pytest.approx(step)
+    assert calls == ["continued", "middle", "halves", "transient"]
+
+
+def test_real_step_is_counted(monkeypatch):
+    fake_solver(monkeypatch, {"continued": 0.604, "middle": 0.602, "halves": 0.60404, "transient": 0.60397})
+    tally = trim_bench.Tally()
+    points, nodes = trim_bench.walk(None, {}, 16, [(1.8, 39.5)], {"vref": 0.6}, 0.6, "s0_up", (1.8, 27.0), tally)
+    assert (tally.jumps, tally.retries, tally.fallbacks) == (1, 1, 0)
+    assert points[0][1]["vref"] == pytest.approx(0.604)
+    temperature = np.array([-40.0, 27.0, 85.0])
+    curve = trim_bench.Curve(temperature, np.array([0.6, 0.6, 0.604]), np.full(3, 2e-6), np.full(3, 30e-6))
+    result = trim_bench.TrimResult(np.linspace(0.57, 0.632, 32), 16, {1.8: curve}, tally)
+    assert "jump_points = 1" in trim_bench.trim_figures(result, 1.8)
+
+
+@pytest.mark.parametrize("levels", [
+    {"continued": 0.604, "middle": 0.602, "halves": 0.604, "transient": 0.6045},
+    {"continued": 0.604, "middle": 0.602, "halves": 0.596, "transient": 0.604},
+])
+def test_disagreeing_step_fails(monkeypatch, levels):
+    fake_solver(monkeypatch, levels)
+    with pytest.raises(trim_bench.TrimError, match="differ"):
+        continue_from()
+
+
+def test_step_with_a_failed_try_fails(monkeypatch):
+    fake_solver(monkeypatch, {"continued": 0.604, "middle": 0.602, "halves": 0.604, "transient": 0.604},
+                fail=("transient",))
+    with pytest.raises(trim_bench.TrimError, match="no point"):
+        continue_from()
+
+
+def test_first_try_within_the_jump_limit_gives_the_point(monkeypatch):
+    calls = fake_solver(monkeypatch, {"continued": 0.604, "middle": 0.601, "halves": 0.6012, "transient": 0.604})
+    point = continue_from()
+    assert not point.jumped and point.retried
+    assert point.values["vref"] == pytest.approx(0.6012)
+    assert calls == ["continued", "middle", "halves"]

@@ -1,5 +1,6 @@
-* ota alone: differential DC gain and offset at the balance point
+* ota alone: differential DC gain and offset at the core's tap level
 .include netlist/ota.spice
+.include netlist/bgr_core.spice
 
 * differential input held at -vspan/2 until t_hold, ramped to +vspan/2 and back
 * The output lags the ramp through the compensation, so the offset is the
@@ -14,12 +15,24 @@ Rsupply vsupply vdd 10
 XMbank y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Ibank y 0 2u
 
-* core taps near 0.5 V through their 10 kOhm source resistance
-Vcm cm 0 0.5
-Vdp tapp cm pwl(0 {-vspan/4} {t_hold} {-vspan/4} {t_hold+t_ramp} {vspan/4} {t_hold+2*t_ramp} {-vspan/4})
-Vdn tapn cm pwl(0 {vspan/4} {t_hold} {vspan/4} {t_hold+t_ramp} {-vspan/4} {t_hold+2*t_ramp} {vspan/4})
-Rinp tapp inp 10k
-Rinn tapn inn 10k
+* core at its balance, as the OTA holds it in the circuit
+* The servo integrates na - nb into equal branch currents (1 uA per V of
+* servo), so the operating point has na equal to nb and the taps sit at the
+* corner's level. The nodeset keeps it off the zero-current state.
+Xcore na nb sa sb 0 bgr_core
+Gservo 0 servo na nb 1m
+Cservo servo 0 1n
+Rservo servo 0 1T
+Gna 0 na servo 0 1u
+Gnb 0 nb servo 0 1u
+.nodeset v(servo)=2
+
+* differential ramp about the taps' common mode, in series with each tap
+* The OTA sees the taps' own source resistance, 148 kOhm at sa and 170 kOhm
+* at sb at tt.
+Vramp ramp 0 pwl(0 {-vspan/2} {t_hold} {-vspan/2} {t_hold+t_ramp} {vspan/2} {t_hold+2*t_ramp} {-vspan/2})
+Bdp inp sa V = (v(sb) - v(sa))/2 + v(ramp)/2
+Bdn inn sb V = (v(sa) - v(sb))/2 - v(ramp)/2
 
 * next stage: MNIN of the mirror with its source resistor, drain held by
 * its cascode
@@ -33,12 +46,12 @@ Xdut vdd 0 y inp inn out ota
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(tapp) v(tapn) v(out) v(xdut.da) v(xdut.tail) v(vdd)
+save v(inp) v(inn) v(out) v(xdut.da) v(xdut.tail) v(vdd) v(na) v(nb) v(sa) v(sb) v(servo)
 tran 2u $&t_end
 
 * operating point before the ramp
-* The res_xhigh_po bodies can settle on a false point, so the tail and the
-* diode node must sit in their windows.
+* The res_xhigh_po bodies can settle on a false point, so the tail, the
+* diode node and the core must sit in their windows.
 let tail_start = -1
 let da_start = -1
 meas tran tail_start find v(xdut.tail) at=$&t_hold
@@ -47,9 +60,29 @@ if (tail_start < 0.3) | (tail_start > 1.98) | (da_start < 0.2) | (da_start > 1.0
   echo "ota operating point out of its window: tail $&tail_start da $&da_start"
   quit 1
 end
+let core_ua = -1
+let na_start = -1
+let branch_gap = 1
+let tap_start = -1
+let tap_end = -1
+meas tran core_ua find v(servo) at=$&t_hold
+meas tran na_start find v(na) at=$&t_hold
+let gap_vector = abs(v(na) - v(nb))
+let tap_vector = (v(sa) + v(sb)) / 2
+meas tran branch_gap max gap_vector from=$&t_hold to=$&t_end
+meas tran tap_start find tap_vector at=$&t_hold
+meas tran tap_end find tap_vector at=$&t_end
+if (core_ua < 0.5) | (core_ua > 4) | (na_start < 0.4) | (na_start > 0.9) | (branch_gap > 10u)
+  echo "core not at its balance: $&core_ua uA, na $&na_start, largest na - nb $&branch_gap"
+  quit 1
+end
+if (tap_start < 0.2) | (tap_start > 0.8) | (abs(tap_end - tap_start) > 10u)
+  echo "tap level out of its window or moving: $&tap_start then $&tap_end"
+  quit 1
+end
 
 * crossings of out with the diode node, rising then falling
-let vd = v(tapp) - v(tapn)
+let vd = v(inp) - v(inn)
 let gap = v(out) - v(xdut.da)
 let t_up = -1
 let t_down = -1
@@ -95,8 +128,10 @@ end
 let gain_db = 20 * log10(gain)
 let offset_mv = 1000 * (vd_up + vd_down) / 2
 let out_mv = 1000 * (out_hi + out_lo) / 2
+let tap_mv = 1000 * tap_start
 print gain_db
 print offset_mv
 print out_mv
+print tap_mv
 .endc
 .end
