@@ -27,7 +27,9 @@ Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 lemtrimref
 set wr_vecnames
 set wr_singlescale
 save v(vref) v(iref) i(viref) v(xdut.xloops.na)
-tran 50n 210u
+* Every node starts at zero with the supply. The DC point at t=0 put nb at
+* -5 kV on one mismatch sample, a false point of the res_xhigh_po bodies.
+tran 50n 210u uic
 
 * checked point before the sweep
 meas tran vref_at find v(vref) at=59u

@@ -26,7 +26,12 @@ Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 lemtrimref
 set wr_vecnames
 set wr_singlescale
 save v(vref) i(viref) i(vsupply) v(xdut.xloops.xmirror.vx) v(xdut.xloops.xmirror.x) v(xdut.xloops.xmirror.d1) v(xdut.xloops.xmirror.d2) v(xdut.xloops.xmirror.dv) v(xdut.xloops.xmirror.di)
-tran 50n 100u
+* Every node starts at zero with the supply. The DC point at t=0 put nb at
+* -5 kV on one mismatch sample, a false point of the res_xhigh_po bodies.
+tran 50n 100u uic
 wrdata op.txt v(vref) i(viref) i(vsupply) v(xdut.xloops.xmirror.vx) v(xdut.xloops.xmirror.x) v(xdut.xloops.xmirror.d1) v(xdut.xloops.xmirror.d2) v(xdut.xloops.xmirror.dv) v(xdut.xloops.xmirror.di)
+
+* every device's saturation margin at the end, read by the post for the OTA
+show m : vds vdsat id w l > devices.txt
 .endc
 .end

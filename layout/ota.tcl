@@ -2,18 +2,18 @@
 # resistor bars and a MIM array on the output
 
 # Device sizes, from netlist/ota.spice
-set pair_w 30         ;# XMPA XMPB, w=120 as four fingers each
+set pair_w 15         ;# XMPA XMPB, w=60 as four fingers each
 set pair_l 10
 set tail_w 20         ;# XMPT
 set tail_l 15
 set load_w 6          ;# XMNA XMNB, w=12 as two fingers each
 set load_l 20
 set res_w 5.73        ;# every bar
-set rd_bar 108.6      ;# XRDA XRDB, l=217.2 as two bars each
+set rd_bar 217.2      ;# XRDA1 XRDA2 XRDB1 XRDB2, one bar each
 set rl_bar 70.95      ;# XRLA XRLB, l=141.9 as two bars each
-set cc_w 30           ;# XCCa .. XCCf, one unit each
+set cc_w 30           ;# XCCa .. XCCh, one unit each
 set cc_nx 2
-set cc_ny 3
+set cc_ny 4
 
 # placement
 set well_gap 1.6      ;# between the n-wells of the pair fingers
@@ -170,7 +170,7 @@ set edge_x -16.5
 
 
 # Input pair: two rows of four fingers between dummies, A B B A over
-# B A A B. Every finger has its own n-well, ring tied to its source.
+# B A A B. Every finger has its own n-well, its ring on vdd for body effect.
 set pair_half [expr {$pair_w / 2.0 + 0.92}]
 set pair_pitch [expr {$pair_l + 0.29 + 1.14 + 2 * 0.265 + $well_gap}]
 set pair_x0 [expr {2.0 + ($pair_l + 0.29 + 1.14) / 2.0 + 0.265}]
@@ -197,7 +197,7 @@ foreach {row y flip shift ch_gate} [list $top_row $p1_y 0 0.0 PT $bottom_row $p2
             continue
         }
         lassign [dict get $pair_nets $unit] gate source drain
-        tie $name [left $name]
+        drop PM vdd $x $D($name,ring)
         drop PM $source [left $name] $D($name,ds)
         drop PM $drain [right $name] $D($name,ds)
         drop $ch_gate $gate $x $D($name,gy)
@@ -214,12 +214,12 @@ drop PT y $tail_x $D(MPT,gy)
 
 
 # Resistors: the degeneration bars D A B B A D, then the load's bars
-# D A B B A D to the right, tops level. Each resistor is two bars in
-# series. The B bars are neighbours and are joined by a metal1 jumper, and
-# the outer A bars meet on a track above.
-set chRT_low [chan RT [expr {$chB_low - 1.6}] {vss srcb tail ra la}]
+# D A B B A D to the right, tops level. The degeneration of each side is
+# two bars in parallel, the load's two in series: its B bars are neighbours
+# joined by a metal1 jumper, and its outer A bars meet on a track above.
+set chRT_low [chan RT [expr {$chB_low - 1.6}] {vss tail la}]
 set bar_top [expr {$chRT_low - 1.0}]
-set chRB_low [chan RB [expr {$bar_top - $rd_bar - 6.16 - 2.0}] {tail srca vss dar outr}]
+set chRB_low [chan RB [expr {$bar_top - $rd_bar - 6.16 - 2.0}] {srca srcb vss dar outr}]
 
 proc bars {tag x0 length nets jumper} {
     global bar_pitch res_w bar_top
@@ -232,13 +232,14 @@ proc bars {tag x0 length nets jumper} {
         if {$top ne "jumper"} {drop RT $top $x [expr {$y + $pad}]}
         if {$bottom ne "jumper"} {drop RB $bottom $x [expr {$y - $pad}]}
     }
+    if {$jumper eq "none"} return
     set yj [expr {$jumper eq "top" ? $y + $pad : $y - $pad}]
     rect m1 [expr {$x0 + 2 * $bar_pitch - 2.845}] [expr {$yj - 1.02}] \
         [expr {$x0 + 3 * $bar_pitch + 2.845}] [expr {$yj + 1.02}]
 }
 
 set rd_x0 [expr {2.0 + $res_w / 2.0}]
-bars RD $rd_x0 $rd_bar {0 vss vss 1 ra tail 2 tail jumper 3 srcb jumper 4 ra srca 5 vss vss} bottom
+bars RD $rd_x0 $rd_bar {0 vss vss 1 tail srca 2 tail srcb 3 tail srcb 4 tail srca 5 vss vss} none
 set rl_x0 [expr {$rd_x0 + 5 * $bar_pitch + $res_w + 3.0}]
 bars RL $rl_x0 $rl_bar {0 vss vss 1 la dar 2 jumper outr 3 jumper vss 4 la vss 5 vss vss} top
 
@@ -318,9 +319,9 @@ foreach {row y flip shift} [list $top_load $l1_y 0 0.0 $bottom_load $l2_y 1 $row
 # Risers, then every track
 riser inp [dict get $rise_x inp] {PT PB}
 riser inn [dict get $rise_x inn] {PT PB}
-riser srcb [dict get $rise_x srcb] {PM RT}
+riser srcb [dict get $rise_x srcb] {PM RB}
 riser srca [dict get $rise_x srca] {PM RB}
-riser tail [dict get $rise_x tail] {PM RT RB}
+riser tail [dict get $rise_x tail] {PM RT}
 riser da [dict get $rise_x da] {PM LM}
 riser out [dict get $rise_x out] {PM LM}
 riser dar [dict get $rise_x dar] {RB LM}

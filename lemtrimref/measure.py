@@ -112,6 +112,56 @@ def read_values(path):
     return values
 
 
+def read_show(path):
+    """Device parameters from ngspice's 'show' output, as a list of (instance path, parameters).
+
+    show prints devices three to a block, with a 'device' line, a 'model' line and one line a
+    parameter. It cuts names at 21 characters, so the model line, which starts with the instance
+    path and a colon, names the device where the path fits, and two devices can share a name.
+    """
+    devices, block, width = [], None, 0
+    for line_number, line in enumerate(_read_lines(path), start=1):
+        fields = line.split()
+        if not fields or fields[0].endswith(":"):
+            continue
+        if fields[0] == "device":
+            block, width = None, len(fields) - 1
+            continue
+        if fields[0] == "model":
+            if len(fields) - 1 != width:
+                raise MeasurementError(f"{path}, line {line_number}: {len(fields) - 1} models under {width} devices")
+            block = [(field.split(":")[0], {}) for field in fields[1:]]
+            devices += block
+            continue
+        if block is None or len(fields) != len(block) + 1:
+            raise MeasurementError(f"{path}, line {line_number}: cannot read '{line.strip()[:60]}'")
+        for (_, values), text in zip(block, fields[1:]):
+            values[fields[0]] = _number(text, path, line_number)
+    if not devices:
+        raise MeasurementError(f"{path} holds no device")
+    return devices
+
+
+def saturation_margin(devices, scope, idle=1e-9):
+    """The smallest |vds| - |vdsat| among the devices under scope that carry current, and that device.
+
+    devices is a list of (instance path, parameters). A device with less than idle amperes is a
+    dummy with its terminals tied and is left out.
+    """
+    margins = []
+    for name, values in devices:
+        if not name.startswith(scope):
+            continue
+        missing = {"vds", "vdsat", "id"} - set(values)
+        if missing:
+            raise MeasurementError(f"device {name} has no {', '.join(sorted(missing))}")
+        if abs(values["id"]) >= idle:
+            margins.append((abs(values["vds"]) - abs(values["vdsat"]), name, values))
+    if not margins:
+        raise MeasurementError(f"no device under {scope} carries {idle:g} A or more")
+    return min(margins, key=lambda item: item[0])
+
+
 def check_operating_point(values, windows=OPERATING_WINDOWS):
     """Raise unless every windowed value is present and inside its window."""
     faults = []

@@ -17,6 +17,8 @@ from lemtrimref.measure import (
     phase_margin_deg,
     psrr_db,
     read_loop_gain,
+    read_show,
+    saturation_margin,
     read_values,
     read_wrdata,
     settle_time,
@@ -32,6 +34,7 @@ SETTLE_BAND = 0.01
 OUTPUT_LOOPS = ("c1", "c2", "cv", "ci")
 MIRROR = "v(xdut.xloops.xmirror."
 BANK_DRAINS = ("x", "d1", "d2", "dv", "di")
+OTA = "xdut.xloops.xota."
 
 
 def run_folder():
@@ -80,6 +83,13 @@ def op_figures(folder, args):
         offsets[drain] = (level - vx) * 1e3
         figures[f"drain_{drain}_mv"] = offsets[drain]
     figures["drain_offset_mv"] = max(abs(offset) for offset in offsets.values())
+
+    # every OTA device that carries current, at the end of the transient
+    devices = read_show(folder / "devices.txt")
+    margin, device, values = saturation_margin(devices, OTA)
+    print(f"smallest OTA saturation margin at {device}: vds {values['vds']:.4g} V, vdsat {values['vdsat']:.4g} V, "
+          f"w {values.get('w', math.nan) * 1e6:.3g} um, l {values.get('l', math.nan) * 1e6:.3g} um", file=sys.stderr)
+    figures["ota_sat_margin_mv"] = margin * 1e3
     return figures
 
 

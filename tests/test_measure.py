@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lemtrimref import measure
 from lemtrimref.measure import (
     OPERATING_WINDOWS,
     MeasurementError,
@@ -509,3 +510,62 @@ def test_change_rejects():
         change_pct(sweep, np.ones(91), x_ref=1.5)
     with pytest.raises(MeasurementError, match="zero"):
         change_pct(sweep, sweep - 0.5)
+
+
+# Saturation margin from ngspice's show output
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_read_show_names_devices_by_their_model_line():
+    devices = measure.read_show(CASES / "show_devices.txt")
+    assert [name for name, _ in devices] == ["xdut.xloops.xota.x16", "xdut.xloops.xota.x15",
+                                             "xdut.xloops.xota.x14", "xdut.xloops.xmirror.x"]
+    assert devices[1][1]["vds"] == pytest.approx(-0.3)
+    assert devices[0][1]["w"] == pytest.approx(12e-6)
+
+
+def test_saturation_margin_takes_the_smallest_and_skips_dummies():
+    devices = measure.read_show(CASES / "show_devices.txt")
+    margin, name, _ = measure.saturation_margin(devices, "xdut.xloops.xota.")
+    # x15: 0.30 - 0.08; x16: 0.52 - 0.121; x14 carries no current; the mirror is out of scope
+    assert name == "xdut.xloops.xota.x15"
+    assert margin == pytest.approx(0.22)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_saturation_margin_in_both_orders(order):
+    devices = [("a.x1", {"vds": 0.40, "vdsat": 0.10, "id": 1e-6}), ("a.x2", {"vds": -0.15, "vdsat": -0.11, "id": -1e-6})]
+    margin, name, _ = measure.saturation_margin(devices[::order], "a.")
+    assert (margin, name) == (pytest.approx(0.04), "a.x2")
+
+
+def test_saturation_margin_needs_a_device_with_current():
+    with pytest.raises(MeasurementError):
+        measure.saturation_margin([("a.x1", {"vds": 0.0, "vdsat": 0.05, "id": 0.0})], "a.")
+    with pytest.raises(MeasurementError):
+        measure.saturation_margin([("b.x1", {"vds": 0.3, "vdsat": 0.1, "id": 1e-6})], "a.")
+
+
+def test_saturation_margin_needs_every_parameter():
+    with pytest.raises(MeasurementError):
+        measure.saturation_margin([("a.x1", {"vds": 0.3, "id": 1e-6})], "a.")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "     device m.a m.b\n      model a: b:\n        vds 0.1\n",
+    "     device m.a\n      model a:\n        vds zero\n",
+    "        vds 0.1 0.2\n",
+    "     device m.a m.b\n      model a:\n",
+])
+def test_read_show_rejects_garbled_output(tmp_path, text):
+    path = tmp_path / "devices.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        measure.read_show(path)
+
+
+def test_read_show_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_show(tmp_path / "none.txt")
