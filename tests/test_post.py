@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -36,6 +37,9 @@ def run_post(capsys, *argv):
 DRAIN_OFFSETS_MV = {"x": 0.4, "d1": -1.2, "d2": 0.7, "dv": 0.1, "di": -0.3}
 
 
+CASES = Path(__file__).parent / "cases"
+
+
 def op_files(folder, write_wrdata, vref_drift=0.0, drain_offsets_mv=DRAIN_OFFSETS_MV):
     time = np.linspace(0, 100e-6, 2001)
     settle = np.exp(-time / 3e-6)
@@ -49,6 +53,7 @@ def op_files(folder, write_wrdata, vref_drift=0.0, drain_offsets_mv=DRAIN_OFFSET
     for drain, offset in drain_offsets_mv.items():
         vectors[f"v(xdut.xloops.xmirror.{drain})"] = vx + offset * 1e-3 * (1 - settle)
     write_wrdata(folder / "op.txt", "time", time, vectors)
+    shutil.copy(CASES / "show_devices.txt", folder / "devices.txt")
 
 
 def psrr_files(folder, write_wrdata, write_values, point):
@@ -148,7 +153,7 @@ def test_op(bench, capsys):
     bench("op")
     code, figures, _ = run_post(capsys, "op")
     assert code == 0
-    expected = {"vref_mv": 598.5, "iref_ua": 2.02, "idd_ua": 33.4, "drain_offset_mv": 1.2}
+    expected = {"vref_mv": 598.5, "iref_ua": 2.02, "idd_ua": 33.4, "drain_offset_mv": 1.2, "ota_sat_margin_mv": 220.0}
     expected.update({f"drain_{drain}_mv": offset for drain, offset in DRAIN_OFFSETS_MV.items()})
     assert figures == pytest.approx(expected, rel=1e-6, abs=1e-9)
 
@@ -163,6 +168,13 @@ def test_op_worst_drain(folder, capsys, write_wrdata, offsets, worst):
     code, figures, _ = run_post(capsys, "op")
     assert code == 0
     assert figures["drain_offset_mv"] == pytest.approx(worst, rel=1e-6)
+
+
+def test_op_without_device_table_fails(bench, capsys):
+    folder = bench("op")
+    (folder / "devices.txt").unlink()
+    code, _, _ = run_post(capsys, "op")
+    assert code != 0
 
 
 def test_psrr(bench, capsys):
