@@ -11,7 +11,7 @@ set load_l 20
 set res_w 5.73        ;# every bar
 set rd_bar 217.2      ;# XRDA1 XRDA2 XRDB1 XRDB2, one bar each
 set rl_bar 70.95      ;# XRLA XRLB, l=141.9 as two bars each
-set cc_w 30           ;# XCCa .. XCCh, one unit each
+set cc_w 28           ;# XCCa .. XCCh, one unit each
 set cc_nx 2
 set cc_ny 4
 

@@ -32,16 +32,17 @@ XRLA dar vss vss sky130_fd_pr__res_xhigh_po_5p73 l=141.9   ; 50 kOhm
 XMNB out da outr vss sky130_fd_pr__nfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRLB outr vss vss sky130_fd_pr__res_xhigh_po_5p73 l=141.9
 
-* compensation on the output, eight 30 um MIM units, about 15 pF
-* The lower degeneration raises the loop's crossing, and 15 pF brings it
-* back near 45 kHz with 55 to 65 degrees.
-XCCa out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCb out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCc out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCd out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCe out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCg out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCh out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* compensation on the output, eight 28 um MIM units, about 12.8 pF
+* The lower degeneration raises the loop's crossing. 15 pF held more phase
+* margin but slowed the start-up at slow_cold to 20 us, and 11 pF left
+* 49 degrees at fast_hot.
+XCCa out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCCb out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCCc out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCCd out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCCe out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCCf out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCCg out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCCh out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 .ends ota
