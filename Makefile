@@ -34,12 +34,21 @@ layout:
 		test -s build/mag/$$cell.mag || { echo "layout: $$script wrote no build/mag/$$cell.mag"; tail -20 build/mag/$$cell.log; exit 1; }; \
 	done
 
-# trim curves and the model's draws for the datasheet, then its plots from the last signoff run
-datasheet-runs: deps
-	@for corner in $(CORNERS); do \
-		signoff sim signoff/lemtrimref.toml trim --corner $$corner --samples 0 -j 1 --out build/datasheet/trim.$$corner || exit 1; \
-	done
-	signoff sim signoff/lemtrimref.toml model --corner tt -j 1 --out build/datasheet/model.tt
+# runs for the datasheet's tables and plots, one core each, so make -j2 runs two at once
+DATASHEET_TRIM := $(addprefix build/datasheet/trim.,$(CORNERS))
+DATASHEET_SILICON := $(addprefix build/datasheet/silicon.,$(CORNERS))
+.PHONY: $(DATASHEET_TRIM) $(DATASHEET_SILICON) build/datasheet/model.tt
+
+datasheet-runs: $(DATASHEET_TRIM) $(DATASHEET_SILICON) build/datasheet/model.tt
+
+$(DATASHEET_TRIM): build/datasheet/trim.%: deps
+	signoff sim signoff/lemtrimref.toml trim --corner $* --samples 0 -j 1 --out $@
+
+$(DATASHEET_SILICON): build/datasheet/silicon.%: deps
+	signoff sim signoff/lemtrimref.toml silicon --corner $* --samples 0 -j 1 --out $@
+
+build/datasheet/model.tt: deps
+	signoff sim signoff/lemtrimref.toml model --corner tt -j 1 --out $@
 
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy matplotlib

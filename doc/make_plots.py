@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Typical curves for doc/datasheet.md, drawn from the signoff run folders."""
+"""Typical curves for doc/datasheet.md, drawn from the signoff run folders (all, or the plots named)."""
 
 import csv
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -27,9 +28,12 @@ RECORD = Path("build/signoff/lemtrimref/spec")
 RECORD_NAME = "signoff run at 20476e0"
 TRIM_RUNS = Path("build/datasheet")
 PLOTS = Path("doc/plots")
+LIMITS = Path("signoff/lemtrimref.limits.toml")
 
+# The run of record has three corners; the datasheet runs add fs_hot.
 CORNERS = ("tt", "slow_cold", "fast_hot")
-COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
+RUN_CORNERS = (*CORNERS, "fs_hot")
+COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red", "fs_hot": "tab:purple"}
 SUPPLY_STYLES = {1.62: "--", 1.8: "-", 1.98: ":"}
 
 # 800 x 500 pixels
@@ -79,8 +83,21 @@ def record_file(bench, corner):
     return RECORD / bench / corner / f"{bench}.txt"
 
 
-def trim_file(corner, name):
-    return TRIM_RUNS / f"trim.{corner}" / "spec" / "trim" / corner / name
+def trim_file(corner, name, bench="trim"):
+    return TRIM_RUNS / f"{bench}.{corner}" / "spec" / bench / corner / name
+
+
+def corner_supplies():
+    try:
+        with open(LIMITS, "rb") as handle:
+            corners = tomllib.load(handle)["corner"]
+        supplies = {corner["name"]: float(corner["vdd"]) for corner in corners}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise PlotError(f"cannot read the corners' supplies from {LIMITS}: {error}") from None
+    missing = [corner for corner in RUN_CORNERS if corner not in supplies]
+    if missing:
+        raise PlotError(f"{LIMITS} has no corner {', '.join(missing)}")
+    return supplies
 
 
 # Figures
@@ -104,7 +121,7 @@ def vref_temperature():
     fig, axes = figure("Vref against temperature after the 27 C trim (trimmed, extracted core, OTA and mirror)",
                        "signoff sim trim --samples 0, build/datasheet/trim.CORNER")
     handles = []
-    for corner in CORNERS:
+    for corner in RUN_CORNERS:
         codes, by_code = table(trim_file(corner, "codes.csv"), "code", "vref_mv")
         code = int(codes[np.argmin(np.abs(by_code - 600.0))])
         supply, temperature, vref = table(trim_file(corner, "curves.csv"), "supply_v", "temp_c", "vref_mv")
@@ -127,6 +144,38 @@ def vref_temperature():
     axes.set_xlim(-40, 85)
     axes.legend(handles=handles, fontsize=8, ncol=3, loc="lower center")
     save(fig, "vref_temperature.png")
+
+
+def iref_temperature():
+    supplies = corner_supplies()
+    fig, (current, supply_current) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    fig.suptitle("iref and supply current at the corner's supply after the 27 C trim (trimmed)\n"
+                 "signoff sim trim and silicon --samples 0, build/datasheet/trim.CORNER and silicon.CORNER",
+                 fontsize=10)
+    for corner in RUN_CORNERS:
+        for bench, style in (("silicon", "-"), ("trim", "--")):
+            path = trim_file(corner, "curves.csv", bench)
+            supply, temperature, iref, idd = table(path, "supply_v", "temp_c", "iref_ua", "idd_ua")
+            chosen = np.isclose(supply, supplies[corner])
+            if not chosen.any():
+                raise PlotError(f"{path}: no curve at {supplies[corner]:g} V")
+            order = np.argsort(temperature[chosen])
+            for axes, values in ((current, iref), (supply_current, idd)):
+                axes.plot(temperature[chosen][order], values[chosen][order], style, marker=".", markersize=3,
+                          color=COLOURS[corner])
+
+    handles = [Line2D([], [], color=COLOURS[corner], label=f"{corner}, {supplies[corner]:g} V")
+               for corner in RUN_CORNERS]
+    handles += [Line2D([], [], color="grey", linestyle="-", label="silicon view"),
+                Line2D([], [], color="grey", linestyle="--", label="simulated")]
+    current.set_ylabel("iref (uA)")
+    supply_current.set_ylabel("supply current (uA)")
+    for axes in (current, supply_current):
+        axes.set_xlabel("temperature (C)")
+        axes.set_xlim(-40, 85)
+        axes.grid(True, alpha=0.3)
+    current.legend(handles=handles, fontsize=8, loc="upper left")
+    save(fig, "iref_temperature.png")
 
 
 def vref_code():
@@ -238,12 +287,20 @@ def model_histogram():
     save(fig, "model_trimmed_error.png")
 
 
-def main():
+PLOT_FUNCTIONS = (vref_temperature, iref_temperature, vref_code, psrr, noise, startup, iref, model_histogram)
+
+
+def main(names):
     os.chdir(ROOT)
     PLOTS.mkdir(parents=True, exist_ok=True)
+    plots = {plot.__name__: plot for plot in PLOT_FUNCTIONS}
+    unknown = [name for name in names if name not in plots]
+    if unknown:
+        print(f"make_plots: no plot {', '.join(unknown)} (plots: {', '.join(plots)})", file=sys.stderr)
+        return 2
     try:
-        for plot in (vref_temperature, vref_code, psrr, noise, startup, iref, model_histogram):
-            plot()
+        for name in names or plots:
+            plots[name]()
     except PlotError as error:
         print(f"make_plots: {error}", file=sys.stderr)
         return 1
@@ -251,4 +308,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

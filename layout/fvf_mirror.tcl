@@ -31,7 +31,7 @@ set rx_bar 41.61     ;# XRX, l=416.1 as ten bars
 set rx_bars 10
 set rb_bar 35.45     ;# XRB, l=283.6 as eight bars
 set rb_bars 8
-set rlin_bar 47.3    ;# XRLIN, l=94.6 as two bars
+set rlin_bar 70.95   ;# XRLIN, l=141.9 as two bars
 set rlin_bars 2
 
 # start from an empty cell even if an old fvf_mirror.mag is on the path

@@ -10,8 +10,8 @@ set load_w 6          ;# XMNA XMNB, w=12 as two fingers each
 set load_l 20
 set res_w 5.73        ;# every bar
 set rd_bar 217.2      ;# XRDA1 XRDA2 XRDB1 XRDB2, one bar each
-set rl_bar 70.95      ;# XRLA XRLB, l=141.9 as two bars each
-set cc_w 28           ;# XCCa .. XCCh, one unit each
+set rl_bar 106.425    ;# XRLA XRLB, l=212.85 as two bars each
+set cc_w 26           ;# XCCa .. XCCh, one unit each
 set cc_nx 2
 set cc_ny 4
 

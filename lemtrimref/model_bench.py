@@ -108,11 +108,13 @@ def geometry(root):
         "base": list(bars(trim, "xbase").values()),
         "segments": pick(trim, *(f"xseg{code}" for code in model.CODES)),
         "pair": pick(ota, "XMPA", "XMPB"),
-        "degeneration": pick(ota, "XRDA", "XRDB"),
+        "degeneration": [list(bars(ota, "XRDA").values()), list(bars(ota, "XRDB").values())],
         "load": pick(ota, "XMNA", "XMNB"),
         "load_resistor": pick(ota, "XRLA", "XRLB"),
         "bank": pick(mirror, "XMP1", "XMP2", "XMPVa", "XMPVb"),
     }
+    if not all(layout["degeneration"]):
+        raise ModelBenchError("the schematics hold no XRDA or no XRDB bars")
     for name in ("shunt_a_above", "shunt_a_below", "shunt_b_above", "shunt_b_below", "base"):
         if not layout[name]:
             raise ModelBenchError(f"no {name.replace('_', ' ')} bars found in the schematics")
@@ -265,14 +267,20 @@ def devices_deck(header, layout, supply):
     """OTA half circuits, each as a diode, for their gm at the working current."""
     pair, degeneration = layout["pair"][0], layout["degeneration"][0]
     load, load_resistor = layout["load"][0], layout["load_resistor"][0]
+    wells = {"vdd": "vdd", pair["nodes"][2]: "ps"}
+    if pair["nodes"][3] not in wells:
+        raise ModelBenchError(f"the pair's body is on {pair['nodes'][3]}, neither vdd nor its source")
+    well = wells[pair["nodes"][3]]
+    bars = "\n".join(instance_line(f"XRD{number}", ["vdd", "ps", "0"], device)
+                     for number, device in enumerate(degeneration))
     body = unrolled("option temp={temp}\ndc Iunit 1u 3.5u 0.05u\nwrdata devices_{index}.txt v(pd) v(ld)")
     return HEAD.format(title="OTA and bank devices", header=header, cells="") + f"""
 Vsupply vdd 0 dc {supply}
 Iunit 0 mu dc 2u
 Vmu mu 0 0
 * pair half with its degeneration, each half carrying half the tail
-{instance_line("XRD", ["vdd", "ps", "0"], degeneration)}
-{instance_line("XMP", ["pd", "pd", "ps", "ps"], pair)}
+{bars}
+{instance_line("XMP", ["pd", "pd", "ps", well], pair)}
 Fp pd 0 Vmu 0.5
 * load half over its source resistor
 Fl 0 ld Vmu 0.5
@@ -578,7 +586,13 @@ def draw_mismatch(rng, count, layout, kit, gains, r3_nominal, unit_current, ther
 
     pair = [threshold(device, kit["pfet_lvt"]) for device in layout["pair"]]
     load = [threshold(device, kit["nfet_lvt"]) for device in layout["load"]]
-    degeneration = [bar(device) for device in layout["degeneration"]]
+    def parallel(devices):
+        """Value of bars in parallel and its relative error, each bar weighted by its share of the current."""
+        conductance = [1 / ohms(device, kit) for device in devices]
+        total = sum(conductance)
+        return 1 / total, sum(share / total * bar(device) for share, device in zip(conductance, devices))
+
+    degeneration = [parallel(devices) for devices in layout["degeneration"]]
     load_resistor = [bar(device) for device in layout["load_resistor"]]
     bank = [threshold(device, kit["pfet_lvt"]) for device in layout["bank"]]
     above_a = np.mean([bar(device) for device in layout["shunt_a_above"]], axis=0)
@@ -612,8 +626,8 @@ def draw_mismatch(rng, count, layout, kit, gains, r3_nominal, unit_current, ther
         sources = {
             "ota_pair": pair[0] - pair[1],
             "ota_load": ratio * (load[1] - load[0]),
-            "ota_resistors": half * (ohms(layout["degeneration"][0], kit) * degeneration[0] -
-                                     ohms(layout["degeneration"][1], kit) * degeneration[1]) +
+            "ota_resistors": half * (degeneration[0][0] * degeneration[0][1] -
+                                     degeneration[1][0] * degeneration[1][1]) +
             ratio * half * (ohms(layout["load_resistor"][1], kit) * load_resistor[1] -
                             ohms(layout["load_resistor"][0], kit) * load_resistor[0]),
         }

@@ -11,10 +11,11 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# Gmin stepping after a singular-matrix warning is normal for this circuit, so
-# only messages that end an analysis count. Callers check every value.
+# Gmin stepping after a singular-matrix warning is normal for this circuit, and
+# ngspice goes on to source stepping when it fails, so only source stepping's
+# failure and messages that end an analysis count. Callers check every value.
 FAILURE = re.compile(r"(?i)\berror\b|could not find|aborted|timestep too small|no convergence|"
-                     r"iteration limit|gmin stepping failed\s*$(?<!dynamic gmin stepping failed)")
+                     r"iteration limit|source stepping failed")
 
 
 class SimulationError(Exception):

@@ -517,12 +517,7 @@ def main():
         result = trim_bench.trim_sweep(folder, circuit, SILICON_WINDOWS)
         noise = noise_density(folder, circuit, corner_supply, corner_temp)
 
-        with open(folder / "curves.csv", "w") as table:
-            table.write("supply_v,temp_c,vref_mv,iref_ua,idd_ua\n")
-            for supply, curve in result.curves.items():
-                table.writelines(f"{supply:g},{temp:g},{vref * 1e3:.4f},{iref * 1e6:.5f},{idd * 1e6:.4f}\n"
-                                 for temp, vref, iref, idd in zip(curve.temperature, curve.vref, curve.iref,
-                                                                  curve.idd))
+        trim_bench.write_curves(folder / "curves.csv", result.curves)
         iref = np.concatenate([curve.iref for curve in result.curves.values()])
         idd = np.concatenate([curve.idd for curve in result.curves.values()])
         if not (np.all(np.isfinite(iref)) and np.all(np.isfinite(idd))):

@@ -358,6 +358,19 @@ def trim_figures(result, corner_supply):
     return lines
 
 
+def write_curves(path, curves):
+    """curves.csv: every point of the sweep in mV and uA, by supply and then by rising temperature."""
+    for supply, curve in curves.items():
+        if not all(np.all(np.isfinite(values)) for values in (curve.vref, curve.iref, curve.idd)):
+            raise TrimError(f"a point of the sweep at {supply:g} V has no vref, iref or supply current")
+    with open(path, "w") as table:
+        table.write("supply_v,temp_c,vref_mv,iref_ua,idd_ua\n")
+        for supply, curve in curves.items():
+            table.writelines(f"{supply:g},{temp:g},{vref * 1e3:.4f},{iref * 1e6:.5f},{idd * 1e6:.4f}\n"
+                             for temp, vref, iref, idd in zip(curve.temperature, curve.vref, curve.iref,
+                                                              curve.idd))
+
+
 def main():
     root = Path.cwd()
     try:
@@ -372,11 +385,7 @@ def main():
     try:
         result = trim_sweep(folder, circuit)
         # curves for the datasheet's plots
-        with open(folder / "curves.csv", "w") as table:
-            table.write("supply_v,temp_c,vref_mv\n")
-            for supply, curve in result.curves.items():
-                table.writelines(f"{supply:g},{temp:g},{value * 1e3:.4f}\n"
-                                 for temp, value in zip(curve.temperature, curve.vref))
+        write_curves(folder / "curves.csv", result.curves)
         with open(folder / "codes.csv", "w") as table:
             table.write("code,vref_mv\n")
             table.writelines(f"{index},{value * 1e3:.4f}\n" for index, value in enumerate(result.by_code))

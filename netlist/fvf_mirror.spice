@@ -45,10 +45,10 @@ XMXC nbias y dx dx sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.
 XMBC ncas y db db sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * input, MNIN at the current density of the OTA load (1.5 uA against 1 uA at w=12)
-* Its source resistor is the load's 50 kOhm scaled to its current, so that
+* Its source resistor is the load's 75 kOhm scaled to its current, so that
 * ctl rests at the load's diode voltage.
 XMNIN nin ctl ninr vss sky130_fd_pr__nfet_01v8_lvt w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XRLIN ninr vss vss sky130_fd_pr__res_xhigh_po_5p73 l=94.6   ; 33 kOhm
+XRLIN ninr vss vss sky130_fd_pr__res_xhigh_po_5p73 l=141.9   ; 50 kOhm
 XMNC x ncas nin vss sky130_fd_pr__nfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * follower and its bias IB1, 0.5 uA

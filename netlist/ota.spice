@@ -24,25 +24,26 @@ XRDB2 tail srcb vss sky130_fd_pr__res_xhigh_po_5p73 l=217.2
 
 * load at the current density of MNIN, so that out rests at the diode voltage
 * The pair's degeneration multiplies the load's threshold mismatch by the
-* ratio of the load's gm to the pair's. Four times the old area halves that
-* term, and 50 kOhm under each device divides it by 1 + gm RL, about 1.6.
-* A longer load in series kept its density but put a pole near the crossing.
+* ratio of the load's gm to the pair's. Four times the first area halves that
+* term, and 75 kOhm under each device divides it by 1 + gm RL, about 2.1.
+* 100 kOhm cut it further but left the loop 29 dB at fs_hot, and a wider
+* load put its pole near the crossing.
 XMNA da da dar vss sky130_fd_pr__nfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRLA dar vss vss sky130_fd_pr__res_xhigh_po_5p73 l=141.9   ; 50 kOhm
+XRLA dar vss vss sky130_fd_pr__res_xhigh_po_5p73 l=212.85   ; 75 kOhm
 XMNB out da outr vss sky130_fd_pr__nfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRLB outr vss vss sky130_fd_pr__res_xhigh_po_5p73 l=141.9
+XRLB outr vss vss sky130_fd_pr__res_xhigh_po_5p73 l=212.85
 
-* compensation on the output, eight 28 um MIM units, about 12.8 pF
-* The lower degeneration raises the loop's crossing. 15 pF held more phase
-* margin but slowed the start-up at slow_cold to 20 us, and 11 pF left
-* 49 degrees at fast_hot.
-XCCa out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCCb out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCCc out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCCd out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCCe out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCCf out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCCg out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCCh out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* compensation on the output, eight 26 um MIM units, about 11 pF
+* The lower degeneration of the pair raises the loop's crossing, and the
+* larger resistor under MNIN lowers it again. 15 pF with 50 kOhm under the
+* load slowed the start-up at slow_cold to 20 us.
+XCCa out vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCCb out vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCCc out vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCCd out vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCCe out vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCCf out vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCCg out vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCCh out vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 .ends ota

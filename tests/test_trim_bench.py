@@ -128,3 +128,28 @@ def test_first_try_within_the_jump_limit_gives_the_point(monkeypatch):
     assert not point.jumped and point.retried
     assert point.values["vref"] == pytest.approx(0.6012)
     assert calls == ["continued", "middle", "halves"]
+
+
+def sweep_curves():
+    temperature = np.array([-40.0, 27.0, 85.0])
+    return {supply: trim_bench.Curve(temperature, np.array([0.5995, 0.6, 0.6005]),
+                                     np.array([1.99e-6, 2e-6, 2.01e-6]), supply * np.array([16e-6, 17e-6, 18e-6]))
+            for supply in (1.62, 1.8)}
+
+
+def test_curves_file_holds_every_point(tmp_path):
+    path = tmp_path / "curves.csv"
+    trim_bench.write_curves(path, sweep_curves())
+    lines = path.read_text().splitlines()
+    assert lines[0] == "supply_v,temp_c,vref_mv,iref_ua,idd_ua"
+    assert len(lines) == 7
+    assert lines[1] == "1.62,-40,599.5000,1.99000,25.9200"
+    assert lines[-1] == "1.8,85,600.5000,2.01000,32.4000"
+
+
+def test_curves_file_refuses_a_point_without_current(tmp_path):
+    curves = sweep_curves()
+    curves[1.8].idd[1] = np.nan
+    with pytest.raises(trim_bench.TrimError):
+        trim_bench.write_curves(tmp_path / "curves.csv", curves)
+    assert not (tmp_path / "curves.csv").exists()

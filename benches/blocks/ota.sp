@@ -38,7 +38,7 @@ Bdn inn sb V = (v(sa) - v(sb))/2 - v(ramp)/2
 * its cascode
 Vnin vdd nin 0.3
 XMNIN nin out ninr 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XRLIN ninr 0 0 sky130_fd_pr__res_xhigh_po_5p73 l=94.6
+XRLIN ninr 0 0 sky130_fd_pr__res_xhigh_po_5p73 l=141.9
 Cwire out 0 20f
 
 Xdut vdd 0 y inp inn out ota

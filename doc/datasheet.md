@@ -96,6 +96,38 @@ Unless the run column says otherwise, every figure comes from the run of record,
 
 Both noise figures leave out the thermal noise of every res_xhigh_po body, which ngspice does not model (design note "res_xhigh_po body in ngspice").
 
+### Reference current and supply current over temperature
+
+This table gives iref and the supply current over -40 to 85 C and 1.62 to 1.98 V at each corner's process and passives, fs_hot (fs, resistors and capacitors high) included. Each corner is first trimmed at 27 C and 1.8 V, and every corner chose code 16, so these are trimmed figures on nominal devices. The simulated columns show the kit as ngspice simulates it (trim bench). The silicon view columns come from the silicon bench, which gives every res_xhigh_po body the kit's temperature coefficient and thermal noise and keeps the body at its ngspice value at 27 C.
+
+| parameter | corner | simulated, min | simulated, max | silicon view, min | silicon view, max | unit | state |
+|---|---|---|---|---|---|---|---|
+| iref | tt | 1.994 | 2.001 | 1.693 | 2.312 | uA | trimmed, code 16, mixed |
+| iref | slow_cold | 1.735 | 1.741 | 1.461 | 2.033 | uA | trimmed, code 16, mixed |
+| iref | fast_hot | 2.346 | 2.353 | 2.008 | 2.692 | uA | trimmed, code 16, mixed |
+| iref | fs_hot | 1.736 | 1.742 | 1.461 | 2.033 | uA | trimmed, code 16, mixed |
+| supply current | tt | 29.4 | 30.8 | 25.0 | 35.6 | uA | trimmed, code 16, mixed |
+| supply current | slow_cold | 25.4 | 26.5 | 21.4 | 31.0 | uA | trimmed, code 16, mixed |
+| supply current | fast_hot | 34.9 | 36.6 | 29.8 | 41.9 | uA | trimmed, code 16, mixed |
+| supply current | fs_hot | 25.6 | 27.0 | 21.6 | 31.5 | uA | trimmed, code 16, mixed |
+
+The figures come from `make -j2 datasheet-runs` on 2026-12-25, run on the working tree of commit 370de60. The tree held uncommitted changes to the benches' curve writer, the Makefile, doc/make_plots.py, the tests and a design note, and none in netlist/, layout/ or signoff/. For each CORNER of tt, slow_cold, fast_hot and fs_hot the target runs
+
+```
+signoff sim signoff/lemtrimref.toml trim --corner CORNER --samples 0 -j 1 --out build/datasheet/trim.CORNER
+signoff sim signoff/lemtrimref.toml silicon --corner CORNER --samples 0 -j 1 --out build/datasheet/silicon.CORNER
+```
+
+and each figure is an extreme of curves.csv in build/datasheet/BENCH.CORNER/spec/BENCH/CORNER.
+
+![iref and supply current against temperature](plots/iref_temperature.png)
+
+The plot shows each corner at its own supply. slow_cold and fs_hot have the same resistors, so their iref curves lie on top of each other.
+
+In simulation iref stays within 0.4 % at every corner. The core current is a PTAT part plus a VEB part, each across a resistor, and we balanced the two with resistors that ngspice holds constant. ngspice builds every res_xhigh_po body as a behavioural resistor and drops its temperature coefficient (design note "res_xhigh_po body in ngspice"). In silicon the body falls by about 2470 ppm/C at tt and by 2320 to 2620 ppm/C over the corners (the silicon bench prints it as body_tc1), and the core current rises by the same fraction. iref therefore behaves like a roughly constant voltage across a res_xhigh_po resistor. At tt it runs from 1.69 uA at -40 C to 2.31 uA at 85 C, and both views agree at 27 C. vref is the same current times R3, a resistor of the same type, so there the coefficient cancels to first order. Only the shift of VEB with the changing current remains, and the box drift reads 45.6 to 47.3 ppm/C in the silicon view against 31.1 to 34.5 ppm/C simulated in these runs. The supply current stays between 14.6 and 15.6 times iref in both views, so it moves with iref by about the same fraction.
+
+A stage fed by iref should treat it as a current set by a res_xhigh_po resistor and not as a flat current. A bias network that needs a flat current must allow for +2500 ppm/C, which is about -15 % at -40 C and +16 % at 85 C around the 27 C value, on top of the corner spread of 1.74 to 2.35 uA at 27 C. For example, a 1:5 mirror into a 10 uA tail gives 8.5 to 11.6 uA at tt and 7.3 to 13.5 uA over the corners. A stage that turns iref back into a voltage across its own res_xhigh_po resistor cancels the coefficient, as vref does.
+
 ### Stability
 
 | parameter | conditions | min | typ | max | unit | limit | state | run |

@@ -25,8 +25,8 @@ The noise figures from .noise leave out every resistor body. At the vref pin the
 ## What the project does
 
 - R2/R1 is set midway rather than centred. R1's length gives a simulated slope of about -25 ppm/C, so that silicon, about 50 ppm/C more positive, lands near +25 ppm/C. The trim bench at tt and 1.8 V gave a least-squares slope of -29.5 ppm/C and a box drift of 36.6 ppm/C in the whole signoff run at commit 5f6bb1f, and a box drift of 31.6 ppm/C in the whole run at commit 20476e0, with the core, the OTA and the mirror extracted. Centring for the simulation alone would have left the whole 50 ppm/C to silicon.
-- The Python model applies the kit's body coefficient at each corner and reports the silicon drift estimate beside every simulated drift figure.
-- The model adds the thermal noise of each resistor body to the .noise figures.
+- The silicon bench (lemtrimref/silicon_bench.py) gives every res_xhigh_po body of the whole circuit the kit's coefficient and thermal noise at run time and runs the trim procedure and a .noise on it at every corner, with the rows drift_silicon, vref_trimmed_silicon and noise_silicon_1khz. Its one-resistor check runs in pytest (tests/test_silicon.py) and again at the start of every run. It replaced the Python model's silicon estimate, which restored the coefficient on R1, R2 and R3 only and read up to 30.6 ppm/C low (design note "Python model").
+- The model adds the thermal noise of the core's and the string's resistor bodies to its .noise figures.
 - The second trim field for the temperature slope is the first step after the specification is met, because it corrects this slope in silicon.
 - The deck stays in the project so that a change of kit or simulator that restores the coefficient is noticed.
 
