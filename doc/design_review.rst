@@ -14,7 +14,8 @@ hand from the kit's model cards. For the first review one of them also built
 the first plan as transistors in scratch space and simulated it at tt and at
 -40 and 85 C. That build is not kept, and its figures below serve only as
 evidence for a fault. Rows A1 to D5 come from the first review and S1 to S3
-from the second, and R1 to R7 from the review of the first circuit. The fix column describes the netlists as they stand now. In
+from the second, R1 to R7 from the review of the first circuit, and E1 to E6
+from the review of the extracted design. The fix column describes the netlists as they stand now. In
 the last column "now" marks a check that exists in the project.
 Each figure in the last column names the run that made it.
 
@@ -283,9 +284,10 @@ Each figure in the last column names the run that made it.
        pair's. Sample 17 lies beyond the trim's reach and misses by 7.44 mV
        at slow_cold.
      - misses a row (vref_trimmed_mismatch_corners)
-     - The load has four times its area (w=12 l=20) and 50 kOhm under each
-       device, MNIN the same degeneration scaled to its current, and the
-       degeneration resistors the core's 5.73 um width. A longer load in
+     - The load has four times its area (w=12 l=20) and a resistor under each
+       device (50 kOhm then, 75 kOhm since E1), MNIN the same degeneration
+       scaled to its current, and the degeneration resistors the core's
+       5.73 um width. A longer load in
        series cut the spread further but put a pole near the OTA loop's
        crossing (design note "OTA load, loop speed and start-up").
      - Now: trim bench on 20 samples at each corner. Whole run at commit
@@ -297,9 +299,11 @@ Each figure in the last column names the run that made it.
        1.62 V, so the supply enters at DC, and the OTA loop has only 30 to
        36 dB of gain.
      - misses a row (psrr)
-     - The pair sits in n-wells tied to its own sources, which lowers its VSG
-       by about 60 mV and keeps the tail saturated. The stability bench
-       prints the OTA loop's gain at 10 Hz and its crossing.
+     - The pair sat in n-wells tied to its own sources, which lowered its VSG
+       by about 60 mV and kept the tail saturated. Since E1 the wells are on
+       vdd and the degeneration is halved, which keeps the tail 101 mV in
+       saturation at slow_cold. The stability bench prints the OTA loop's
+       gain at 10 Hz and its crossing.
      - Now: psrr bench at every corner, 62.1, 58.9 and 58.0 dB on the
        extracted core (whole run at commit 20476e0). The loop's gain at
        10 Hz is 14.1 dB at fast_hot against 34.5 dB at tt, because the pair
@@ -352,6 +356,92 @@ Each figure in the last column names the run that made it.
        after R1 (design note "Noise contributors at 1 kHz"): 1876 and
        1199 nV/rtHz at tt on the schematics. The stretch row prints 1101 to
        1256 nV/rtHz on the extracted core.
+   * - E1
+     - At fs (slow nfets, fast pfets), 85 C, 1.98 V the OTA pair sits in
+       triode (VSD 53 to 55 mV against a VDSAT of about 0.1 V), because a
+       fast lvt pair over a slow load leaves it about 40 mV at a 0.378 V tap.
+       The loop gain at 10 Hz is below 0 dB, PSRR 38 dB, the start-up takes
+       35 us and the trim bench stops on a real step. At fast_hot the loop
+       has 14 dB. The signed-off corners never reached a skewed MOS corner.
+     - misses binding rows inside the specified range
+     - fs_hot joins the locked corners and every project row that lists
+       corners. The pair's n-wells go on vdd, whose body effect lifts the
+       pair's sources 0.22 V at fs_hot and 0.08 V at slow_cold. The pair is
+       w=60 l=10 a side, half the former area, so that the wells' coupling
+       into the taps keeps PSRR above 55 dB. The degeneration is 38 kOhm a
+       side for tail headroom at slow_cold, the load sits over 75 kOhm and
+       MNIN over 50 kOhm for the offset, and 11 pF compensates (design note
+       "OTA at every corner", with its attempts).
+     - Now: project rows ota_loop_gain (at least 30 dB, stability bench) and
+       ota_saturation (at least 50 mV, op bench, whose log names the device)
+       at every corner. In the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-25: loop gain 36.6, 36.9, 34.9 and
+       32.0 dB at tt, slow_cold, fast_hot and fs_hot (40 dB not reached,
+       listed), smallest margin 412, 101, 247 and 165 mV, PSRR 69.4, 58.7,
+       74.5 and 68.4 dB, start-up 16.4, 16.4, 8.7 and 18.1 us, every locked
+       row met at fs_hot. What R1 won is partly lost: the untrimmed sigma of
+       the 20 samples at tt is 8.05 mV against 7.6, and the worst trimmed
+       sample is 3.82, 4.25, 5.65 and 4.18 mV against 4.5 (the locked 6 mV is
+       met). Both are listed. The noise on the silicon bench at tt is 1367
+       nV/rtHz against 1538 before.
+   * - E2
+     - ngspice builds the res_xhigh_po body as a behavioural resistor and
+       drops its temperature coefficient and thermal noise. With both put
+       back in every resistor the b1222be design drifted 48.5, 47.9 and
+       85.2 ppm/C, and the model's silicon estimate, which restored R1, R2
+       and R3 only, read up to 30.6 ppm/C low.
+     - misses the drift row in silicon, noise understated
+     - The command bench silicon (lemtrimref/silicon_bench.py) writes at run
+       time a renamed copy of the kit's resistor cells with the body's
+       coefficient, re-expanded about 27 C, and a noise-only branch of
+       4kT/R(T), renames every instance of the netlist it is given, and runs
+       the trim sweep and a .noise at every corner. It replaces the model's
+       silicon estimate and its rows (design note "Python model").
+     - Now: tests/test_silicon.py, the one-resistor check against the kit
+       (27 C value, body ratios at -40 and 85 C, noise at -40 and 85 C),
+       which the bench also runs at the start of every run. Rows
+       drift_silicon and vref_trimmed_silicon at every corner and the
+       stretch row noise_silicon_1khz. In the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-25: 46.0, 47.6, 46.2 and
+       46.9 ppm/C, 2.64, 2.44, 2.83 and 2.18 mV, and 1367, 1438, 1331 and
+       1332 nV/rtHz (stretch, missed and listed). The re-biased OTA took the
+       silicon drift at fast_hot from 85.2 to 46.2 ppm/C.
+   * - E3
+     - iref is flat in simulation but runs about +2500 ppm/C in silicon
+       (1.46 to 2.71 uA over the corners), and the datasheet showed neither.
+     - integration risk
+     - The silicon bench prints the iref and supply-current range of its
+       sweep and writes the curves, and the datasheet gives both views at
+       every corner with a plot and a note for the stage that iref feeds.
+     - Now: datasheet section "Reference current and supply current over
+       temperature", from `make datasheet-runs` at commit 8d1ceb4.
+   * - E4
+     - `make run` failed on a fresh clone, because the op bench needs the
+       layouts.
+     - a new user cannot run the main job
+     - `run` depends on `layout`, and .ci/run runs `make run` on its clean
+       checkout before `make test`.
+     - Now: .ci/run, in the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-25.
+   * - E5
+     - The OTA block row measured the gain with its inputs at 0.5 V, where
+       the taps sit near 0.378 V at 85 C, so it hid E1.
+     - a block row that does not measure the block as used
+     - The block bench holds the core (bgr_core's schematic) at its balance
+       with a servo and drives the OTA's differential ramp about the core's
+       own tap level through the taps' source resistance, and prints the tap
+       level.
+     - Now: signoff/ota.toml at four corners. In the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-25 the block
+       passes at every corner. On the OTA of commit 392f07c the same bench
+       read 26.0 dB at fast_hot and -2.6 dB at fs_hot.
+   * - E6
+     - A point that continuation, two half steps and a fresh start-up
+       transient all give alike was still called false, so a real miss
+       showed as "not measured".
+     - hides a miss
+     - Such a point is kept, left for the rows to judge and counted as
+       jump_points. Tries that disagree still stop the run.
+     - Now: tests/test_trim_bench.py, a real step of 4 mV that is kept and
+       two disagreements that fail. On the OTA of commit c927f0e the trim
+       bench then printed 8.94 mV and 82.5 ppm/C at fs_hot where it had
+       stopped (design note "Trim bench by continuation").
 
 The first review also worked through the OTA loop sign, the PMOS orientation of
 the FVF input and its DC levels at tt, the OTA's input and output range at

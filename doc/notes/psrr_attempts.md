@@ -29,3 +29,7 @@ The whole signoff run of that commit then failed the trim bench at fast_hot and 
 ## Attempt 6, kept
 
 The trim bench now reaches each temperature by node-set continuation (design note "Trim bench by continuation"), so the source-tied pair of attempt 5 could come back. Its load and MNIN were changed again for mismatch and for the loop's speed (design note "OTA load, loop speed and start-up"). The figures of attempt 6 come from `signoff sim signoff/lemtrimref.toml psrr --corner CORNER --schematic`, those of the extracted row from the whole signoff run. fast_hot is now the lowest, because the pair has about 0.13 V of VSD there and the OTA loop's gain at 10 Hz falls to 14 dB.
+
+## After the fourth corner
+
+The pair's wells moved to vdd for fs_hot, which cost 7 dB at slow_cold through the wells' coupling into the taps, and half the pair's area won it back (design note "OTA at every corner"). The run of record at commit 8d1ceb4 gives 69.4, 58.7, 74.5 and 68.4 dB at tt, slow_cold, fast_hot and fs_hot.

@@ -12,27 +12,23 @@ There were two ways forward. We could extend the model with a fitted path from e
 
 ## Figures
 
-`signoff sim signoff/lemtrimref.toml model --corner CORNER` on 2026-12-25, on the working tree of commit c927f0e with the silicon estimate removed, bgr_core, ota and fvf_mirror extracted. Every figure at tt, slow_cold and fast_hot is the same as in the first run of the model (working tree at commit a68a829).
+From the whole run of record, a clean clone of commit 8d1ceb4 under `.ci/run` on 2026-12-25, with bgr_core, ota and fvf_mirror extracted and the OTA of the design note "OTA at every corner":
 
-| figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| agreement, largest model minus transistors from -40 to 85 C | 0.040 mV | 0.059 mV | 0.044 mV |
-| code, model and transistors | 16, 16 | 16, 16 | 16, 16 |
-| box drift, model and transistors | 31.47, 31.59 ppm/C | 33.85, 34.05 ppm/C | 13.81, 14.43 ppm/C |
-| trimmed error of the model, 1.62 to 1.98 V | 2.04 mV | 1.97 mV | 1.05 mV |
-| untrimmed spread, 3 sigma of 10,000 draws | 25.4 mV | 26.3 mV | 24.5 mV |
-| parts within 6 mV after trim, and parts the trim cannot reach | 99.99 %, 0.01 % | 99.98 %, 0.03 % | 100 %, 0 % |
-| noise 0.1 to 10 Hz | 74.3 uV rms | 73.9 uV rms | 76.7 uV rms |
+| figure | tt | slow_cold | fast_hot | fs_hot |
+|---|---|---|---|---|
+| agreement, largest model minus transistors from -40 to 85 C | 0.040 mV | 0.060 mV | 0.044 mV | 0.042 mV |
+| code, model and transistors | 16, 16 | 16, 16 | 16, 16 | 16, 16 |
+| box drift, model and transistors | 32.77, 32.89 ppm/C | 33.95, 34.16 ppm/C | 30.67, 30.75 ppm/C | 34.77, 34.85 ppm/C |
+| trimmed error of the model, 1.62 to 1.98 V | 2.14 mV | 2.01 mV | 2.15 mV | 1.98 mV |
+| untrimmed spread, 3 sigma of 10,000 draws | 25.8 mV | 26.7 mV | 25.1 mV | 25.6 mV |
+| parts within 6 mV after trim, and parts the trim cannot reach | 99.97 %, 0.07 % | 99.94 %, 0.07 % | 99.97 %, 0.04 % | 99.97 %, 0.05 % |
+| noise 0.1 to 10 Hz | 66.6 uV rms | 67.8 uV rms | 66.9 uV rms | 52.3 uV rms |
 
-The spread at tt comes from the OTA offset (18.6 mV at 3 sigma), MP1 against MP2 (14.7 mV), MPV (6.3 mV), the tap ratios (5.6 mV), the resistors (2.3 mV) and the pnps (1.0 mV). The sigmas are the kit's mismatch coefficients read from the model files that the corner header includes. The 20 transistor samples at tt give 22.8 mV at 3 sigma (whole run at commit 20476e0), against 25.4 mV from the model.
+The spread at tt comes from the OTA offset (19.1 mV at 3 sigma), MP1 against MP2 (14.9 mV), MPV (6.3 mV), the tap ratios (5.7 mV), the resistors (2.2 mV) and the pnps (1.0 mV). The sigmas are the kit's mismatch coefficients read from the model files that the corner header includes. The 20 transistor samples at tt in the same run give 24.2 mV at 3 sigma.
 
 ## fs_hot
 
-At fs_hot the bench stops before the model is fitted, so model_agreement is not measured there. The forward deck (OTA and mirror with the servo) does not settle on its 75 us plateaus at 77 C: the MP1 current still moves from 1.5120 to 1.5106 uA over the last 10 us of the low stair step, where the bench allows 2e-4 of the value.
-
-The cause is the OTA, not the model. At fs_hot and 85 C the OTA's input pair sits in triode (review finding E1). In the forward deck its VSD is 51 to 53 mV at 85 C, against 164 to 187 mV at 27 C. The forward gain from the OTA input to the MP1 current (read from the scratch run below) falls with temperature from 21 mA/V at -40 C to 5.8 mA/V at 27 C, 0.17 mA/V at 77 C and 0.11 mA/V at 85 C, where tt still has 8.5 mA/V at 85 C. The deck's servo (20 kOhm from the current error to sa) then has a loop gain near 2 and settles with a time constant of about 18 us at 85 C, too slow for the plateaus.
-
-To check that nothing else is wrong, a scratch copy of the bench with 300 us plateaus was run at fs_hot. It agreed with the transistors within 0.078 mV (at 77 C), at code 16 for both, with box drifts of 81.2 ppm/C (model) and 82.5 ppm/C (transistors), a trimmed error of 7.45 mV and 11 % of the draws within 6 mV after trim. Those are the OTA's losses at fs_hot, which the model follows. We keep the bench's plateaus at 75 us, because the re-biased OTA must bring the forward gain back and the bench should then settle as it does at the other corners.
+Before the OTA was re-biased the bench stopped at fs_hot before the model was fitted. Its forward deck (the OTA and the mirror with a servo in place of the core) did not settle on its 75 us plateaus at 77 C, because the OTA pair sat in triode and the forward gain fell from 21 mA/V at -40 C to 0.11 mA/V at 85 C (review finding E1). A scratch copy with 300 us plateaus agreed with the transistors within 0.078 mV there, so the model itself held. With the re-biased OTA the bench settles at fs_hot as at the other corners. Two changes of the bench came with the OTA: it reads the degeneration as the parallel bars of each side (XRDA1, XRDA2 and XRDB1, XRDB2) and their mismatch weighted by each bar's share of the current, and its device deck puts the pair's body where the schematic puts it (vdd now). One noise deck at fs_hot reported a failed true gmin stepping that source stepping then completed, which the project's ngspice runner no longer treats as a failed run (tests/test_ngspice.py).
 
 ## Limits
 
@@ -40,4 +36,4 @@ The stretch row on the spread misses by about 10 mV at every corner.
 
 The model counts threshold and resistor-body mismatch only, and leaves out the mismatch of the contact heads, the pnps' beta, MNIN, the OTA tail and the bias sinks. Its noise leaves out the correlation between sources, and it adds the bodies' thermal noise for the core and the string but not for the OTA's and the mirror's resistors. It evaluates only at the 12 temperatures it simulated.
 
-The bench's forward deck gives 22 mA/V from the OTA's input difference to the core current at tt, which corresponds to about 58 dB of loop gain, where the stability bench reads 36 dB at 10 Hz at tt. The cause is not settled, and the model uses only the DC relation.
+The bench's forward deck gave 22 mA/V from the OTA's input difference to the core current at tt on the former OTA (26.7 mA/V at tt and 18.6 to 26.7 mA/V over the four corners on the present one, in the run of record at commit 8d1ceb4), which corresponds to about 58 dB of loop gain, where the stability bench reads 36 to 37 dB at 10 Hz at tt. The cause is not settled, and the model uses only the DC relation.
