@@ -329,9 +329,11 @@ Each figure in the last column names the run that made it.
        give one release and 12 us at every corner together with the slow_cold
        samples (design note "Start-up settling, attempts").
      - Now: the project row startup_settle_samples, 20 samples at slow_cold,
-       14.7 to 17.0 us, and the startup bench prints the peak vref. One
-       release within 12 us is not met and is listed, and so is the crossing
-       ff, 85 C, 1.98 V, res high (21.8 us).
+       15.5 to 17.0 us in the whole run of record at commit 8d1ceb4, and the
+       startup bench prints the peak vref. One release within 12 us is not
+       met and is listed. The crossing ff, 85 C, 1.98 V, res high took
+       21.8 us and now takes 15.4 us with the OTA of E1 (make crossings at
+       commit 8d1ceb4).
    * - R5
      - Rx and RB are 0.69 um res_xhigh_po against 5.73 um in the core, so
        the vx drop is no exact resistor ratio over the resistor corners.

@@ -16,3 +16,16 @@ Every bench ran and every figure but one lies inside its limit. Mirror peaking w
 The start-up settles 21.8 us after the ramp, over the 20 us limit, and vref peaks at 856 mV. The start-up releases at 8 us, the core current droops while the supply is still rising, na falls to 25 mV above the replica, and the start-up fires once more at 11 us. Its pull-up then drives ctl 78 mV past the working level, and the loop overshoots by 43 % in current before it settles. Hysteresis on the comparator removes the second pulse there (15.8 us) but slows the slow_cold samples past 20 us (design note "Start-up settling, attempts"). The case is on the pending list.
 
 The OTA loop's gain at 10 Hz is 14 to 17 dB at both fast and hot crossings, against 37 dB at the cold ones, because the pair has only about 0.13 V of VSD there (design note "OTA load, loop speed and start-up"). PSRR and the trimmed error still hold there.
+
+## With the OTA re-biased for fs_hot
+
+`make crossings` ran again on 2026-12-25 on the netlists of commit 8d1ceb4 (the OTA of the design note "OTA at every corner"), on the schematics as before:
+
+| crossing | op: vref, iref, idd | psrr | iref change | start-up settling, peak | OTA margin, gain at 10 Hz, saturation margin | input and output loop margins | trim: error, drift |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V, res and cap high | 599.80 mV, 1.739 uA, 26.0 uA | 65.3 dB | 0.0008 % | 12.7 us, 600.5 mV | 63.7 deg, 37.8 dB, 402 mV | 89.5, 93.4 deg | 2.27 mV, 34.9 ppm/C |
+| ff, 85 C, 1.62 V, res and cap low | 597.65 mV, 2.345 uA, 35.9 uA | 68.5 dB | 0.0011 % | 12.6 us, 608.8 mV | 55.6 deg, 33.6 dB, 193 mV | 73.9, 75.3 deg | 2.35 mV, 31.4 ppm/C |
+| ss, -40 C, 1.62 V, res and cap low | 599.47 mV, 2.351 uA, 34.2 uA | 56.0 dB | 0.0008 % | 9.2 us, 602.4 mV | 56.5 deg, 38.0 dB, 69 mV | 81.8, 86.5 deg | 2.27 mV, 33.1 ppm/C |
+| ff, 85 C, 1.98 V, res and cap high | 597.65 mV, 1.734 uA, 27.2 uA | 67.5 dB | 0.0009 % | 15.4 us, 603.0 mV | 61.1 deg, 36.0 dB, 266 mV | 80.8, 82.6 deg | 2.42 mV, 33.6 ppm/C |
+
+Every figure lies inside its limit, and the start-up miss at ff, 85 C, 1.98 V with high passives is gone: the loop now settles in 15.4 us with a peak of 603 mV there. The tightest figures are at ss, -40 C, 1.62 V with low passives, where PSRR is 56.0 dB and the OTA tail keeps 69 mV of saturation margin, because the low resistors raise the core current and with it the pair's VSG and the tail's VDSAT. The OTA loop's gain at 10 Hz is now 33.6 to 38.0 dB at every crossing, where it was 14 to 17 dB at the hot ones.
