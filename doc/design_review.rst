@@ -305,7 +305,9 @@ Each figure in the last column names the run that made it.
        saturation at slow_cold. The stability bench prints the OTA loop's
        gain at 10 Hz and its crossing.
      - Now: psrr bench at every corner, 62.1, 58.9 and 58.0 dB on the
-       extracted core (whole run at commit 20476e0). The loop's gain at
+       extracted core (whole run at commit 20476e0), and 69.4, 58.7, 74.5
+       and 68.4 dB at four corners with the OTA of E1 (whole run of record
+       at commit 8d1ceb4). The loop's gain at
        10 Hz is 14.1 dB at fast_hot against 34.5 dB at tt, because the pair
        has about 0.13 V of VSD there.
    * - R3
@@ -376,7 +378,7 @@ Each figure in the last column names the run that made it.
        "OTA at every corner", with its attempts).
      - Now: project rows ota_loop_gain (at least 30 dB, stability bench) and
        ota_saturation (at least 50 mV, op bench, whose log names the device)
-       at every corner. In the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-25: loop gain 36.6, 36.9, 34.9 and
+       at every corner. In the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-26: loop gain 36.6, 36.9, 34.9 and
        32.0 dB at tt, slow_cold, fast_hot and fs_hot (40 dB not reached,
        listed), smallest margin 412, 101, 247 and 165 mV, PSRR 69.4, 58.7,
        74.5 and 68.4 dB, start-up 16.4, 16.4, 8.7 and 18.1 us, every locked
@@ -402,7 +404,7 @@ Each figure in the last column names the run that made it.
        (27 C value, body ratios at -40 and 85 C, noise at -40 and 85 C),
        which the bench also runs at the start of every run. Rows
        drift_silicon and vref_trimmed_silicon at every corner and the
-       stretch row noise_silicon_1khz. In the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-25: 46.0, 47.6, 46.2 and
+       stretch row noise_silicon_1khz. In the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-26: 46.0, 47.6, 46.2 and
        46.9 ppm/C, 2.64, 2.44, 2.83 and 2.18 mV, and 1367, 1438, 1331 and
        1332 nV/rtHz (stretch, missed and listed). The re-biased OTA took the
        silicon drift at fast_hot from 85.2 to 46.2 ppm/C.
@@ -421,7 +423,7 @@ Each figure in the last column names the run that made it.
      - a new user cannot run the main job
      - `run` depends on `layout`, and .ci/run runs `make run` on its clean
        checkout before `make test`.
-     - Now: .ci/run, in the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-25.
+     - Now: .ci/run, in the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-26.
    * - E5
      - The OTA block row measured the gain with its inputs at 0.5 V, where
        the taps sit near 0.378 V at 85 C, so it hid E1.
@@ -430,7 +432,7 @@ Each figure in the last column names the run that made it.
        with a servo and drives the OTA's differential ramp about the core's
        own tap level through the taps' source resistance, and prints the tap
        level.
-     - Now: signoff/ota.toml at four corners. In the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-25 the block
+     - Now: signoff/ota.toml at four corners. In the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-26, the block
        passes at every corner. On the OTA of commit 392f07c the same bench
        read 26.0 dB at fast_hot and -2.6 dB at fs_hot.
    * - E6

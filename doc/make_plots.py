@@ -25,14 +25,12 @@ from matplotlib.patches import Patch  # noqa: E402
 from lemtrimref.measure import MeasurementError, read_wrdata  # noqa: E402
 
 RECORD = Path("build/signoff/lemtrimref/spec")
-RECORD_NAME = "signoff run at 20476e0"
+RECORD_NAME = "clean clone of 8d1ceb4, .ci/run"
 TRIM_RUNS = Path("build/datasheet")
 PLOTS = Path("doc/plots")
 LIMITS = Path("signoff/lemtrimref.limits.toml")
 
-# The run of record has three corners; the datasheet runs add fs_hot.
-CORNERS = ("tt", "slow_cold", "fast_hot")
-RUN_CORNERS = (*CORNERS, "fs_hot")
+CORNERS = ("tt", "slow_cold", "fast_hot", "fs_hot")
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red", "fs_hot": "tab:purple"}
 SUPPLY_STYLES = {1.62: "--", 1.8: "-", 1.98: ":"}
 
@@ -40,7 +38,7 @@ SUPPLY_STYLES = {1.62: "--", 1.8: "-", 1.98: ":"}
 SIZE = (8, 5)
 DPI = 100
 
-IREF_SWEEP_FROM = 100e-6
+IREF_SWEEP_FROM = 111e-6
 LOW_BAND = (0.1, 10.0)
 RAMP_END = 10e-6
 
@@ -94,7 +92,7 @@ def corner_supplies():
         supplies = {corner["name"]: float(corner["vdd"]) for corner in corners}
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise PlotError(f"cannot read the corners' supplies from {LIMITS}: {error}") from None
-    missing = [corner for corner in RUN_CORNERS if corner not in supplies]
+    missing = [corner for corner in CORNERS if corner not in supplies]
     if missing:
         raise PlotError(f"{LIMITS} has no corner {', '.join(missing)}")
     return supplies
@@ -117,18 +115,18 @@ def save(fig, name):
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
-def vref_temperature():
-    fig, axes = figure("Vref against temperature after the 27 C trim (trimmed, extracted core, OTA and mirror)",
-                       "signoff sim trim --samples 0, build/datasheet/trim.CORNER")
+def vref_curves(bench, title, name):
+    fig, axes = figure(title, f"signoff sim {bench} --samples 0, build/datasheet/{bench}.CORNER")
     handles = []
-    for corner in RUN_CORNERS:
+    for corner in CORNERS:
+        path = trim_file(corner, "curves.csv", bench)
         codes, by_code = table(trim_file(corner, "codes.csv"), "code", "vref_mv")
         code = int(codes[np.argmin(np.abs(by_code - 600.0))])
-        supply, temperature, vref = table(trim_file(corner, "curves.csv"), "supply_v", "temp_c", "vref_mv")
+        supply, temperature, vref = table(path, "supply_v", "temp_c", "vref_mv")
         for level, style in SUPPLY_STYLES.items():
             chosen = np.isclose(supply, level)
             if not chosen.any():
-                raise PlotError(f"{trim_file(corner, 'curves.csv')}: no curve at {level:g} V")
+                raise PlotError(f"{path}: no curve at {level:g} V")
             order = np.argsort(temperature[chosen])
             axes.plot(temperature[chosen][order], vref[chosen][order], style, marker=".", markersize=4,
                       color=COLOURS[corner])
@@ -143,7 +141,20 @@ def vref_temperature():
     axes.set_ylabel("vref (mV)")
     axes.set_xlim(-40, 85)
     axes.legend(handles=handles, fontsize=8, ncol=3, loc="lower center")
-    save(fig, "vref_temperature.png")
+    save(fig, name)
+
+
+def vref_temperature():
+    vref_curves("trim", "Vref against temperature after the 27 C trim (trimmed, extracted core, OTA and mirror)",
+                "vref_temperature.png")
+
+
+# The silicon bench writes no code table. Its bodies keep their ngspice value at 27 C, where
+# the trim is taken, so the trim run's table gives the same code.
+def vref_temperature_silicon():
+    vref_curves("silicon", "Vref against temperature after the 27 C trim, silicon view (trimmed, every "
+                "res_xhigh_po body\nwith the kit's temperature coefficient, extracted core, OTA and mirror)",
+                "vref_temperature_silicon.png")
 
 
 def iref_temperature():
@@ -152,7 +163,7 @@ def iref_temperature():
     fig.suptitle("iref and supply current at the corner's supply after the 27 C trim (trimmed)\n"
                  "signoff sim trim and silicon --samples 0, build/datasheet/trim.CORNER and silicon.CORNER",
                  fontsize=10)
-    for corner in RUN_CORNERS:
+    for corner in CORNERS:
         for bench, style in (("silicon", "-"), ("trim", "--")):
             path = trim_file(corner, "curves.csv", bench)
             supply, temperature, iref, idd = table(path, "supply_v", "temp_c", "iref_ua", "idd_ua")
@@ -165,7 +176,7 @@ def iref_temperature():
                           color=COLOURS[corner])
 
     handles = [Line2D([], [], color=COLOURS[corner], label=f"{corner}, {supplies[corner]:g} V")
-               for corner in RUN_CORNERS]
+               for corner in CORNERS]
     handles += [Line2D([], [], color="grey", linestyle="-", label="silicon view"),
                 Line2D([], [], color="grey", linestyle="--", label="simulated")]
     current.set_ylabel("iref (uA)")
@@ -186,7 +197,7 @@ def vref_code():
     axes.plot(codes, vref, "o-", color=COLOURS["tt"], markersize=4)
     axes.axhline(600, color="grey", linewidth=0.8)
     steps = np.diff(vref)
-    axes.text(0.02, 0.95, f"step {steps.min():.2f} to {steps.max():.2f} mV", transform=axes.transAxes,
+    axes.text(0.02, 0.95, f"step {steps.min():.3f} to {steps.max():.3f} mV", transform=axes.transAxes,
               va="top", fontsize=9)
     axes.set_xlabel("code (trim4..trim0)")
     axes.set_ylabel("vref (mV)")
@@ -210,23 +221,39 @@ def psrr():
     save(fig, "psrr.png")
 
 
+def band_noise(path, frequency, density):
+    band = (frequency >= LOW_BAND[0] * 0.999) & (frequency <= LOW_BAND[1] * 1.001)
+    if frequency.min() > LOW_BAND[0] * 1.001 or frequency.max() < LOW_BAND[1] * 0.999 or band.sum() < 2:
+        raise PlotError(f"{path}: the spectrum does not cover 0.1 to 10 Hz")
+    spectrum, axis = density[band] ** 2, frequency[band]
+    return np.sqrt(np.sum(np.diff(axis) * (spectrum[1:] + spectrum[:-1]) / 2))
+
+
 def noise():
     fig, axes = figure("Output noise density at vref, code 16 (untrimmed, extracted core, OTA and mirror)",
-                       f"{RECORD_NAME}, spec/noise/CORNER; resistor bodies are silent in ngspice")
+                       f"{RECORD_NAME}, spec/noise/CORNER and spec/silicon/CORNER/noise.txt")
+    handles = []
     for corner in CORNERS:
-        frequency, density = wrdata(record_file("noise", corner), "frequency", "onoise_spectrum")
-        band = (frequency >= LOW_BAND[0] * 0.999) & (frequency <= LOW_BAND[1] * 1.001)
-        if frequency.min() > LOW_BAND[0] * 1.001 or frequency.max() < LOW_BAND[1] * 0.999 or band.sum() < 2:
-            raise PlotError(f"{record_file('noise', corner)}: the spectrum does not cover 0.1 to 10 Hz")
-        spectrum, axis = density[band] ** 2, frequency[band]
-        power = np.sum(np.diff(axis) * (spectrum[1:] + spectrum[:-1]) / 2)
-        axes.loglog(frequency, density * 1e9, color=COLOURS[corner],
-                    label=f"{corner}, {np.sqrt(power) * 1e6:.0f} uV rms in 0.1 to 10 Hz")
-    axes.axhline(250, color="grey", linestyle="--", linewidth=0.8, label="250 nV/rtHz at 1 kHz (stretch)")
+        path = record_file("noise", corner)
+        frequency, density = wrdata(path, "frequency", "onoise_spectrum")
+        simulated = band_noise(path, frequency, density)
+        axes.loglog(frequency, density * 1e9, color=COLOURS[corner])
+
+        path = RECORD / "silicon" / corner / "noise.txt"
+        frequency, density = wrdata(path, "frequency", "onoise_spectrum")
+        silicon = band_noise(path, frequency, density)
+        axes.loglog(frequency, density * 1e9, "--", color=COLOURS[corner])
+        label = f"{corner}, 0.1 to 10 Hz: {simulated * 1e6:.0f} uV rms simulated, {silicon * 1e6:.0f} silicon view"
+        handles.append(Line2D([], [], color=COLOURS[corner], label=label))
+
+    handles += [Line2D([], [], color="grey", label="simulated, resistor bodies silent"),
+                Line2D([], [], color="grey", linestyle="--", label="silicon view, bodies with thermal noise"),
+                Line2D([], [], color="grey", linestyle=":", label="250 nV/rtHz at 1 kHz (stretch)")]
+    axes.axhline(250, color="grey", linestyle=":", linewidth=0.8)
     axes.axvline(1e3, color="grey", linewidth=0.5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise density (nV/rtHz)")
-    axes.legend(fontsize=9)
+    axes.legend(handles=handles, fontsize=8)
     save(fig, "noise.png")
 
 
@@ -252,9 +279,9 @@ def iref():
     for corner in CORNERS:
         path = record_file("iref", corner)
         time, node, current = wrdata(path, "time", "v(iref)", "i(viref)")
-        # The sample at the turn of the ramp still carries the falling ramp's
-        # displacement current (about 5 nA), so the curve starts one sample later.
-        rising = time > IREF_SWEEP_FROM
+        # The node rests at 90 mV, below the sweep, until 110 us, so the curve
+        # starts at 111 us on the rise, where the post starts reading.
+        rising = time >= IREF_SWEEP_FROM
         if not rising.any():
             raise PlotError(f"{path}: nothing recorded after {IREF_SWEEP_FROM * 1e6:g} us")
         node, current = node[rising], current[rising]
@@ -287,7 +314,8 @@ def model_histogram():
     save(fig, "model_trimmed_error.png")
 
 
-PLOT_FUNCTIONS = (vref_temperature, iref_temperature, vref_code, psrr, noise, startup, iref, model_histogram)
+PLOT_FUNCTIONS = (vref_temperature, vref_temperature_silicon, iref_temperature, vref_code, psrr, noise, startup, iref,
+                  model_histogram)
 
 
 def main(names):

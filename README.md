@@ -15,7 +15,7 @@ lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130
                               na            nb            top                    iref
   bgr_core   na: Q1 (x1) with R2A (tap sa at 2/3)       trim   top ── R3 string, 32 taps,
              nb: R1 ── Q2 (x8) with R2B (tap sb)               transmission-gate tree ──► vref
-  ota        sa, sb ──► degenerated lvt pair in its own wells, degenerated lvt load, 11 pF ──► ctl
+  ota        sa, sb ──► degenerated lvt pair in wells on vdd, degenerated lvt load, 11 pF ──► ctl
   startup    na against a replica VEB (vrep); until release it pulls y down and ctl up
 ```
 
@@ -23,7 +23,7 @@ The OTA moves ctl until the taps sa and sb are level, which makes na equal nb an
 
 ## Results
 
-Every figure below comes from one whole run, `.ci/run` on a clean clone of commit 8d1ceb4 on 2026-12-25 (`make run`, then `make test`: pytest, the layouts and `signoff run` on each configuration in signoff/, 1269 s). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". The silicon view is the same circuit with every res_xhigh_po body given the kit's temperature coefficient and thermal noise back (testbench `silicon`). A sampled row gives the range over its 20 fixed-seed mismatch samples. Every row of the configuration lemtrimref is met, and it ends in SIGNOFF PASS.
+Every figure below comes from one whole run, `.ci/run` on a clean clone of commit 8d1ceb4 on 2026-12-26 (`make run`, then `make test`: pytest, the layouts and `signoff run` on each configuration in signoff/, 1269 s). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". The silicon view is the same circuit with every res_xhigh_po body given the kit's temperature coefficient and thermal noise back (testbench `silicon`). A sampled row gives the range over its 20 fixed-seed mismatch samples. Every row of the configuration lemtrimref is met, and it ends in SIGNOFF PASS.
 
 | row | limit | tt | slow_cold | fast_hot | fs_hot | state and view |
 |---|---|---|---|---|---|---|

@@ -8,8 +8,8 @@ lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130
 - Within 6 mV of 600 mV after the trim over 1.62 to 1.98 V and -40 to 85 C
 - 2 uA reference current sourced into 0.1 to 1.0 V
 - 30 uA supply current at typical
-- Supply rejection of 58 dB or more at 1 kHz with 10 pF on vref
-- Settles within 20 us of the end of a 10 us supply ramp (12.8 to 17.0 us simulated), with an injecting start-up that tracks VEB
+- Supply rejection of 58.7 dB or more at 1 kHz with 10 pF on vref
+- Settles within 20 us of the end of a 10 us supply ramp (8.7 to 18.1 us simulated), with an injecting start-up that tracks VEB
 - Five static trim pins, with no decoder and no clock
 
 ## Block diagram
@@ -25,11 +25,13 @@ lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130
                               na            nb            top                    iref
   bgr_core   na: Q1 (x1) with R2A (tap sa at 2/3)       trim   top ── R3 string, 32 taps,
              nb: R1 ── Q2 (x8) with R2B (tap sb)               transmission-gate tree ──► vref
-  ota        sa, sb ──► degenerated lvt pair in its own wells, degenerated lvt load, 11 pF ──► ctl
+  ota        sa, sb ──► degenerated lvt pair, wells on vdd, degenerated lvt load, 11 pF ──► ctl
   startup    na against a replica VEB (vrep); until release it pulls y down and ctl up
 ```
 
 The OTA drives ctl until the taps sa and sb are level, which makes na equal nb. MNIN then draws the core current from x, the FVF puts it on the gate line y, and every bank device copies it. Two bank units (4 uA) feed the trim string, so vref = 2 I R3(code), a ratio of resistors times VEB and VT. The start-up compares na with a replica VEB and, until Q1 conducts, pulls y down and ctl up.
+
+The OTA is an lvt pfet pair (w=60 l=10 a side) with 38 kOhm of source degeneration a side, made of two 76 kOhm bars in parallel, over an lvt nfet load (w=12 l=20) with 75 kOhm under each device. Its output carries about 11 pF of compensation in eight 26 um MIM units. The pair's n-wells sit on vdd, so body effect lifts the pair's sources most at fs_hot, where the pair needs the room, and least at slow_cold, where the tail needs it. MNIN (w=18 l=20) works at the load's current density over 50 kOhm, so ctl rests at the load's diode voltage.
 
 ## Pins
 
@@ -59,72 +61,91 @@ vref comes from a tap of a 150 kOhm string, so its source resistance is about 15
 
 ## Electrical characteristics
 
-Typical is the tt corner (typical devices, 1.8 V, 27 C). Minimum and maximum are taken over tt, slow_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and fast_hot (ff, resistors and capacitors low, 1.98 V, 85 C), and over the mismatch samples where the row says so. Every sample set is the 20 fixed seeds of signoff.
+Typical is the tt corner (typical devices, 1.8 V, 27 C). Minimum and maximum are taken over the four corners tt, slow_cold (ss, resistors and capacitors high, 1.62 V, -40 C), fast_hot (ff, resistors and capacitors low, 1.98 V, 85 C) and fs_hot (the kit's fs process, which simulates slow nfets with fast pfets, resistors and capacitors high, 1.98 V, 85 C), and over the mismatch samples where the row says so. Every sample set is the 20 fixed seeds of signoff.
 
-Unless the run column says otherwise, every figure comes from the run of record, `signoff run signoff/lemtrimref.toml` at commit 20476e0 on 2026-12-25, whose bench folders are build/signoff/lemtrimref/spec/BENCH/CORNER. The run column gives the bench. In the state column, "mixed" means that bgr_core, ota and fvf_mirror are simulated from their Magic extraction (capacitance only) while startup and trim stay schematics with estimated wire loads between the blocks. signoff reports such a run as "on the schematic". The clean-clone CI run of commit 6c20745 on the same day repeated every figure of the run of record except the iref change, which the fixed deck gives as in the table, and it gave the model's figures of the section on the silicon estimate. Nothing in the table comes from the Python model; its figures are in the section on the silicon estimate.
+Unless the run column says otherwise, every figure comes from the run of record, a clean clone of commit 8d1ceb4 run with `.ci/run` on 2026-12-26 (1269 s, SIGNOFF PASS on every configuration). Its bench folders are build/signoff/lemtrimref/spec/BENCH/CORNER, and spec/table.md and spec/values.csv hold every row at the four corners. The run column gives the bench.
+
+The state column says whether the part is trimmed and which view the figure comes from:
+
+| view | meaning |
+|---|---|
+| mixed | bgr_core, ota and fvf_mirror are simulated from their Magic extraction (capacitance only), while startup and trim stay schematics with estimated wire loads between the blocks. signoff reports such a run as "on the schematic". |
+| silicon view | the mixed netlist with every res_xhigh_po body given the kit's temperature coefficient and thermal noise (silicon bench, section "Silicon view") |
+| model | the Python model fitted to block simulations (section "Mismatch") |
+| extracted | one drawn block alone from its extraction |
 
 ### Reference voltage and trim
 
 | parameter | conditions | min | typ | max | unit | limit | state | run |
 |---|---|---|---|---|---|---|---|---|
-| vref at code 16 | 27 C, 1.8 V, each corner's process | 599.99 | 600.16 | 600.38 | mV | 594 to 606 at tt, 592 to 608 at the extreme corners | untrimmed, mixed | trim, op |
-| vref at code 16 | each corner's own supply and temperature | 599.83 | 600.16 | 600.16 | mV | 584 to 616 | untrimmed, mixed | op |
-| vref spread at code 16 | 27 C, 1.8 V, 20 samples at tt, mean +4.1 mV, sigma 7.6 mV | -18.6 | | +26.9 | mV (3 sigma) | +-15 (stretch) | untrimmed, mixed | trim |
-| trimmed error, largest \|vref - 600 mV\| | 1.62 to 1.98 V, -40 to 85 C, nominal devices | 1.09 | 2.04 | 2.04 | mV | at most 6 | trimmed, mixed | trim |
-| trimmed error, largest \|vref - 600 mV\| | the same, 20 samples at each corner | 0.62 | | 3.82 | mV | at most 6 | trimmed, mixed | trim |
-| drift, box method | -40 to 85 C at the corner's supply, nominal devices | 14.4 | 31.6 | 34.1 | ppm/C | at most 50 | trimmed, mixed | trim |
+| vref at code 16 | 27 C, 1.8 V, each corner's process | 599.95 | 600.12 | 600.52 | mV | 594 to 606 at tt, 592 to 608 at the other corners | untrimmed, mixed | trim, op |
+| vref at code 16 | each corner's own supply and temperature | 597.87 | 600.12 | 600.12 | mV | 584 to 616 | untrimmed, mixed | op |
+| vref spread at code 16 | 27 C, 1.8 V, 20 samples at tt, mean +0.34 mV, sigma 8.05 mV | -23.8 | | +24.5 | mV (3 sigma) | +-15 (stretch) | untrimmed, mixed | trim |
+| vref spread at code 16 | 27 C, 1.8 V, 10,000 draws at each corner | 25.1 | 25.8 | 26.7 | mV (3 sigma) | at most 15 (stretch) | untrimmed, model | model |
+| trimmed error, largest \|vref - 600 mV\| | 1.62 to 1.98 V, -40 to 85 C, nominal devices | 1.97 | 2.13 | 2.15 | mV | at most 6 | trimmed, mixed | trim |
+| trimmed error, largest \|vref - 600 mV\| | the same, 20 samples at each corner | 0.96 | | 5.65 | mV | at most 6 | trimmed, mixed | trim |
+| trimmed error, largest \|vref - 600 mV\| | 1.62 to 1.98 V, -40 to 85 C, nominal devices | 2.18 | 2.64 | 2.83 | mV | at most 6 | trimmed, silicon view | silicon |
+| drift, box method | -40 to 85 C at the corner's supply, nominal devices | 30.7 | 32.9 | 34.9 | ppm/C | at most 50 | trimmed, mixed | trim |
+| drift, box method | -40 to 85 C at the corner's supply, nominal devices | 46.0 | 46.0 | 47.6 | ppm/C | at most 50 | trimmed, silicon view | silicon |
+| model against transistors, largest difference | -40 to 85 C at the chosen code | 0.040 | 0.040 | 0.060 | mV | at most 1 | trimmed, model and mixed | model |
 | chosen code | 27 C, 1.8 V, nominal devices | 16 | 16 | 16 | | | trimmed, mixed | trim |
-| code margin, min(code, 31 - code) | 20 samples at each corner | 1 | | 15 | | at least 2 (missed on one sample) | trimmed, mixed | trim |
-| trim step | 27 C, 1.8 V, between adjacent codes | 1.994 | 1.997 | 2.002 | mV | | untrimmed, mixed | build/datasheet/trim.CORNER |
-| vref at code 0 | 27 C, 1.8 V | 567.95 | 568.20 | 568.48 | mV | | untrimmed, mixed | build/datasheet/trim.CORNER |
-| vref at code 31 | 27 C, 1.8 V | 630.02 | 630.11 | 630.28 | mV | | untrimmed, mixed | build/datasheet/trim.CORNER |
+| code margin, min(code, 31 - code) | 20 samples at each corner | 4 | | 15 | | at least 2 | trimmed, mixed | trim |
+| trim step | 27 C, 1.8 V, between adjacent codes | 1.993 | 1.997 | 2.002 | mV | | untrimmed, mixed | build/datasheet/trim.CORNER |
+| vref at code 0 | 27 C, 1.8 V | 567.92 | 568.17 | 568.61 | mV | | untrimmed, mixed | build/datasheet/trim.CORNER |
+| vref at code 31 | 27 C, 1.8 V | 629.98 | 630.08 | 630.43 | mV | | untrimmed, mixed | build/datasheet/trim.CORNER |
+
+The worst trimmed sample is 3.82 mV at tt, 4.25 mV at slow_cold, 5.65 mV at fast_hot (sample 5) and 4.18 mV at fs_hot. Every sample meets the 6 mV row. Besides the rows, we hold the design to two targets of our own, the figures it kept before the fourth corner, and the run of record misses both. The untrimmed sigma of the 20 samples at tt is 8.05 mV against at most 7.6 mV, and the worst trimmed sample is 5.65 mV against at most 4.5 mV. Both rose when the OTA was re-biased for fs_hot (design note "OTA at every corner").
+
+The last three rows come from the datasheet runs (`make -j2 datasheet-runs` on commit 8d1ceb4, 2026-12-26), which the section on iref over temperature describes.
 
 ### Supply, current output, rejection and start-up
 
 | parameter | conditions | min | typ | max | unit | limit | state | run |
 |---|---|---|---|---|---|---|---|---|
-| supply current | end of a transient, both outputs loaded | 25.4 | 30.2 | 36.7 | uA | at most 60 at tt | untrimmed, mixed | op |
-| iref | into the nfet diode near 0.5 V | 1.740 | 2.001 | 2.353 | uA | 1.9 to 2.1 at tt | untrimmed, mixed | op |
-| iref change | node swept from 0.1 to 1.0 V | 0.0008 | 0.0010 | 0.0013 | % | at most 1 | untrimmed, mixed | iref, `signoff sim signoff/lemtrimref.toml iref --corner CORNER` after the deck fix below |
-| PSRR | 1 kHz, 10 pF on vref | 58.0 | 62.1 | 62.1 | dB | at least 55 | untrimmed, mixed | psrr |
-| start-up settling, vref within 1 % | after the end of a 10 us ramp through 10 Ohm | 12.8 | 15.8 | 16.2 | us | at most 20 | untrimmed, mixed | startup |
-| start-up settling, vref within 1 % | the same, 20 samples at slow_cold | 14.7 | | 17.0 | us | at most 20 | untrimmed, mixed | startup |
-| vref at the end of start-up | 80 us | 599.83 | 600.16 | 600.16 | mV | at least 500 | untrimmed, mixed | startup |
-| vref peak during start-up | 10 us ramp | 600.4 | 713.3 | 713.3 | mV | | untrimmed, mixed | startup |
-| output noise density | 1 kHz | 1101 | 1175 | 1256 | nV/rtHz | at most 250 (stretch) | untrimmed, mixed | noise |
-| output noise | 0.1 to 10 Hz, integrated from the spectrum by doc/make_plots.py | 69 | 72 | 76 | uV rms | | untrimmed, mixed | noise |
+| supply current | end of a transient, both outputs loaded | 25.4 | 30.2 | 36.6 | uA | at most 60 at tt | untrimmed, mixed | op |
+| iref | into the nfet diode near 0.5 V | 1.735 | 2.000 | 2.346 | uA | 1.9 to 2.1 at tt | untrimmed, mixed | op |
+| iref change | node swept from 0.1 to 1.0 V | 0.0008 | 0.0010 | 0.0013 | % | at most 1 | untrimmed, mixed | iref |
+| PSRR | 1 kHz, 10 pF on vref | 58.7 | 69.4 | 74.5 | dB | at least 55 | untrimmed, mixed | psrr |
+| start-up settling, vref within 1 % | after the end of a 10 us ramp through 10 Ohm | 8.7 | 16.4 | 18.1 | us | at most 20 | untrimmed, mixed | startup |
+| start-up settling, vref within 1 % | the same, 20 samples at slow_cold | 15.5 | | 17.0 | us | at most 20 | untrimmed, mixed | startup |
+| vref at the end of start-up | 80 us | 597.87 | 600.12 | 600.12 | mV | at least 500 | untrimmed, mixed | startup |
+| vref peak during start-up | 10 us ramp | 599.5 | 678.0 | 833.8 | mV | | untrimmed, mixed | startup |
+| output noise density | 1 kHz | 948 | 1087 | 1087 | nV/rtHz | at most 250 (stretch) | untrimmed, mixed | noise |
+| output noise density | 1 kHz | 1331 | 1367 | 1438 | nV/rtHz | at most 250 (stretch) | untrimmed, silicon view | silicon |
+| output noise | 0.1 to 10 Hz, integrated from the spectrum by doc/make_plots.py | 52 | 66 | 66 | uV rms | | untrimmed, mixed | noise |
+| output noise | the same | 51 | 66 | 71 | uV rms | | untrimmed, silicon view | silicon |
 
-Both noise figures leave out the thermal noise of every res_xhigh_po body, which ngspice does not model (design note "res_xhigh_po body in ngspice").
+The noise figures of the mixed view leave out the thermal noise of every res_xhigh_po body, which ngspice does not model (design note "res_xhigh_po body in ngspice"). The silicon view puts it back.
 
 ### Reference current and supply current over temperature
 
-This table gives iref and the supply current over -40 to 85 C and 1.62 to 1.98 V at each corner's process and passives, fs_hot (fs, resistors and capacitors high) included. Each corner is first trimmed at 27 C and 1.8 V, and every corner chose code 16, so these are trimmed figures on nominal devices. The simulated columns show the kit as ngspice simulates it (trim bench). The silicon view columns come from the silicon bench, which gives every res_xhigh_po body the kit's temperature coefficient and thermal noise and keeps the body at its ngspice value at 27 C.
+This table gives iref and the supply current over -40 to 85 C and 1.62 to 1.98 V at each corner's process and passives. Each corner is first trimmed at 27 C and 1.8 V, and every corner chose code 16, so these are trimmed figures on nominal devices. The simulated columns show the kit as ngspice simulates it (trim bench). The silicon view columns come from the silicon bench, which gives every res_xhigh_po body the kit's temperature coefficient and thermal noise and keeps the body at its ngspice value at 27 C.
 
 | parameter | corner | simulated, min | simulated, max | silicon view, min | silicon view, max | unit | state |
 |---|---|---|---|---|---|---|---|
 | iref | tt | 1.994 | 2.001 | 1.693 | 2.312 | uA | trimmed, code 16, mixed |
-| iref | slow_cold | 1.735 | 1.741 | 1.461 | 2.033 | uA | trimmed, code 16, mixed |
+| iref | slow_cold | 1.735 | 1.741 | 1.461 | 2.032 | uA | trimmed, code 16, mixed |
 | iref | fast_hot | 2.346 | 2.353 | 2.008 | 2.692 | uA | trimmed, code 16, mixed |
-| iref | fs_hot | 1.736 | 1.742 | 1.461 | 2.033 | uA | trimmed, code 16, mixed |
+| iref | fs_hot | 1.735 | 1.742 | 1.461 | 2.033 | uA | trimmed, code 16, mixed |
 | supply current | tt | 29.4 | 30.8 | 25.0 | 35.6 | uA | trimmed, code 16, mixed |
 | supply current | slow_cold | 25.4 | 26.5 | 21.4 | 31.0 | uA | trimmed, code 16, mixed |
 | supply current | fast_hot | 34.9 | 36.6 | 29.8 | 41.9 | uA | trimmed, code 16, mixed |
-| supply current | fs_hot | 25.6 | 27.0 | 21.6 | 31.5 | uA | trimmed, code 16, mixed |
+| supply current | fs_hot | 25.6 | 26.9 | 21.6 | 31.5 | uA | trimmed, code 16, mixed |
 
-The figures come from `make -j2 datasheet-runs` on 2026-12-25, run on the working tree of commit 370de60. The tree held uncommitted changes to the benches' curve writer, the Makefile, doc/make_plots.py, the tests and a design note, and none in netlist/, layout/ or signoff/. For each CORNER of tt, slow_cold, fast_hot and fs_hot the target runs
+The figures come from the datasheet runs, `make -j2 datasheet-runs` on 2026-12-26 with the netlists, layouts, benches, Python code and signoff configurations of commit 8d1ceb4. For each CORNER of tt, slow_cold, fast_hot and fs_hot the target runs
 
 ```
 signoff sim signoff/lemtrimref.toml trim --corner CORNER --samples 0 -j 1 --out build/datasheet/trim.CORNER
 signoff sim signoff/lemtrimref.toml silicon --corner CORNER --samples 0 -j 1 --out build/datasheet/silicon.CORNER
 ```
 
-and each figure is an extreme of curves.csv in build/datasheet/BENCH.CORNER/spec/BENCH/CORNER.
+and each figure is an extreme of curves.csv in build/datasheet/BENCH.CORNER/spec/BENCH/CORNER. These curve files, and the trim bench's codes.csv, are the same byte for byte as those of the run of record.
 
 ![iref and supply current against temperature](plots/iref_temperature.png)
 
 The plot shows each corner at its own supply. slow_cold and fs_hot have the same resistors, so their iref curves lie on top of each other.
 
-In simulation iref stays within 0.4 % at every corner. The core current is a PTAT part plus a VEB part, each across a resistor, and we balanced the two with resistors that ngspice holds constant. ngspice builds every res_xhigh_po body as a behavioural resistor and drops its temperature coefficient (design note "res_xhigh_po body in ngspice"). In silicon the body falls by about 2470 ppm/C at tt and by 2320 to 2620 ppm/C over the corners (the silicon bench prints it as body_tc1), and the core current rises by the same fraction. iref therefore behaves like a roughly constant voltage across a res_xhigh_po resistor. At tt it runs from 1.69 uA at -40 C to 2.31 uA at 85 C, and both views agree at 27 C. vref is the same current times R3, a resistor of the same type, so there the coefficient cancels to first order. Only the shift of VEB with the changing current remains, and the box drift reads 45.6 to 47.3 ppm/C in the silicon view against 31.1 to 34.5 ppm/C simulated in these runs. The supply current stays between 14.6 and 15.6 times iref in both views, so it moves with iref by about the same fraction.
+In simulation iref stays within 0.4 % at every corner. The core current is a PTAT part plus a VEB part, each across a resistor, and we balanced the two with resistors that ngspice holds constant. ngspice builds every res_xhigh_po body as a behavioural resistor and drops its temperature coefficient (design note "res_xhigh_po body in ngspice"). In silicon the body falls by about 2470 ppm/C at tt and by 2320 to 2620 ppm/C over the corners (the silicon bench prints it as body_tc1), and the core current rises by the same fraction. iref therefore behaves like a roughly constant voltage across a res_xhigh_po resistor. At tt it runs from 1.69 uA at -40 C to 2.31 uA at 85 C, and both views agree at 27 C. vref is the same current times R3, a resistor of the same type, so there the coefficient cancels to first order. Only the shift of VEB with the changing current remains, and the box drift reads 46.0 to 47.6 ppm/C in the silicon view against 30.7 to 34.9 ppm/C simulated. The supply current stays between 14.6 and 15.6 times iref in both views, so it moves with iref by about the same fraction.
 
 A stage fed by iref should treat it as a current set by a res_xhigh_po resistor and not as a flat current. A bias network that needs a flat current must allow for +2500 ppm/C, which is about -15 % at -40 C and +16 % at 85 C around the 27 C value, on top of the corner spread of 1.74 to 2.35 uA at 27 C. For example, a 1:5 mirror into a 10 uA tail gives 8.5 to 11.6 uA at tt and 7.3 to 13.5 uA over the corners. A stage that turns iref back into a voltage across its own res_xhigh_po resistor cancels the coefficient, as vref does.
 
@@ -132,52 +153,55 @@ A stage fed by iref should treat it as a current set by a res_xhigh_po resistor 
 
 | parameter | conditions | min | typ | max | unit | limit | state | run |
 |---|---|---|---|---|---|---|---|---|
-| OTA loop phase margin | through the core | 60.8 | 60.8 | 70.3 | deg | at least 50 | untrimmed, mixed | stability |
-| OTA loop gain | 10 Hz | 14.1 | 34.5 | 36.2 | dB | | untrimmed, mixed | stability |
-| OTA loop crossing | | 36.3 | 39.3 | 39.8 | kHz | | untrimmed, mixed | stability |
-| mirror input loop phase margin | FVF with its super-transistor | 52.7 | 58.3 | 67.9 | deg | at least 50 | untrimmed, mixed | stability |
-| mirror output loops phase margin | smallest of the four super-cascodes | 62.5 | 71.8 | 83.9 | deg | at least 50 | untrimmed, mixed | stability |
+| OTA loop phase margin | through the core | 56.0 | 59.5 | 64.8 | deg | at least 50 | untrimmed, mixed | stability |
+| OTA loop gain | 10 Hz | 32.0 | 36.6 | 36.9 | dB | at least 30 | untrimmed, mixed | stability |
+| OTA loop crossing | | 30.9 | 43.3 | 49.1 | kHz | | untrimmed, mixed | stability |
+| OTA saturation margin, smallest \|VDS\| - \|VDSAT\| | every OTA device that carries current, end of the op transient | 101 | 412 | 412 | mV | at least 50 | untrimmed, mixed | op |
+| mirror input loop phase margin | FVF with its super-transistor | 52.6 | 58.2 | 67.9 | deg | at least 50 | untrimmed, mixed | stability |
+| mirror output loops phase margin | smallest of the four super-cascodes | 62.4 | 71.8 | 83.9 | deg | at least 50 | untrimmed, mixed | stability |
 | mirror peaking | current transfer into the iref load | 0 | 0 | 0 | dB | at most 1 | untrimmed, mixed | stability |
+
+The OTA loop gain meets the 30 dB of its row at every corner, lowest at fs_hot, but not the 40 dB we aimed at. The saturation margin is set by the OTA tail at slow_cold.
 
 ### Drawn blocks alone
 
-Each drawn block also signs off alone in its own configuration, in the same run of record (build/signoff/BLOCK), on its extracted netlist.
+Each drawn block also signs off alone in its own configuration, in the same run of record (build/signoff/BLOCK of that clone), on its extracted netlist.
 
 | block | parameter | min | typ | max | unit | limit | state | run |
 |---|---|---|---|---|---|---|---|---|
 | bgr_core | balance current | 1.74 | 2.00 | 2.35 | uA | 1.6 to 2.5 | extracted | signoff/bgr_core.toml, balance |
-| ota | DC gain | 39.6 | 41.9 | 41.9 | dB | at least 30 | extracted | signoff/ota.toml, gain |
-| fvf_mirror | copy error, nominal devices | 0 | 0.00003 | 0.00003 | % | at most 0.5 | extracted | signoff/fvf_mirror.toml, mirror |
+| ota | DC gain | 40.1 | 44.9 | 45.1 | dB | at least 30 | extracted | signoff/ota.toml, gain |
+| fvf_mirror | copy error, nominal devices | 0.00003 | 0.00005 | 0.00005 | % | at most 0.5 | extracted | signoff/fvf_mirror.toml, mirror |
 
 The mirror's copy error is taken on nominal devices, so it shows the bank's wiring and not its mismatch.
 
 ## Typical curves
 
-Vref against temperature after the 27 C trim comes from one trim run at each corner on nominal devices, `signoff sim signoff/lemtrimref.toml trim --corner CORNER --samples 0 -j 1 --out build/datasheet/trim.CORNER`, because the run of record predates the bench's curve files. These runs were made on 2026-12-25 on commit 805ebb7 with the working tree's trim bench, which differs from 20476e0 only in writing curves.csv and codes.csv. The netlists are those of 20476e0 apart from comments, and every figure the three runs print (code, trimmed error, box drift, untrimmed value) equals the run of record's. Every other curve is read from the run of record. `python3 doc/make_plots.py` redraws them all from those folders.
+The curves against temperature and code come from the datasheet runs (`make -j2 datasheet-runs` on commit 8d1ceb4, 2026-12-26, section "Reference current and supply current over temperature"). Every other curve is read from the run of record, a clean clone of commit 8d1ceb4 under `.ci/run` on 2026-12-26. `make plots` (doc/make_plots.py) redraws them all from those folders.
 
 ![Vref against temperature](plots/vref_temperature.png)
 
-Every corner trims to code 16, and the curves bow by 1.3 to 2.6 mV with their top near 2 C. The supply moves them by 0.1 mV at tt and slow_cold and by up to 0.4 mV at fast_hot, 85 C. At fast_hot the curve turns up by about 0.6 mV from 77 to 85 C. The points lie 12.5 C apart, so the shape between them is not resolved.
+Every corner trims to code 16. The curves bow by 2.3 to 2.7 mV with their top near 2 C and fall to their lowest point at 85 C. The supply moves them by at most 0.12 mV at tt, slow_cold and fast_hot, and by up to 0.19 mV at fs_hot, 85 C.
 
 ![Vref against code](plots/vref_code.png)
 
-At tt the 32 codes run from 568.2 to 630.1 mV in steps of 1.997 mV, and code 16 gives 600.16 mV.
+At tt the 32 codes run from 568.17 to 630.08 mV in steps of 1.997 mV, and code 16 gives 600.12 mV.
 
 ![PSRR against frequency](plots/psrr.png)
 
-The rejection is 59 to 75 dB below 100 Hz and falls off above a few hundred hertz, where the OTA loop (crossing near 40 kHz) gives up its gain, to about 25 dB near 100 kHz.
+The rejection is flat up to a few hundred hertz, at 59 dB at slow_cold and 70 to 84 dB at the other corners. Above 1 kHz the OTA loop (crossing 31 to 49 kHz) gives up its gain, and the rejection falls to 21 to 23 dB near 100 kHz.
 
 ![Noise density](plots/noise.png)
 
-The spectrum is flicker noise up to a few kilohertz, most of it from Q1 and the OTA's load (design note "Noise contributors at 1 kHz"), and it flattens near 0.7 to 0.9 uV/rtHz above 10 kHz.
+The spectrum is flicker noise up to a few kilohertz. The last breakdown by device, taken before the OTA was re-biased, put Q1 first and the OTA's load second (design note "Noise contributors at 1 kHz"). From 10 to 30 kHz the simulated spectrum lies flat at 0.56 to 0.76 uV/rtHz. The silicon view adds the bodies' thermal noise and lies at 0.95 to 1.16 uV/rtHz there.
 
 ![Start-up](plots/startup.png)
 
-At tt vref overshoots to 713 mV before it settles, at slow_cold the start-up releases a second time about 12 us into the run, and at every corner vref is within 1 % by 16.2 us after the ramp.
+At tt vref overshoots to 678 mV and at fs_hot to 834 mV before it settles. At slow_cold it climbs in steps and overshoots by only 0.5 mV. fast_hot settles first, 8.7 us after the ramp, and every corner is within 1 % by 18.1 us after the ramp.
 
 ![iref against its node voltage](plots/iref.png)
 
-The iref output moves by 8 to 13 ppm as its node swings from 0.1 to 1.0 V. In the run of record the row read 0.22 to 0.30 %, because the first sample of the rising sweep sat at the turn of the ramp, where the 200 fF of wiring on iref still carried the falling ramp's current. The deck now holds the node at 90 mV before it rises and the post reads the rise from 111 us, and the single-bench runs of the table give 0.0010, 0.0013 and 0.0008 % at tt, slow_cold and fast_hot. The plot is drawn from the run of record and starts one sample after the turn.
+The iref output moves by 8 to 13 ppm as its node swings from 0.1 to 1.0 V. The deck holds the node at 90 mV from 100 to 110 us before it rises, and both the post and the plot read the rise from 111 us.
 
 ## Trim procedure
 
@@ -193,15 +217,15 @@ For example, a part that reads V16 = 588.0 mV gives 16 + round(6.12) = 22, and c
 
 | code | trim4 | trim3 | trim2 | trim1 | trim0 | vref at tt, 27 C, 1.8 V (mV) |
 |---|---|---|---|---|---|---|
-| 0 | vss | vss | vss | vss | vss | 568.20 |
-| 8 | vss | vdd | vss | vss | vss | 584.18 |
-| 15 | vss | vdd | vdd | vdd | vdd | 598.16 |
-| 16 | vdd | vss | vss | vss | vss | 600.16 |
-| 17 | vdd | vss | vss | vss | vdd | 602.15 |
-| 24 | vdd | vdd | vss | vss | vss | 616.13 |
-| 31 | vdd | vdd | vdd | vdd | vdd | 630.11 |
+| 0 | vss | vss | vss | vss | vss | 568.17 |
+| 8 | vss | vdd | vss | vss | vss | 584.15 |
+| 15 | vss | vdd | vdd | vdd | vdd | 598.13 |
+| 16 | vdd | vss | vss | vss | vss | 600.12 |
+| 17 | vdd | vss | vss | vss | vdd | 602.12 |
+| 24 | vdd | vdd | vss | vss | vss | 616.10 |
+| 31 | vdd | vdd | vdd | vdd | vdd | 630.08 |
 
-The vref column is the untrimmed part on nominal devices, from build/datasheet/trim.tt.
+The vref column is the untrimmed part on nominal devices, from build/datasheet/trim.tt (datasheet runs on commit 8d1ceb4, 2026-12-26).
 
 ## Layout
 
@@ -210,10 +234,10 @@ The core, the OTA and the FVF mirror are drawn in Magic by the scripts in layout
 | block | area | wiring capacitance | LVS |
 |---|---|---|---|
 | bgr_core | 33432 um2 | 196 fF | 28 devices and 5 ports match |
-| ota | 37238 um2 | 1532 fF | 15 devices and 6 ports match |
-| fvf_mirror | 40517 um2 | 2348 fF | 84 devices and 18 ports match |
+| ota | 47419 um2 | 1290 fF | 19 devices and 6 ports match |
+| fvf_mirror | 47601 um2 | 2348 fF | 84 devices and 18 ports match |
 
-The three blocks come to 0.111 mm2 before the start-up, the trim string and the top-level wiring are added.
+The three blocks come to 0.128 mm2 before the start-up, the trim string and the top-level wiring are added.
 
 ![bgr_core layout](layout_bgr_core.png)
 
@@ -221,41 +245,59 @@ bgr_core places the pnps as a 3 by 3 array with Q1 in the middle, and R1 and the
 
 ![ota layout](layout_ota.png)
 
-The OTA pair is cross-coupled in n-wells tied to its own sources, and its load and degeneration are interdigitated with dummies.
+The OTA pair is cross-coupled as two rows of four fingers (w=15 each) between dummies, and every finger sits in its own n-well with its ring on vdd. The load is common-centroid between dummies, the degeneration and load resistors are interdigitated 5.73 um bars with dummies, and the eight MIM units of the compensation sit beside the bars.
 
 ![fvf_mirror layout](layout_fvf_mirror.png)
 
 The mirror's eight bank units form one mirror-symmetric row of fingers on the gate line y, with dummies at both ends.
 
-## Silicon estimate
+## Silicon view
 
-Every drift and trimmed-error figure above is a simulation figure. The Python model (design note "Python model") restores the kit's body coefficient in R1, R2 and R3, trims at 27 C and 1.8 V as a tester would, and gives the silicon estimate beside the simulated figures. The model itself agrees with the transistors within 0.040, 0.059 and 0.044 mV over -40 to 85 C at tt, slow_cold and fast_hot. The figures come from `signoff sim signoff/lemtrimref.toml model --corner CORNER` on 2026-12-25.
+ngspice builds the body of every res_xhigh_po as a behavioural resistor, which drops the kit's temperature coefficient (about -2470 ppm/C at 2000 Ohm/sq) and makes no thermal noise (design note "res_xhigh_po body in ngspice"). Resistor ratios cancel the lost coefficient in vref, but the core current does not. In silicon the current rises as the resistors fall, which pushes VEB of Q1 up and tilts vref upward with temperature.
 
-| corner | drift, simulated | drift, silicon estimate | trimmed error, simulated | trimmed error, silicon estimate |
-|---|---|---|---|---|
-| tt | 31.5 ppm/C | 42.0 ppm/C | 2.04 mV | 2.43 mV |
-| slow_cold | 33.9 ppm/C | 44.1 ppm/C | 1.97 mV | 2.22 mV |
-| fast_hot | 13.8 ppm/C | 54.6 ppm/C | 1.05 mV | 2.63 mV |
+The silicon bench (lemtrimref/silicon_bench.py) therefore gives every res_xhigh_po body in the mixed netlist the kit's temperature coefficient, taken about 27 C so that the body keeps its ngspice value there, and a thermal-noise source. It first checks one resistor against the kit, then trims at 27 C and 1.8 V as a tester would, sweeps 1.62 to 1.98 V and -40 to 85 C like the trim bench, and runs a .noise at code 16. Its rows are drift_silicon and vref_trimmed_silicon, held to the same limits as drift and vref_trimmed, and the stretch row noise_silicon_1khz. These figures replace the Python model's former silicon estimate.
 
-The silicon estimate misses the 50 ppm/C limit at fast_hot by 4.6 ppm/C, and meets the 6 mV limit at every corner. The second trim field for the temperature slope, the specification's later work, is the step that corrects this in silicon.
+From the run of record (clean clone of commit 8d1ceb4, `.ci/run`, 2026-12-26):
 
-The design note "res_xhigh_po body in ngspice" explains why. ngspice builds the body of every res_xhigh_po as a behavioural resistor, which ignores the kit's temperature coefficient (about -2470 ppm/C at 2000 Ohm/sq) and produces no thermal noise. Resistor ratios cancel the lost coefficient in vref, but the core current does not. In silicon the current rises as the resistors fall, which pushes VEB of Q1 up, and the note puts the result at about 50 ppm/C more positive drift than in simulation. We therefore tilted R2/R1 so that the simulated slope sits near -25 ppm/C, and silicon should land near +25 ppm/C. The note also says that the noise figures lack every resistor body, about 50 nV/rtHz from the string below the tap at vref alone. The model applies the kit's coefficient, and its 0.1 to 10 Hz noise (74 to 77 uV rms) adds the bodies' thermal noise for the core and the string.
+| figure | unit | tt | slow_cold | fast_hot | fs_hot | limit | state |
+|---|---|---|---|---|---|---|---|
+| drift, box method, simulated | ppm/C | 32.9 | 34.2 | 30.7 | 34.9 | at most 50 | trimmed, mixed |
+| drift, box method (drift_silicon) | ppm/C | 46.0 | 47.6 | 46.2 | 46.9 | at most 50 | trimmed, silicon view |
+| largest \|vref - 600 mV\|, simulated | mV | 2.13 | 2.00 | 2.15 | 1.97 | at most 6 | trimmed, mixed |
+| largest \|vref - 600 mV\| (vref_trimmed_silicon) | mV | 2.64 | 2.44 | 2.83 | 2.18 | at most 6 | trimmed, silicon view |
+| noise density at 1 kHz, simulated | nV/rtHz | 1087 | 1030 | 948 | 1002 | at most 250 (stretch) | untrimmed, mixed |
+| noise density at 1 kHz (noise_silicon_1khz) | nV/rtHz | 1367 | 1438 | 1331 | 1332 | at most 250 (stretch) | untrimmed, silicon view |
+| body coefficient applied (body_tc1) | ppm/C | -2470 | -2620 | -2320 | -2620 | | |
+
+The silicon view adds 12 to 15 ppm/C of drift at every corner and still meets the 50 ppm/C limit, with 2.4 ppm/C to spare at slow_cold. The trimmed error grows by 0.2 to 0.7 mV. Every corner trims to code 16 in both views, because the bodies hold their ngspice value at the 27 C trim point.
+
+![Vref against temperature, silicon view](plots/vref_temperature_silicon.png)
+
+The plot comes from the datasheet runs (build/datasheet/silicon.CORNER, commit 8d1ceb4, 2026-12-26). Where the simulated curves bow with their top near 2 C, the silicon view rises steadily by 3.4 to 3.6 mV from -40 to 85 C and stays within 2.2 to 2.8 mV of 600 mV. The supply moves it by at most 0.15 mV.
+
+## Mismatch
+
+The 20 fixed-seed samples of signoff give the spread and trimmed-error figures of the tables above. The Python model (design note "Python model") carries the same question to 10,000 draws at each corner. The bench `model` fits it at each corner to block simulations of the same netlists. It agrees with the transistors within 0.040 to 0.060 mV from -40 to 85 C (row model_agreement) and counts threshold and resistor-body mismatch only.
 
 ![Model mismatch study at tt](plots/model_trimmed_error.png)
 
-The model's mismatch study at tt (10,000 draws with a fixed seed, `signoff sim signoff/lemtrimref.toml model --corner tt --out build/datasheet/model.tt`) spreads the untrimmed value over about +-30 mV and puts every draw but one in ten thousand within 6 mV after the 27 C trim. The study counts threshold and resistor-body mismatch only (design note "Python model").
+The plot is the study at tt from the datasheet runs (`signoff sim signoff/lemtrimref.toml model --corner tt -j 1 --out build/datasheet/model.tt`), whose draws equal those of the run of record. The untrimmed value spreads by 25.8 mV at 3 sigma (sigma 8.6 mV) about a mean of -0.03 mV, with draws from -35.1 to +36.7 mV. After the 27 C trim, 9,997 of the 10,000 draws stay within 6 mV over supply and temperature, the worst reads 11.0 mV, and 7 draws (0.07 %) lie beyond the trim's reach. 99.8 % of the draws stay within 4.5 mV. The OTA offset (19.1 mV at 3 sigma) and MP1 against MP2 (14.9 mV) lead the spread. Over the four corners the stretch row untrimmed_spread reads 25.1 to 26.7 mV against 15 mV.
+
+The 20 samples at tt give a sigma of 8.05 mV, a little below the model's 8.6 mV. The worst trimmed sample of the run of record, 5.65 mV at fast_hot, lies deeper in the tail than the model's threshold and resistor mismatch alone would place it.
 
 ## Not characterised
 
-The following rows and parts have no figure in this datasheet or miss their limit. signoff/pending lists them.
+The following rows and targets miss their limit, and the following parts are not built. signoff/pending lists them.
 
 | item | state | reason |
 |---|---|---|
-| untrimmed_spread (stretch, at most 15 mV from the model) | missed, 24.5 to 26.3 mV at 3 sigma | The model's study of 10,000 draws puts the OTA offset (18.6 mV) and MP1 against MP2 (14.7 mV) first. |
-| silicon_drift (model, at most 50 ppm/C) | missed at fast_hot, 54.6 ppm/C | ngspice drops the res_xhigh_po body coefficient, and the tilt of R2/R1 that allows for it leaves fast_hot over. |
-| noise_1khz (stretch, at most 250 nV/rtHz) | missed, 1101 to 1256 nV/rtHz | The kit pnp's flicker noise sets it. Q1 alone gives 727 nV/rtHz at tt, and no binding margin is spent on this row. |
-| untrimmed_spread_samples (stretch, +-15 mV at 3 sigma) | missed, -18.6 to +26.9 mV | The OTA load's mismatch, multiplied by the pair's degeneration, leaves a sigma of 7.6 mV at tt. |
-| code_margin (at least 2) | missed, 1 on slow_cold sample 2 | That sample reads 30 mV high untrimmed, about 3.4 sigma from the mean. 59 of 60 samples meet the row, and the trimmed error of every sample is within its limit. |
-| start-up with a single release in 12 us | not met | The start-up fires a second time at slow_cold and settles 12.8 to 16.2 us after the ramp. The 20 us limit is met. Seven attempts are recorded in the design note "Start-up settling, attempts". |
-| start-up at ff, 85 C, 1.98 V, resistors and capacitors high | missed, 21.8 us | At that crossing the start-up restarts once and vref peaks at 856 mV (design note "Benches at the crossings"). The hysteresis that mends it slows the slow_cold samples past 20 us. |
+| untrimmed sigma at tt, our target of at most 7.6 mV | missed, 8.05 mV | The OTA's re-bias for fs_hot halved the pair's area, so its own offset term grew (design note "OTA at every corner"). |
+| worst trimmed sample, our target of at most 4.5 mV | missed, 5.65 mV at fast_hot, sample 5 | The locked 6 mV row is met at every sample. The other corners give 3.82, 4.25 and 4.18 mV. |
+| untrimmed_spread_samples (stretch, +-15 mV at 3 sigma) | missed, -23.8 to +24.5 mV about a mean of +0.3 mV | The OTA offset and MP1 against MP2 set most of it (section "Mismatch"). |
+| untrimmed_spread (stretch, at most 15 mV from the model) | missed, 25.1 to 26.7 mV at 3 sigma | The model's study of 10,000 draws puts the OTA offset (19.1 mV at tt) and MP1 against MP2 (14.9 mV) first. |
+| noise_1khz (stretch, at most 250 nV/rtHz) | missed, 948 to 1087 nV/rtHz | The kit pnp's flicker noise leads (design note "Noise contributors at 1 kHz"), and no binding margin is spent on this row. |
+| noise_silicon_1khz (stretch, at most 250 nV/rtHz) | missed, 1331 to 1438 nV/rtHz | The same flicker noise, with the bodies' thermal noise added. |
+| OTA loop gain, our aim of 40 dB at 10 Hz | not met, 32.0 to 36.9 dB | The project row's 30 dB is met. Most of what is left is the load's output resistance. |
+| PSRR, our aim of 60 dB at 1 kHz at slow_cold | not met, 58.7 dB | The 55 dB row is met at every corner. |
+| start-up with a single release in 12 us | not met | vref peaks at 678 mV at tt and 834 mV at fs_hot and settles 8.7 to 18.1 us after the ramp. The 20 us limit is met. The startup bench does not count releases yet, and seven earlier attempts are recorded in the design note "Start-up settling, attempts". |
 | start-up, trim and top level | not drawn | They are simulated as schematics with estimated wire loads. |

@@ -19,7 +19,7 @@ The OTA loop's gain at 10 Hz is 14 to 17 dB at both fast and hot crossings, agai
 
 ## With the OTA re-biased for fs_hot
 
-`make crossings` ran again on 2026-12-25 on the netlists of commit 8d1ceb4 (the OTA of the design note "OTA at every corner"), on the schematics as before:
+`make crossings` ran again on 2026-12-26 on the netlists of commit 8d1ceb4 (the OTA of the design note "OTA at every corner"), on the schematics as before:
 
 | crossing | op: vref, iref, idd | psrr | iref change | start-up settling, peak | OTA margin, gain at 10 Hz, saturation margin | input and output loop margins | trim: error, drift |
 |---|---|---|---|---|---|---|---|

@@ -39,7 +39,7 @@ More resistance under the load divides the load's threshold mismatch by a larger
 
 ## Figures after the change
 
-From the whole run of record, a clean clone of commit 8d1ceb4 under `.ci/run` on 2026-12-25, with the OTA, the core and the mirror extracted:
+From the whole run of record, a clean clone of commit 8d1ceb4 under `.ci/run` on 2026-12-26, with the OTA, the core and the mirror extracted:
 
 | figure | tt | slow_cold | fast_hot | fs_hot |
 |---|---|---|---|---|

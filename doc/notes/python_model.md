@@ -12,7 +12,7 @@ There were two ways forward. We could extend the model with a fitted path from e
 
 ## Figures
 
-From the whole run of record, a clean clone of commit 8d1ceb4 under `.ci/run` on 2026-12-25, with bgr_core, ota and fvf_mirror extracted and the OTA of the design note "OTA at every corner":
+From the whole run of record, a clean clone of commit 8d1ceb4 under `.ci/run` on 2026-12-26, with bgr_core, ota and fvf_mirror extracted and the OTA of the design note "OTA at every corner":
 
 | figure | tt | slow_cold | fast_hot | fs_hot |
 |---|---|---|---|---|
