@@ -1,6 +1,5 @@
 """Model bench: block simulations at the corner, the model fitted to them, and the whole circuit against it."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 
 from lemtrimref import model, trim_bench
 from lemtrimref.measure import MeasurementError, box_drift_ppm, check_operating_point, read_wrdata
-from lemtrimref.ngspice import SimulationError, run_deck
+from lemtrimref.ngspice import BenchEnvironmentError, SimulationError, bench_environment, run_deck
 
 TEMPS = tuple(sorted(trim_bench.TEMPS_DOWN + (trim_bench.SEARCH_TEMP,) + trim_bench.TEMPS_UP))
 SUPPLIES = trim_bench.SUPPLIES
@@ -694,12 +693,9 @@ def transistor_sweep(folder, circuit, code, supply):
 def main():
     root = Path.cwd()
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-        corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"model bench: {missing} is not set", file=sys.stderr)
+        folder, header, cells, supply, corner_temp = bench_environment()
+    except BenchEnvironmentError as error:
+        print(f"model bench: {error}", file=sys.stderr)
         return 2
     circuit = dict(header=header, cells=cells, root=root)
 

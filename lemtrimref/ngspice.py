@@ -1,7 +1,9 @@
 """Batch ngspice runs in a run folder of their own, for the project's command benches and checks."""
 
+import os
 import re
 import subprocess
+from pathlib import Path
 
 # the same start-up file that the sign-off runs of plain decks use
 SPICEINIT = """set num_threads=1
@@ -33,3 +35,18 @@ def run_deck(folder, name, deck):
     if done.returncode != 0 or errors:
         raise SimulationError(f"ngspice run {name} failed: {errors[0] if errors else 'exit ' + str(done.returncode)}")
     return done.stdout
+
+
+class BenchEnvironmentError(Exception):
+    """A variable that signoff gives a command bench is missing or unreadable."""
+
+
+def bench_environment():
+    """Run folder, corner header, netlist, supply and temperature of a command bench's run."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise BenchEnvironmentError(f"{missing} is not set") from None
+    except ValueError as error:
+        raise BenchEnvironmentError(f"a corner value is not a number: {error}") from None

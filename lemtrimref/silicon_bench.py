@@ -11,7 +11,7 @@ from lemtrimref import trim_bench
 from lemtrimref.trim_bench import trim_figures
 from lemtrimref.measure import (OPERATING_WINDOWS, MeasurementError, check_operating_point, noise_at_nv,
                                 read_wrdata)
-from lemtrimref.ngspice import SimulationError, run_deck
+from lemtrimref.ngspice import BenchEnvironmentError, SimulationError, bench_environment, run_deck
 
 KIT_CELL = "sky130_fd_pr__res_xhigh_po"
 # the base cell and its fixed-width wrappers (_5p73, _0p69, ...)
@@ -496,14 +496,8 @@ def noise_density(folder, circuit, supply, temp):
 def main():
     root = Path.cwd()
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner_supply = float(os.environ["SIGNOFF_VDD"])
-        corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"silicon bench: {missing} is not set", file=sys.stderr)
-        return 2
-    except ValueError as error:
+        folder, header, netlist, corner_supply, corner_temp = bench_environment()
+    except BenchEnvironmentError as error:
         print(f"silicon bench: {error}", file=sys.stderr)
         return 2
 

@@ -4,7 +4,6 @@ trim_sweep holds the search and the sweep, with the operating-point windows as a
 silicon bench (lemtrimref.silicon_bench) runs the same steps on its renamed circuit with its own windows.
 """
 
-import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -14,7 +13,7 @@ import numpy as np
 
 from lemtrimref.measure import (OPERATING_WINDOWS, MeasurementError, box_drift_ppm, check_operating_point,
                                 worst_error_mv)
-from lemtrimref.ngspice import SimulationError, run_deck
+from lemtrimref.ngspice import BenchEnvironmentError, SimulationError, bench_environment, run_deck
 
 TARGET = 0.600
 CODES = range(32)
@@ -374,11 +373,9 @@ def write_curves(path, curves):
 def main():
     root = Path.cwd()
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner_supply = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"trim bench: {missing} is not set", file=sys.stderr)
+        folder, header, cells, corner_supply, _ = bench_environment()
+    except BenchEnvironmentError as error:
+        print(f"trim bench: {error}", file=sys.stderr)
         return 2
     circuit = dict(header=header, cells=cells, root=root)
 
