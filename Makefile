@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := op psrr iref startup stability noise trim
+BENCHES := op psrr iref startup wakeup powerdown brownout stability noise trim
 CORNERS := tt slow_cold fast_hot fs_hot
 LAYOUTS := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -20,7 +20,7 @@ Viref irefload 0 pwl(0 0.5 60u 0.5 100u 0.09 110u 0.09 210u 1.0)
 Riref iref irefload 100
 Cwireiref iref 0 200f
 
-Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 lemtrimref
+Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 vdd lemtrimref
 
 .options method=gear reltol=1e-4
 .control

@@ -26,7 +26,7 @@ XMiref irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58
 Cwireiref iref 0 200f
 
 * every loop opened by a probe
-Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0
+Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 vdd
 + ctlo ctl ino ing c1o c1g c2o c2g cvo cvg cio cig lemtrimref_loops
 """
 

@@ -19,7 +19,7 @@ Viref iref irefd 0
 XMiref irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Cwireiref iref 0 200f
 
-Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 lemtrimref
+Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 vdd lemtrimref
 
 .options method=gear reltol=1e-4
 .control

@@ -1,8 +1,14 @@
-* lemtrimref start-up on a 10 us supply ramp
+* lemtrimref start-up on a supply ramp
 .include netlist/lemtrimref.spice
 
-Vsupply vsupply 0 pwl(0 0 10u {vdd})
+.param ramp_us=10
+
+* supply through its source impedance
+Vsupply vsupply 0 pwl(0 0 {ramp_us*1e-6} {vdd})
 Rsupply vsupply vdd 10
+
+* ramp length in us, written into the record for the post
+Vramp ramp 0 {ramp_us}
 
 Rtrim4 vdd trim4 1k
 Rtrim3 trim3 0 1k
@@ -16,14 +22,19 @@ Viref iref irefd 0
 XMiref irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Cwireiref iref 0 200f
 
-Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 lemtrimref
+Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 vdd lemtrimref
+
+* The step grows with the ramp but stops at 200 ns, which still resolves each
+* release of the start-up on a 1 ms ramp.
+.csparam tstep={min(200e-9, max(20e-9, 2e-9*ramp_us))}
+.csparam tstop={(ramp_us + 70)*1e-6}
 
 .options method=gear reltol=1e-4
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vdd) v(vref)
-tran 20n 80u uic
-wrdata startup.txt v(vdd) v(vref)
+save v(vdd) v(vref) v(ramp) v(xdut.xloops.start)
+tran $&tstep $&tstop uic
+wrdata startup.txt v(vdd) v(vref) v(ramp) v(xdut.xloops.start)
 .endc
 .end

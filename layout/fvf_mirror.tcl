@@ -33,6 +33,9 @@ set rb_bar 35.45     ;# XRB, l=283.6 as eight bars
 set rb_bars 8
 set rlin_bar 70.95   ;# XRLIN, l=141.9 as two bars
 set rlin_bars 2
+set sw_l 0.5         ;# XSWY (w=1) and the other switches (w=0.42)
+set swy_w 1
+set sw_w 0.42
 
 # start from an empty cell even if an old fvf_mirror.mag is on the path
 cellname create fvf_mirror
@@ -328,6 +331,9 @@ set row2_y [expr {$chA_bot - 0.6 - $row2_half}]
 # outputs and supplies of the stages and resistors below
 set b_nets {nd nbias ncas vx x d1 d2 dv di ninr}
 set chB_top [expr {$row2_y - $row2_half - 0.9}]
+# en and enb run above ctl, in the margin that MNIN leaves under the smaller
+# devices right of it, so that nothing below row 2 moves.
+chan B1 [expr {$chB_top + 2 * $pitch}] {en enb}
 set chB_mid [chan B1 $chB_top [concat ctl ing c1g c2g cvg cig na nb top iref $b_nets]]
 set chB_bot [chan B2 [expr {$chB_mid - $pitch}] [concat $b_nets ino c1o c2o cvo cio vdd vss]]
 
@@ -418,6 +424,31 @@ sd_down MD 0 nd
 foreach {name net} {MRC ncas MR nbias MXN ncas MX nbias MD nd} {
     drop B1 $net [gx $name 0] [gy $name]
 }
+
+# Power-down switches in the gap right of MF: the pfets in one ring apart
+# from SWY, then the nfets in one ring. Each gate via sits 0.25 um right of
+# and 0.1 um below its gate contact, so that it clears the drain's metal2 and
+# the source strip.
+set x [expr {[rright MF] + 2.0 + [mosrx $sw_l 1]}]
+mos SWY sky130_fd_pr__pfet_01v8 $x $row2_y $swy_w $sw_l 1 bot 0 {viagt 90}
+tie SWY 1 top
+ring_up SWY [sx SWY 1] vdd
+drop A2 y [sx SWY 0] [yc SWY]
+drop B1 en [gx SWY 0] [gy SWY]
+
+set x [expr {[rright SWY] + 1.8 + [mosrx $sw_l 1]}]
+foreach {name net model gate} {SWG ing pfet en SW1 c1g pfet en SW2 c2g pfet en SWV cvg pfet en SWI cig pfet en
+                               SWB nbias nfet enb SWC ncas nfet enb SWD di nfet enb} {
+    if {$name eq "SWB"} {set x [expr {$x + 2.0}]}
+    mos $name sky130_fd_pr__${model}_01v8 $x $row2_y $sw_w $sw_l 1 bot 0 {viagt 90}
+    tie $name 1 top
+    gatestrap $name
+    drop B1 $net [sx $name 0] [yc $name]
+    drop B1 $gate [expr {[gx $name 0] + 0.25}] [expr {[gy $name] - 0.1}]
+    set x [expr {$x + 2 * [mosrx $sw_l 1]}]
+}
+ring_up SWG [sx SWG 1] vdd
+ring_up SWB [sx SWB 1] vss
 
 
 # Gain stages. Top row nfets MT MTC MA MB MSC MS, then the pfet loads ML1 ML2
@@ -576,7 +607,7 @@ foreach ch {A2 B2} {
 }
 
 # Every port track runs to the right edge.
-set ports {vdd vss ctl y na nb top iref ino ing c1o c1g c2o c2g cvo cvg cio cig}
+set ports {vdd vss ctl y na nb top iref ino ing c1o c1g c2o c2g cvo cvg cio cig en enb}
 foreach net [lrange $ports 2 end] {
     if {[info exists T(B1,$net)]} {reach B1 $net $edge_r}
     if {[info exists T(B2,$net)]} {reach B2 $net $edge_r}

@@ -316,6 +316,31 @@ foreach {row y flip shift} [list $top_load $l1_y 0 0.0 $bottom_load $l2_y 1 $row
 }
 
 
+# Start-up and power-down switches
+set last [lindex $names end]
+set ring_y $D($last,ring)
+set sw_x [expr {$D($last,cx) + $load_pitch / 2.0 + 2.5}]
+foreach {name w} {MTIE 1 MOFF 0.42} {
+    mos $name sky130_fd_pr__nfet_01v8 $sw_x [expr {$ring_y - $w / 2.0 - 0.63}] $w 0.5 1
+    set sw_x [expr {$sw_x + 3.0}]
+}
+# The load row's ring strip is carried on over both rings, which puts them
+# and the source of MOFF on vss.
+rect m1 [expr {$D($last,cx) + $load_pitch / 2.0 - 0.02}] [expr {$ring_y - 0.115}] \
+    [expr {$D(MOFF,cx) + 0.5}] [expr {$ring_y + 0.115}]
+chan SW [expr {$l2_y - $load_half - 1.0}] {start enb}
+# The strips are reached next to the ring, because MOFF's is too short to
+# keep the usual via clear of its gate via.
+set y [expr {$D(MOFF,strip_end) - 0.15}]
+drop LM da [left MTIE] $y
+drop LM out [right MTIE] $y
+drop SW start $D(MTIE,cx) $D(MTIE,gy)
+tie MOFF [left MOFF]
+drop LM out [right MOFF] $y
+drop SW enb $D(MOFF,cx) $D(MOFF,gy)
+foreach net {start enb} {reach SW $net [expr {$D(MOFF,cx) + 2.0}]}
+
+
 # Risers, then every track
 riser inp [dict get $rise_x inp] {PT PB}
 riser inn [dict get $rise_x inn] {PT PB}
@@ -338,6 +363,8 @@ pin y metal3 [expr {$edge_x + 0.1}] $T(PT,y) 3
 pin inp metal4 [dict get $rise_x inp] [expr {$T(PB,inp) + 2.0}] 4
 pin inn metal4 [dict get $rise_x inn] [expr {$T(PB,inp) + 2.0}] 5
 pin out metal4 $out_x [expr {$T(LM,out) + 2.0}] 6
+pin start metal3 [expr {$D(MOFF,cx) + 1.9}] $T(SW,start) 7
+pin enb metal3 [expr {$D(MOFF,cx) + 1.9}] $T(SW,enb) 8
 foreach {ch net} {PM da PM tail PM srca PM srcb LM dar LM outr} {
     pin $net metal3 [expr {[tcl::mathfunc::max {*}$X($ch,$net)] - 0.1}] $T($ch,$net)
 }

@@ -380,7 +380,11 @@ def unity_gain_frequency(frequency, loop_gain):
 # Start-up
 
 def settle_time(time, v, ramp_end, band=0.01):
-    """Time after ramp_end from which v stays within band of its last value."""
+    """Time after ramp_end from which v stays within band of its last value.
+
+    Raises if v moves by more than a tenth of the band over the last 10 % of the
+    record, or over the last half of the part after ramp_end where that is shorter.
+    """
     time, v = _curve(time, v, "settling")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("settling: time is not rising")
@@ -389,10 +393,15 @@ def settle_time(time, v, ramp_end, band=0.01):
     final = v[-1]
     tolerance = band * abs(final)
 
-    tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
-    movement = v[tail].max() - v[tail].min()
+    # A slow ramp leaves only a short record after its end, where vref still
+    # follows the supply, so the stillness window stays inside that part.
+    window = min(0.1 * (time[-1] - time[0]), 0.5 * (time[-1] - ramp_end))
+    tail_start = time[-1] - window
+    tail = np.concatenate(([np.interp(tail_start, time, v)], v[time > tail_start]))
+    movement = tail.max() - tail.min()
     if movement > 0.1 * tolerance:
-        raise MeasurementError(f"settling: v still moves {movement:.3g} over the last 10 % of the record, "
+        raise MeasurementError(f"settling: v still moves {movement:.3g} over the last "
+                               f"{(time[-1] - tail_start) * 1e6:.3g} us of the record, "
                                f"more than a tenth of the {band:.1%} band")
 
     # start the search at the ramp end itself
@@ -407,6 +416,60 @@ def settle_time(time, v, ramp_end, band=0.01):
     edge = np.sign(error[k]) * tolerance
     fraction = (error[k] - edge) / (error[k] - error[k + 1])
     return float(t[k] + fraction * (t[k + 1] - t[k]) - ramp_end)
+
+
+def release_times(time, supply, node, high=0.6, low=0.4, armed=0.6):
+    """Times at which node falls from high to low, the levels being fractions of the instantaneous supply.
+
+    The node is high above high * supply and low below low * supply. Below armed volts of supply the
+    state is forgotten, so a node that rises with the supply, or wanders at a few millivolts, is not
+    counted, and a supply that dips under armed starts afresh.
+    """
+    time, supply = _curve(time, supply, "releases")
+    _, node = _curve(time, node, "releases")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("releases: time is not rising")
+    if not 0 < low < high:
+        raise MeasurementError(f"releases: low {low:g} must lie between zero and high {high:g}")
+
+    times, state = [], None
+    for t, level, v in zip(time, supply, node):
+        if level < armed:
+            state = None
+        elif v > high * level:
+            state = "high"
+        elif v < low * level:
+            if state == "high":
+                times.append(t)
+            state = "low"
+    return np.array(times)
+
+
+def crossing_times(time, v, level, rising=True):
+    """Interpolated times at which v passes level, upwards or downwards."""
+    time, v = _curve(time, v, "crossings")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("crossings: time is not rising")
+    above = v >= level
+    k = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    fraction = (level - v[k]) / (v[k + 1] - v[k])
+    return time[k] + fraction * (time[k + 1] - time[k])
+
+
+def time_average(time, y, start, stop, name="value"):
+    """Time-weighted average of y from start to stop, both inside the record."""
+    time, y = _curve(time, y, name)
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{name}: time is not rising")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"{name}: {start * 1e6:g} to {stop * 1e6:g} us is not inside the record, "
+                               f"{time[0] * 1e6:g} to {time[-1] * 1e6:g} us")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"{name}: fewer than three points from {start * 1e6:g} to {stop * 1e6:g} us")
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, y)], y[inside], [np.interp(stop, time, y)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
 
 
 # Current output

@@ -317,8 +317,8 @@ wrdata forward_{index}.txt v(sa) v(sb) i(vmna) i(vmnb) i(vmtop) i(viref) v(y) v(
                        cells=f".include {cells}") + f"""
 Vsupply vsupply 0 {supply_source}
 Rsupply vsupply vdd 10
-Xota vdd 0 y sa sb ctl ota
-Xmirror vdd 0 ctl y na nb top iref lin lin l1 l1 l2 l2 lv lv li li fvf_mirror
+Xota vdd 0 y sa sb ctl 0 0 ota
+Xmirror vdd 0 ctl y na nb top iref lin lin l1 l1 l2 l2 lv lv li li vdd 0 fvf_mirror
 
 * outputs held at the core's balance levels, each stepped in turn
 Vmna na na1 0
@@ -374,8 +374,8 @@ def forward_noise_deck(header, cells, supply, temp, levels):
     current = levels["current"]
     return HEAD.format(title="OTA and mirror noise", header=header, cells=f".include {cells}") + f"""
 Vsupply vdd 0 dc {supply}
-Xota vdd 0 y sa sb ctl ota
-Xmirror vdd 0 ctl y na nb top iref lin lin l1 l1 l2 l2 lv lv li li fvf_mirror
+Xota vdd 0 y sa sb ctl 0 0 ota
+Xmirror vdd 0 ctl y na nb top iref lin lin l1 l1 l2 l2 lv lv li li vdd 0 fvf_mirror
 
 * loads at the core's levels through noiseless sense resistors, top at half the value for its two units
 Rsna na na2 {sense:g} noisy=0

@@ -9,9 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from lemtrimref.measure import (
+    OPERATING_WINDOWS,
     MeasurementError,
     change_pct,
     check_operating_point,
+    crossing_times,
     noise_at_nv,
     peaking_db,
     phase_margin_deg,
@@ -21,8 +23,10 @@ from lemtrimref.measure import (
     saturation_margin,
     read_values,
     read_wrdata,
+    release_times,
     settle_time,
     steady_value,
+    time_average,
     unity_gain_frequency,
 )
 
@@ -35,6 +39,8 @@ OUTPUT_LOOPS = ("c1", "c2", "cv", "ci")
 MIRROR = "v(xdut.xloops.xmirror."
 BANK_DRAINS = ("x", "d1", "d2", "dv", "di")
 OTA = "xdut.xloops.xota."
+START = "v(xdut.xloops.start)"
+POWERDOWN_WINDOW = (250e-6, 300e-6)
 
 
 def run_folder():
@@ -124,27 +130,170 @@ def iref_figures(folder, args):
     return {"change_pct": change_pct(sweep[inside], current[inside], IREF_REFERENCE)}
 
 
+def ramp_end_time(data, path, expected_us=None):
+    """End of the supply ramp, from the constant v(ramp) that the deck writes in us."""
+    ramp = column(data, "v(ramp)", path)
+    length = ramp[0]
+    if length <= 0 or np.max(np.abs(ramp - length)) > 1e-9 * length:
+        raise MeasurementError(f"{path}: v(ramp) is not a constant ramp length ({ramp.min():g} to {ramp.max():g})")
+    if expected_us is not None and not math.isclose(length, expected_us, rel_tol=1e-6):
+        raise MeasurementError(f"{path}: the deck ramps in {length:g} us, not the {expected_us:g} us given")
+    return length * 1e-6
+
+
+def check_supply_ramp(time, vdd, ramp_end, path):
+    if not time[0] < ramp_end < time[-1]:
+        raise MeasurementError(f"{path}: ramp end {ramp_end * 1e6:g} us lies outside the record")
+    vdd_final = vdd[-1]
+    if np.max(np.abs(vdd[time >= ramp_end] - vdd_final)) > 0.01 * abs(vdd_final):
+        raise MeasurementError(f"{path}: v(vdd) still moves after {ramp_end * 1e6:g} us")
+    if np.interp(0.95 * ramp_end, time, vdd) > 0.99 * vdd_final:
+        raise MeasurementError(f"{path}: v(vdd) is already up before {ramp_end * 1e6:g} us")
+
+
+def check_reference_on(value, when, path):
+    # A reference that never came up is still in the band of its own last value,
+    # so every settling figure needs this check first.
+    low, high, _ = OPERATING_WINDOWS["vref"]
+    if not low <= value <= high:
+        raise MeasurementError(f"{path}: vref is {value * 1e3:.4g} mV {when}, outside "
+                               f"{low * 1e3:g} to {high * 1e3:g} mV, so the reference is not on")
+
+
 def startup_figures(folder, args):
     data, path = table(folder, "startup.txt")
     time = column(data, "time", path)
     vdd = column(data, "v(vdd)", path)
     vref = column(data, "v(vref)", path)
-    ramp_end = args.ramp_end_us * 1e-6
-
-    # The ramp end is an option, so hold it against the supply the deck drove.
-    if not time[0] < ramp_end < time[-1]:
-        raise MeasurementError(f"{path}: ramp end {args.ramp_end_us:g} us lies outside the record")
-    vdd_final = vdd[-1]
-    if np.max(np.abs(vdd[time >= ramp_end] - vdd_final)) > 0.01 * abs(vdd_final):
-        raise MeasurementError(f"{path}: v(vdd) still moves after {args.ramp_end_us:g} us")
-    if np.interp(0.95 * ramp_end, time, vdd) > 0.99 * vdd_final:
-        raise MeasurementError(f"{path}: v(vdd) is already up before {args.ramp_end_us:g} us")
+    start = column(data, START, path)
+    ramp_end = ramp_end_time(data, path, args.ramp_end_us)
+    check_supply_ramp(time, vdd, ramp_end, path)
 
     try:
         settle = settle_time(time, vref, ramp_end, SETTLE_BAND)
+        releases = release_times(time, vdd, start)
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None
-    return {"settle_us": settle * 1e6, "vref_final_mv": vref[-1] * 1e3, "vref_peak_mv": np.max(vref) * 1e3}
+    return {"settle_us": settle * 1e6, "vref_final_mv": vref[-1] * 1e3, "vref_peak_mv": np.max(vref) * 1e3,
+            "releases": releases.size}
+
+
+def enable_windows(time, en, path):
+    """(edge start, rise, end) of each on-window, and the end of each off-window that follows one.
+
+    rise is the 50 % point of the en edge. An on-window ends where en starts to
+    fall, because vref starts to fall with it, or at the end of the record.
+    """
+    level = en.max()
+    if level <= 0:
+        raise MeasurementError(f"{path}: v(en) never rises above zero")
+    low = np.flatnonzero(en <= 0.01 * level)
+    high = np.flatnonzero(en >= 0.99 * level)
+    rises = crossing_times(time, en, 0.5 * level, rising=True)
+    falls = crossing_times(time, en, 0.5 * level, rising=False)
+    if rises.size == 0:
+        raise MeasurementError(f"{path}: v(en) never rises")
+
+    on_windows, off_ends = [], []
+    for rise in rises:
+        before = low[time[low] < rise]
+        if before.size == 0:
+            raise MeasurementError(f"{path}: v(en) is not low before its rise at {rise * 1e6:g} us")
+        edge = before[-1]
+        if on_windows:
+            off_ends.append(edge)
+        later = falls[falls > rise]
+        if later.size:
+            held = high[(time[high] > rise) & (time[high] < later[0])]
+            if held.size == 0:
+                raise MeasurementError(f"{path}: v(en) never reaches its high level after {rise * 1e6:g} us")
+            end = held[-1]
+        else:
+            end = time.size - 1
+        on_windows.append((edge, rise, end))
+    return on_windows, off_ends
+
+
+def wakeup_figures(folder, args):
+    data, path = table(folder, "wakeup.txt")
+    time, vdd, vref, en, start = (column(data, name, path) for name in ("time", "v(vdd)", "v(vref)", "v(en)", START))
+    on_windows, off_ends = enable_windows(time, en, path)
+    if not off_ends:
+        raise MeasurementError(f"{path}: no off-window between two wake-ups")
+
+    # supply up and still before the first wake-up
+    first = on_windows[0][0]
+    supply = vdd[-1]
+    if np.max(np.abs(vdd[first:] - supply)) > 0.01 * abs(supply):
+        raise MeasurementError(f"{path}: v(vdd) is not steady from the first en rise on")
+
+    try:
+        releases = release_times(time, vdd, start)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+    wake, peak, counts = [], [], []
+    for edge, rise, end in on_windows:
+        window = slice(edge, end + 1)
+        when = f"wake-up at {rise * 1e6:.4g} us"
+        check_reference_on(vref[end], f"at the end of the {when}", path)
+        try:
+            wake.append(settle_time(time[window], vref[window], rise, SETTLE_BAND))
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: {when}: {error}") from None
+        peak.append(vref[window].max())
+        counts.append(np.count_nonzero((releases >= time[edge]) & (releases <= time[end])))
+
+    return {"wake_us": max(wake) * 1e6, "wake_peak_mv": max(peak) * 1e3,
+            "wake_releases_max": max(counts), "wake_releases_min": min(counts),
+            "off_vref_mv": max(vref[end] for end in off_ends) * 1e3}
+
+
+def powerdown_figures(folder, args):
+    data, path = table(folder, "powerdown.txt")
+    time, vdd, vref, supply, iref = (column(data, name, path)
+                                     for name in ("time", "v(vdd)", "v(vref)", "i(vsupply)", "i(viref)"))
+    start, stop = POWERDOWN_WINDOW
+    try:
+        level = time_average(time, vdd, start, stop, "v(vdd)")
+        inside = (time >= start) & (time <= stop)
+        if level <= 0 or np.ptp(vdd[inside]) > 0.01 * level:
+            raise MeasurementError(f"v(vdd) is not up and steady from {start * 1e6:g} to {stop * 1e6:g} us")
+        figures = {"pd_idd_na": -time_average(time, supply, start, stop, "i(vsupply)") * 1e9,
+                   "pd_vref_mv": abs(time_average(time, vref, start, stop, "v(vref)")) * 1e3,
+                   "pd_iref_na": abs(time_average(time, iref, start, stop, "i(viref)")) * 1e9}
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    return figures
+
+
+def brownout_figures(folder, args):
+    data, path = table(folder, "brownout.txt")
+    time, source, vdd, vref, start = (column(data, name, path)
+                                      for name in ("time", "v(vsupply)", "v(vdd)", "v(vref)", START))
+
+    # the dip, from the supply source itself, whose corners are time points
+    level = source[-1]
+    full = np.flatnonzero(source >= level * (1 - 1e-6))
+    if level <= 0 or full.size == 0:
+        raise MeasurementError(f"{path}: v(vsupply) ends at {level:g} V")
+    bottom = full[0] + np.argmin(source[full[0]:])
+    if source[bottom] > 0.9 * level:
+        raise MeasurementError(f"{path}: v(vsupply) has no dip after it first reaches {level:g} V")
+    dip_start = time[full[full < bottom][-1]]
+    ramp_end = time[full[full > bottom][0]]
+    if ramp_end >= time[-1]:
+        raise MeasurementError(f"{path}: the record ends with the supply's recovery")
+
+    check_reference_on(vref[-1], "at the end of the record", path)
+    try:
+        settle = settle_time(time, vref, ramp_end, SETTLE_BAND)
+        releases = release_times(time, vdd, start)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    after = time >= dip_start
+    return {"bo_settle_us": settle * 1e6, "bo_peak_mv": vref[after].max() * 1e3,
+            "bo_releases": np.count_nonzero(releases >= dip_start)}
 
 
 def stability_figures(folder, args):
@@ -191,6 +340,9 @@ BENCHES = {
     "psrr": psrr_figures,
     "iref": iref_figures,
     "startup": startup_figures,
+    "wakeup": wakeup_figures,
+    "powerdown": powerdown_figures,
+    "brownout": brownout_figures,
     "stability": stability_figures,
     "noise": noise_figures,
 }
@@ -203,8 +355,8 @@ def main(argv=None):
     for kind in BENCHES:
         bench = kinds.add_parser(kind)
         if kind == "startup":
-            bench.add_argument("--ramp-end-us", type=float, required=True,
-                               help="end of the supply ramp in the deck, in us")
+            bench.add_argument("--ramp-end-us", type=float,
+                               help="end of the supply ramp in us, checked against the record's v(ramp)")
         if kind == "iref":
             bench.add_argument("--sweep-from-us", type=float, required=True,
                                help="start of the rising sweep of the iref node in the deck, in us")

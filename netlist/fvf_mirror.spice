@@ -26,7 +26,7 @@ XCX cz out sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends fvf_mirror_stage
 
-.subckt fvf_mirror vdd vss ctl y na nb top iref ino ing c1o c1g c2o c2g cvo cvg cio cig
+.subckt fvf_mirror vdd vss ctl y na nb top iref ino ing c1o c1g c2o c2g cvo cvg cio cig en enb
 
 * bank on the gate line, lvt so that y stays near 0.7 V at slow_cold
 XM1 x y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -83,5 +83,21 @@ XMCVb top cvg dv vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58
 Xholdv vdd vss dv vx cvo nbias ncas fvf_mirror_stage
 XMCI iref cig di vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xholdi vdd vss di vx cio nbias ncas fvf_mirror_stage
+
+* power-down, en low: the gate line, the follower's gate and every output
+* cascode's gate go to vdd, and the nfet bias lines to vss, so that every
+* current source has a defined gate and is off. MPI's drain goes to vss, so
+* that its leakage (about 2 nA at fs_hot) does not reach iref. The switches
+* are 0.5 um long for their own leakage when off, and the one on y is wider
+* to lift the bank's 20 pF of gate within about a microsecond.
+XSWY y en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWG ing en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSW1 c1g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSW2 c2g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWV cvg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWI cig en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWB nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWC ncas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWD di enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends fvf_mirror

@@ -4,13 +4,13 @@
 * inside bgr_core, ota and fvf_mirror come from their extraction.
 
 * every loop brought out: OTA output and MNIN gate, and each gain stage of the mirror and the gate it drives
-.subckt lemtrimref_loops vdd vss vref iref trim4 trim3 trim2 trim1 trim0
+.subckt lemtrimref_loops vdd vss vref iref trim4 trim3 trim2 trim1 trim0 en
 + ctlo ctl ino ing c1o c1g c2o c2g cvo cvg cio cig
 
 Xcore na nb sa sb vss bgr_core
-Xota vdd vss y sa sb ctlo ota
-Xmirror vdd vss ctl y na nb top iref ino ing c1o c1g c2o c2g cvo cvg cio cig fvf_mirror
-Xstartup vdd vss na y ctlo startup
+Xota vdd vss y sa sb ctlo start enb ota
+Xmirror vdd vss ctl y na nb top iref ino ing c1o c1g c2o c2g cvo cvg cio cig enx enb fvf_mirror
+Xstartup vdd vss na y ctlo start en enx enb startup
 Xtrim vdd vss top vref trim4 trim3 trim2 trim1 trim0 trim
 
 * estimated wire loads between blocks
@@ -27,7 +27,7 @@ Cwiref iref vss 30f
 .ends lemtrimref_loops
 
 * the product, loops closed
-.subckt lemtrimref vdd vss vref iref trim4 trim3 trim2 trim1 trim0
-Xloops vdd vss vref iref trim4 trim3 trim2 trim1 trim0
+.subckt lemtrimref vdd vss vref iref trim4 trim3 trim2 trim1 trim0 en
+Xloops vdd vss vref iref trim4 trim3 trim2 trim1 trim0 en
 + ctl ctl lin lin l1 l1 l2 l2 lv lv li li lemtrimref_loops
 .ends lemtrimref

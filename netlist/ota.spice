@@ -1,5 +1,5 @@
 * lemtrimref error amplifier: lvt pfet pair, nfet mirror load
-.subckt ota vdd vss y inp inn out
+.subckt ota vdd vss y inp inn out start enb
 
 * tail, one bank unit on the gate line, 2 uA
 XMPT tail y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -46,4 +46,13 @@ XCCf out vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XCCg out vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XCCh out vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
+* start-up preset: while the start-up runs, out is tied to the load's diode
+* node, so that ctl sits where the OTA would hold it at the tail current of
+* the moment and MNIN carries the share of the bank that the working point
+* gives it; without it the start-up's pull-up drove ctl 0.18 V past its
+* working level at fs_hot and vref peaked at 856 mV. About 5 kOhm, against
+* the 11 pF and the microseconds of the start-up.
+XMTIE out start da vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power-down: out held at vss, so that MNIN is off and ctl does not float
+XMOFF out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends ota

@@ -14,6 +14,7 @@ from lemtrimref.measure import (
     box_drift_ppm,
     change_pct,
     check_operating_point,
+    crossing_times,
     noise_at_nv,
     peaking_db,
     phase_margin_deg,
@@ -21,9 +22,11 @@ from lemtrimref.measure import (
     read_loop_gain,
     read_values,
     read_wrdata,
+    release_times,
     settle_time,
     steady_value,
     tian_loop_gain,
+    time_average,
     unity_crossings,
     unity_gain_frequency,
     value_at,
@@ -486,6 +489,101 @@ def test_settle_rejects():
         settle_time(time, drifting, 10e-6)
     with pytest.raises(MeasurementError, match="outside the record"):
         settle_time(time, np.full(501, 0.6), 60e-6)
+
+
+def test_settle_after_slow_ramp():
+    # vref follows a 1 ms ramp by 2 %, 1.3 mV over the last 10 % of the whole record,
+    # then takes a 12 mV kick at the ramp end
+    time = np.linspace(0, 1070e-6, 10701)
+    vdd = np.minimum(time / 1e-3, 1) * 1.8
+    vref = 0.6 + 0.02 * (vdd - 1.8) + 0.012 * np.exp(-np.maximum(time - 1e-3, 0) / 2e-6) * (time >= 1e-3)
+    assert settle_time(time, vref, 1e-3) == pytest.approx(2e-6 * math.log(2), rel=1e-3)
+    drifting = vref + 0.6 * 400 * np.maximum(time - 1e-3, 0)
+    with pytest.raises(MeasurementError, match="still moves"):
+        settle_time(time, drifting, 1e-3)
+
+
+# Releases of the start-up
+
+def ramp_record(ramp=10e-6, stop=40e-6, points=4001):
+    time = np.linspace(0, stop, points)
+    return time, np.minimum(time / ramp, 1) * 1.8
+
+
+def test_release_with_start_rising_with_supply():
+    time, vdd = ramp_record()
+    start = np.where(time < 6e-6, vdd, 0.003)
+    assert release_times(time, vdd, start) == pytest.approx([6e-6], abs=1e-8)
+
+
+def test_release_ignores_the_start_node_at_low_supply():
+    # below 0.6 V of supply the node jumps between the rails on every sample
+    time, vdd = ramp_record()
+    start = np.where(np.arange(time.size) % 2 == 0, vdd, 0.0)
+    start = np.where(time >= 3.3e-6, vdd, start)
+    start = np.where(time >= 8e-6, 0.0, start)
+    assert release_times(time, vdd, start) == pytest.approx([8e-6], abs=1e-8)
+
+
+def test_release_double_pulse_counts_two():
+    time, vdd = ramp_record()
+    start = np.where(time < 6e-6, vdd, 0.0)
+    start = np.where((time >= 9e-6) & (time < 12e-6), vdd, start)
+    assert release_times(time, vdd, start) == pytest.approx([6e-6, 12e-6], abs=1e-8)
+
+
+def test_release_needs_both_thresholds():
+    time, vdd = ramp_record()
+    # a start node that hangs between 0.4 and 0.6 of the supply after its release
+    start = np.where(time < 6e-6, vdd, 0.0)
+    start = np.where(time >= 10e-6, np.where(np.arange(time.size) % 2 == 0, 0.45, 0.55) * vdd, start)
+    assert release_times(time, vdd, start).size == 1
+    # one that never leaves the supply
+    assert release_times(time, vdd, vdd).size == 0
+    # one that never gets above 0.6 of it
+    assert release_times(time, vdd, 0.5 * vdd).size == 0
+
+
+def test_release_starts_afresh_after_a_dip():
+    time = np.linspace(0, 100e-6, 10001)
+    vdd = np.interp(time, [0, 10e-6, 40e-6, 45e-6, 60e-6, 70e-6, 100e-6], [0, 1.8, 1.8, 0.5, 0.5, 1.8, 1.8])
+    # high with the supply through the dip, then a release at 80 us
+    start = np.where(time < 5e-6, vdd, 0.0)
+    start = np.where((time >= 44e-6) & (time < 80e-6), vdd, start)
+    assert release_times(time, vdd, start) == pytest.approx([5e-6, 80e-6], abs=1e-8)
+
+
+def test_release_rejects():
+    time, vdd = ramp_record()
+    with pytest.raises(MeasurementError):
+        release_times(time, vdd, vdd[:-1])
+    with pytest.raises(MeasurementError):
+        release_times(time[::-1], vdd, vdd)
+    with pytest.raises(MeasurementError):
+        release_times(time, vdd, np.full(time.size, np.nan))
+
+
+# Edges and averages
+
+def test_crossing_times_both_ways():
+    time = np.linspace(0, 10, 11)
+    v = np.array([0, 0, 2, 2, 0, 0, 2, 2, 2, 0, 0.0])
+    assert crossing_times(time, v, 1.0) == pytest.approx([1.5, 5.5])
+    assert crossing_times(time, v, 1.0, rising=False) == pytest.approx([3.5, 8.5])
+    assert crossing_times(time, v, 3.0).size == 0
+
+
+def test_time_average():
+    time = np.linspace(0, 300e-6, 3001)
+    ripple = 1e-9 + 0.2e-9 * np.sin(2 * np.pi * time / 10e-6)
+    assert time_average(time, ripple, 250e-6, 300e-6) == pytest.approx(1e-9, rel=1e-9)
+    step = np.where(time < 275e-6, 1.0, 3.0)
+    # the step is a straight line between the samples at 274.9 and 275 us
+    assert time_average(time, step, 250e-6, 300e-6) == pytest.approx(2 - 0.1 / 50, rel=1e-9)
+    with pytest.raises(MeasurementError, match="not inside"):
+        time_average(time, ripple, 250e-6, 310e-6)
+    with pytest.raises(MeasurementError, match="fewer than three"):
+        time_average(time, ripple, 250e-6, 250.15e-6)
 
 
 # Current change

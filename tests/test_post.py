@@ -86,7 +86,109 @@ def startup_files(folder, write_wrdata, tail_drift=0.0, spike=0.0):
     vref = 0.6 * (1 - np.exp(-since / 2e-6)) * (1 + tail_drift * time / 60e-6)
     # an overshoot that peaks at 15 us, 0.7 V on the sample there
     vref = vref + spike * np.maximum(0, 1 - np.abs(time - 15e-6) / 0.5e-6)
-    write_wrdata(folder / "startup.txt", "time", time, {"v(vdd)": vdd, "v(vref)": vref})
+    # the start node rises with the supply and releases once at 10.5 us
+    start = np.where(time < 10.5e-6, vdd, 0.002)
+    write_wrdata(folder / "startup.txt", "time", time, {
+        "v(vdd)": vdd, "v(vref)": vref, "v(ramp)": np.full(time.size, 10.0), "v(xdut.xloops.start)": start})
+
+
+def slow_startup_files(folder, write_wrdata):
+    # 1 ms ramp: vref comes up at 1 V of supply, then follows the supply by 2 %
+    # (1.3 mV over the last 37 us of the ramp) and takes a 12 mV kick at the ramp end
+    time = np.linspace(0, 1070e-6, 10701)
+    vdd = np.minimum(time / 1e-3, 1) * 1.8
+    since = np.maximum(time - 555.6e-6, 0)
+    vref = 0.6 * (1 - np.exp(-since / 2e-6)) * (time > 555.6e-6) + 0.02 * (vdd - 1.8) * (time > 555.6e-6)
+    vref = vref + 0.012 * np.exp(-np.maximum(time - 1e-3, 0) / 2e-6) * (time >= 1e-3)
+    start = np.where(time < 556e-6, vdd, 0.002)
+    write_wrdata(folder / "startup.txt", "time", time, {
+        "v(vdd)": vdd, "v(vref)": vref, "v(ramp)": np.full(time.size, 1000.0), "v(xdut.xloops.start)": start})
+
+
+EN_RISES = (30e-6, 110e-6, 190e-6)
+EN_FALLS = (90e-6, 170e-6)
+EDGE = 0.1e-6
+
+
+def en_wave(time, vdd=1.8):
+    points = [(0, 0)]
+    for number, rise in enumerate(EN_RISES):
+        points += [(rise, 0), (rise + EDGE, vdd)]
+        if number < len(EN_FALLS):
+            points += [(EN_FALLS[number], vdd), (EN_FALLS[number] + EDGE, 0)]
+    return np.interp(time, *zip(*points))
+
+
+WAKE_TAUS = (2e-6, 3e-6, 2.5e-6)
+OFF_TAUS = (1e-6, 5e-6)
+
+
+def wakeup_files(folder, write_wrdata, ring=False, dead=False):
+    """vref wakes 1 us after each en rise with its own time constant, and decays after each fall.
+
+    The third window has a 120 mV bump 9 us after its rise and a double pulse of the start node.
+    """
+    time = np.round(np.linspace(0, 250e-6, 5001), 12)
+    vdd = np.minimum(time / 10e-6, 1) * 1.8
+    en = en_wave(time)
+    vref = np.zeros(time.size)
+    start = np.zeros(time.size)
+    for number, rise in enumerate(EN_RISES):
+        middle = rise + EDGE / 2
+        window = time >= middle
+        if number < len(EN_FALLS):
+            window &= time < EN_FALLS[number] + EDGE / 2
+        x = np.maximum(time - middle - 1e-6, 0)
+        wave = 0.6 * (1 - np.exp(-x / WAKE_TAUS[number]))
+        if number == 1 and ring:
+            wave = wave + 0.01 * np.sin(2 * np.pi * time / 5e-6)
+        if number == 1 and dead:
+            wave = wave * 0.01
+        if number == 2:
+            wave = wave + 0.12 * np.exp(-((x - 8e-6) / 0.3e-6) ** 2)
+        vref[window] = wave[window]
+        pulses = [(0.1e-6, 1e-6)] if number < 2 else [(0.1e-6, 1e-6), (1.5e-6, 2e-6)]
+        for begin, end in pulses:
+            start[(time >= middle + begin) & (time < middle + end)] = 1.8
+        if number < len(EN_FALLS):
+            fall = EN_FALLS[number] + EDGE / 2
+            level = vref[window][-1]
+            decay = (time >= fall) & (time < EN_RISES[number + 1] + EDGE / 2)
+            vref[decay] = level * np.exp(-(time[decay] - fall) / OFF_TAUS[number])
+    write_wrdata(folder / "wakeup.txt", "time", time, {
+        "v(vdd)": vdd, "v(vref)": vref, "v(en)": en, "v(xdut.xloops.start)": start})
+
+
+def powerdown_files(folder, write_wrdata, stop=300e-6):
+    time = np.round(np.arange(0, stop + 0.05e-6, 0.1e-6), 12)
+    vdd = np.minimum(time / 10e-6, 1) * 1.8
+    # 0.5 nA with a ripple of whole periods over 250 to 300 us, and a spike at 20 us to be left out
+    supply = -0.5e-9 - 0.1e-9 * np.sin(2 * np.pi * time / 10e-6) - 1e-6 * (np.abs(time - 20e-6) < 1e-6)
+    vref = np.full(time.size, -40e-6)
+    iref = np.full(time.size, 3e-12) + 1e-9 * (time < 100e-6)
+    write_wrdata(folder / "powerdown.txt", "time", time, {
+        "v(vdd)": vdd, "v(vref)": vref, "i(vsupply)": supply, "i(viref)": iref})
+
+
+def brownout_files(folder, write_wrdata, low=0.5, second_pulse=False, recovered=True):
+    time = np.round(np.linspace(0, 170e-6, 3401), 12)
+    source = np.interp(time, [0, 10e-6, 60e-6, 65e-6, 85e-6, 95e-6, 170e-6], [0, 1.8, 1.8, low, low, 1.8, 1.8])
+    vdd = source - 0.3e-3 * source / 1.8
+    vref = 0.6 * (1 - np.exp(-np.maximum(time - 11e-6, 0) / 2e-6))
+    sagging = (time >= 60e-6) & (time < 96e-6)
+    vref[sagging] = 0.6 - 0.1 * (time[sagging] - 60e-6) / 36e-6
+    after = time >= 96e-6
+    level = 0.6 if recovered else 0.2
+    vref[after] = 0.5 + (level - 0.5) * (1 - np.exp(-(time[after] - 96e-6) / 2e-6))
+    # a 100 mV bump at 100 us, while vref still climbs
+    vref = vref + 0.1 * np.exp(-((time - 100e-6) / 0.3e-6) ** 2)
+    # start rises with the supply, releases at 11 us, follows the dip and releases again at 93 us
+    start = np.where(time < 11e-6, vdd, 0.0)
+    start = np.where((time >= 65e-6) & (time < 93e-6), 0.8 * vdd, start)
+    if second_pulse:
+        start = np.where((time >= 94e-6) & (time < 94.5e-6), vdd, start)
+    write_wrdata(folder / "brownout.txt", "time", time, {
+        "v(vsupply)": source, "v(vdd)": vdd, "v(vref)": vref, "v(xdut.xloops.start)": start})
 
 
 def loop_with_margin(frequency, margin):
@@ -131,6 +233,12 @@ def bench(folder, write_wrdata, write_values, loop_vectors, nominal_point):
             iref_files(folder, write_wrdata, write_values, point)
         elif kind == "startup":
             startup_files(folder, write_wrdata, **options)
+        elif kind == "wakeup":
+            wakeup_files(folder, write_wrdata, **options)
+        elif kind == "powerdown":
+            powerdown_files(folder, write_wrdata, **options)
+        elif kind == "brownout":
+            brownout_files(folder, write_wrdata, **options)
         elif kind == "stability":
             stability_files(folder, write_wrdata, write_values, loop_vectors, point, options.get("margins", MARGINS))
         elif kind == "noise":
@@ -198,6 +306,58 @@ def test_startup(bench, capsys):
     assert figures["settle_us"] == pytest.approx(1 + 2 * math.log(100), abs=0.01)
     assert figures["vref_final_mv"] == pytest.approx(600, rel=1e-6)
     assert figures["vref_peak_mv"] == pytest.approx(600, rel=1e-6)
+    assert figures["releases"] == 1
+
+
+def test_startup_ramp_from_record(bench, capsys):
+    bench("startup")
+    code, figures, _ = run_post(capsys, "startup")
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(1 + 2 * math.log(100), abs=0.01)
+
+
+def test_startup_slow_ramp_settles(folder, capsys, write_wrdata):
+    slow_startup_files(folder, write_wrdata)
+    code, figures, error = run_post(capsys, "startup")
+    assert code == 0, error
+    assert figures["settle_us"] == pytest.approx(2 * math.log(2), abs=0.01)
+    assert figures["vref_final_mv"] == pytest.approx(600, rel=1e-6)
+    assert figures["vref_peak_mv"] == pytest.approx(612, rel=1e-6)
+    assert figures["releases"] == 1
+
+
+def test_wakeup(bench, capsys):
+    bench("wakeup")
+    code, figures, error = run_post(capsys, "wakeup")
+    assert code == 0, error
+    assert figures["wake_us"] == pytest.approx(1 + 3 * math.log(100), abs=0.02)
+    assert figures["wake_peak_mv"] == pytest.approx(600 * (1 - math.exp(-8 / 2.5)) + 120, rel=1e-4)
+    assert figures["wake_releases_max"] == 2
+    assert figures["wake_releases_min"] == 1
+    assert figures["off_vref_mv"] == pytest.approx(600 * math.exp(-19.95 / 5), rel=1e-3)
+
+
+def test_powerdown(bench, capsys):
+    bench("powerdown")
+    code, figures, error = run_post(capsys, "powerdown")
+    assert code == 0, error
+    assert figures == pytest.approx({"pd_idd_na": 0.5, "pd_vref_mv": 0.04, "pd_iref_na": 0.003}, rel=1e-6)
+
+
+def test_brownout(bench, capsys):
+    bench("brownout")
+    code, figures, error = run_post(capsys, "brownout")
+    assert code == 0, error
+    assert figures["bo_settle_us"] == pytest.approx(1 + 2 * math.log(100 * 0.1 / 0.6), abs=0.01)
+    assert figures["bo_peak_mv"] == pytest.approx(500 + 100 * (1 - math.exp(-2)) + 100, rel=1e-6)
+    assert figures["bo_releases"] == 1
+
+
+def test_brownout_double_pulse(bench, capsys):
+    bench("brownout", second_pulse=True)
+    code, figures, error = run_post(capsys, "brownout")
+    assert code == 0, error
+    assert figures["bo_releases"] == 2
 
 
 def test_startup_peak(bench, capsys):
@@ -250,7 +410,8 @@ def test_dead_operating_point(bench, capsys, kind):
 
 @pytest.mark.parametrize("kind, missing", [
     ("op", "op.txt"), ("psrr", "psrr.txt"), ("psrr", "oppoint.txt"), ("iref", "iref.txt"),
-    ("iref", "oppoint.txt"), ("startup", "startup.txt"), ("stability", "loop_cv.txt"),
+    ("iref", "oppoint.txt"), ("startup", "startup.txt"), ("wakeup", "wakeup.txt"),
+    ("powerdown", "powerdown.txt"), ("brownout", "brownout.txt"), ("stability", "loop_cv.txt"),
     ("stability", "mirror.txt"), ("stability", "oppoint.txt"), ("noise", "noise.txt"),
     ("noise", "oppoint.txt"),
 ])
@@ -322,11 +483,87 @@ def test_startup_wrong_ramp_end(bench, capsys, ramp_end):
     assert "startup.txt" in error
 
 
-def test_startup_needs_ramp_end(bench, capsys):
-    bench("startup")
-    with pytest.raises(SystemExit) as stop:
-        post.main(["startup"])
-    assert stop.value.code != 0
+@pytest.mark.parametrize("kind, file, name", [
+    ("startup", "startup.txt", "v(ramp)"),
+    ("startup", "startup.txt", "v(xdut.xloops.start)"),
+    ("wakeup", "wakeup.txt", "v(en)"),
+    ("wakeup", "wakeup.txt", "v(xdut.xloops.start)"),
+    ("powerdown", "powerdown.txt", "i(viref)"),
+    ("brownout", "brownout.txt", "v(vsupply)"),
+])
+def test_missing_column(bench, capsys, kind, file, name):
+    folder = bench(kind)
+    path = folder / file
+    header, *rows = path.read_text().splitlines()
+    names = header.split()
+    drop = names.index(name)
+    lines = [" ".join(names[:drop] + names[drop + 1:])]
+    lines += [" ".join(fields[:drop] + fields[drop + 1:]) for fields in (row.split() for row in rows)]
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run_post(capsys, *argv(kind))
+    assert code == 1
+    assert figures == {}
+    assert f"no column '{name}'" in error
+
+
+def test_startup_ramp_not_constant(bench, capsys, write_wrdata):
+    folder = bench("startup")
+    time = np.linspace(0, 60e-6, 601)
+    write_wrdata(folder / "startup.txt", "time", time, {
+        "v(vdd)": np.minimum(time / 10e-6, 1) * 1.8, "v(vref)": np.full(601, 0.6),
+        "v(ramp)": np.linspace(10, 11, 601), "v(xdut.xloops.start)": np.zeros(601)})
+    code, _, error = run_post(capsys, "startup")
+    assert code == 1
+    assert "v(ramp)" in error
+
+
+def test_wakeup_not_settled(bench, capsys):
+    bench("wakeup", ring=True)
+    code, figures, error = run_post(capsys, "wakeup")
+    assert code == 1
+    assert figures == {}
+    assert "wake-up at 110.1 us" in error
+    assert "still moves" in error
+
+
+def test_wakeup_dead_window(bench, capsys):
+    bench("wakeup", dead=True)
+    code, figures, error = run_post(capsys, "wakeup")
+    assert code == 1
+    assert figures == {}
+    assert "the reference is not on" in error
+
+
+def test_wakeup_needs_an_off_window(folder, capsys, write_wrdata):
+    time = np.linspace(0, 100e-6, 1001)
+    vdd = np.minimum(time / 10e-6, 1) * 1.8
+    en = np.interp(time, [0, 30e-6, 30.1e-6, 100e-6], [0, 0, 1.8, 1.8])
+    vref = 0.6 * (1 - np.exp(-np.maximum(time - 31e-6, 0) / 2e-6))
+    write_wrdata(folder / "wakeup.txt", "time", time, {
+        "v(vdd)": vdd, "v(vref)": vref, "v(en)": en, "v(xdut.xloops.start)": np.zeros(1001)})
+    code, _, error = run_post(capsys, "wakeup")
+    assert code == 1
+    assert "no off-window" in error
+
+
+def test_powerdown_record_too_short(bench, capsys):
+    bench("powerdown", stop=280e-6)
+    code, figures, error = run_post(capsys, "powerdown")
+    assert code == 1
+    assert figures == {}
+    assert "not inside the record" in error
+
+
+@pytest.mark.parametrize("options, words", [
+    ({"low": 1.8}, "no dip"),
+    ({"recovered": False}, "the reference is not on"),
+])
+def test_brownout_fails(bench, capsys, options, words):
+    bench("brownout", **options)
+    code, figures, error = run_post(capsys, "brownout")
+    assert code == 1
+    assert figures == {}
+    assert words in error
 
 
 def test_stability_unstable_loop(bench, capsys):

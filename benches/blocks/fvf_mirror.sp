@@ -27,7 +27,7 @@ Riref iref irefload 10k
 Ikick y 0 pwl(0 0 2u 10u 20u 10u 21u 0)
 
 * every local loop closed
-Xdut vdd 0 ctl y na nb top iref lin lin l1 l1 l2 l2 lv lv li li fvf_mirror
+Xdut vdd 0 ctl y na nb top iref lin lin l1 l1 l2 l2 lv lv li li vdd 0 fvf_mirror
 
 .options method=gear reltol=1e-4
 .control

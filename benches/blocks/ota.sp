@@ -41,7 +41,7 @@ XMNIN nin out ninr 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=20 ad=5.22 as=5.22 pd=36
 XRLIN ninr 0 0 sky130_fd_pr__res_xhigh_po_5p73 l=141.9
 Cwire out 0 20f
 
-Xdut vdd 0 y inp inn out ota
+Xdut vdd 0 y inp inn out 0 0 ota
 
 .options method=gear reltol=1e-4
 .control

@@ -27,7 +27,7 @@ OFFSET = 6e-3
 SEED = 1
 
 PROBES = ("v(vdd)", "v(vref)", "i(vsupply)", "v(xdut.xloops.na)", "v(xdut.xloops.y)", "v(xdut.ctl)",
-          "v(xdut.lv)", "v(xdut.xloops.xstartup.start)", "v(xdut.xloops.xstartup.vrep)")
+          "v(xdut.lv)", "v(xdut.xloops.start)", "v(xdut.xloops.xstartup.vrep)")
 
 STARTUP_BENCH = ROOT / "benches" / "startup.sp"
 
@@ -238,7 +238,7 @@ def figures(folder):
     path = folder / "startup.txt"
     data = read_wrdata(path)
     time, vdd, vref, supply = (column(data, name, path) for name in ("time", "v(vdd)", "v(vref)", "i(vsupply)"))
-    na, vrep, start = (column(data, f"v(xdut.xloops.{node})", path) for node in ("na", "xstartup.vrep", "xstartup.start"))
+    na, vrep, start = (column(data, f"v(xdut.xloops.{node})", path) for node in ("na", "xstartup.vrep", "start"))
 
     if not time[0] < RAMP_END < time[-1]:
         raise MeasurementError(f"{path}: ramp end lies outside the record")

@@ -22,3 +22,28 @@ Hysteresis stops the restart at the crossing that misses (design note "Benches a
 ## Next step
 
 A preset of ctl that tracks the working level needs a reference current near the working one while the core is still off, for example from the replica branch scaled up. The case stays on the pending list.
+
+## Preset of ctl, attempts of 2026-12-26
+
+The review of the extracted design (E7) found vref peaking at 713 mV at tt and up to 921 mV at fs_hot on the 10 us ramp. The start-up's pull-up drives ctl past its working level before the core receives any current, because the output cascodes stay shut until the bias copies and vx have come up, about a microsecond after the bank. The OTA then has to pull ctl back through its 11 pF with the small differential current of a degenerated pair (about 0.1 uA for 20 mV), which is also why a release well below the working current takes 10 to 15 us to settle.
+
+We now tie the OTA's output to its own diode node while the start-up runs (XMTIE in the OTA). ctl then sits where the OTA would hold it for the tail current of the moment, so MNIN always carries the bank's share that the working point gives it, and the pull-up raises ctl and the bank together instead of pushing ctl alone. The other attempts below were run on the schematics of every block with a scratch deck that repeats the startup testbench (10 us ramp, 10 pF on vref, code 16) and saves the inner nodes, from commit dc9f95f with only the change in the row. A release is counted each time the start node falls through half the supply.
+
+| attempt | change | settling after a 10 us ramp at tt, slow_cold, fast_hot, fs_hot | releases | peak |
+|---|---|---|---|---|
+| dc9f95f | none | 17.3, 15.5, 9.4, 17.8 us | 1, 3, 1, 1 | 856 mV at fs_hot |
+| 8 | no pull-up on ctl | no settling at three corners | 13 to 46 | 615 mV |
+| 9 | tie of out to da, pull-up w=0.42 l=2 | 6.1, 15.4, 12.9, 15.4 us | 2, 3, 1, 1 | 643 mV at fs_hot, 1039 mV on a wake-up at fast_hot, 1010 mV after a 1 us ramp |
+| 10 | 9 with a strong pull-down on y, limited by a bank copy | oscillates | 20 to 33 | 1.6 V |
+| 11 | 9 with the pull-down through a diode-connected bank unit (about 1.7 uA) | never starts at slow_cold | 1 to 6 | 623 mV |
+| 12 | 9 with comparator hysteresis (pfet of w=6 or 14 switched to the replica side) | 15.9 to 22.0 us at tt | 1 to 2 | 661 mV |
+| 13 | 12 with the replica fed from the bank | 9.3 to 20.1 us | 1 to 2 | 906 mV at slow_cold |
+| 14 | 9 with the pull-down or the pull-up made stronger or weaker one at a time | 8.8 to 20.4 us | 1 to 4 | up to 1293 mV |
+| 15 | 9 with the output cascodes' gates pulled low while the start-up runs | 9.5 to 15.5 us | 2 to 6 | 801 mV on a wake-up at fast_hot |
+| 16 | 9 with the pull-up gated by the output cascode's gate | 22.2 to 30.6 us | 5 to 10 | 614 mV |
+| 17 | 9 with the pull-up w=0.42 l=4 | 17.6, 19.7, 14.5, 16.9 us | 3, 5, 2, 2 | 616 mV, samples at slow_cold up to 20.3 us |
+| kept | 9 with the pull-up w=0.42 l=3.5 | 13.1, 19.1, 9.1, 15.2 us | 3, 4, 2, 2 | 613 mV, 1 us ramps and wake-ups included |
+
+The kept design keeps vref under 615 mV on every ramp and wake-up tried, at the price of settling near the 20 us limit at slow_cold, where four samples of the scratch deck gave 18.4 to 20.0 us. A pull-up of 3 um gave 665 and 691 mV at fast_hot on a 1 us ramp and a wake-up, and one of 4 um pushed the slow_cold samples past 20 us. The start-up still releases more than once. After the first release the core sags below the comparator's threshold while the OTA slowly raises ctl, and the start-up fires again for a fraction of a microsecond. Hysteresis removes the extra pulses but then nothing speeds up the sag, and the settling grows past 20 us.
+
+None of these attempts reaches one release and 12 us at every corner. Both need a start-up that hands over within a few percent of the working current, which only the OTA's own input knows, or a loop that is several times faster during the hand-over. The figures of the signoff runs are in the README, and the rows are on the pending list.
