@@ -26,7 +26,7 @@ Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 vdd lemtrimref
 
 * The step grows with the ramp but stops at 200 ns, which still resolves each
 * release of the start-up on a 1 ms ramp.
-.csparam tstep={min(200e-9, max(20e-9, 2e-9*ramp_us))}
+.csparam tstep={min(200e-9, max(50e-9, 5e-9*ramp_us))}
 .csparam tstop={(ramp_us + 70)*1e-6}
 
 .options method=gear reltol=1e-4

@@ -14,8 +14,9 @@ hand from the kit's model cards. For the first review one of them also built
 the first plan as transistors in scratch space and simulated it at tt and at
 -40 and 85 C. That build is not kept, and its figures below serve only as
 evidence for a fault. Rows A1 to D5 come from the first review and S1 to S3
-from the second, R1 to R7 from the review of the first circuit, and E1 to E6
-from the review of the extracted design. The fix column describes the netlists as they stand now. In
+from the second, R1 to R7 from the review of the first circuit, and E1 to E7
+from the review of the extracted design, and P1 and P5 from the review of the
+plan beyond the specification. The fix column describes the netlists as they stand now. In
 the last column "now" marks a check that exists in the project.
 Each figure in the last column names the run that made it.
 
@@ -56,10 +57,13 @@ Each figure in the last column names the run that made it.
        state and releases once na is about 20 mV above vrep, when Q1 carries
        tens of nA. The release therefore tracks VEB. Until then a weak
        pull-down (MPD) lowers the gate line y and a weak pfet raises ctl, so
-       that MNIN already conducts at release.
-     - Now: startup bench (10 us ramp) at every corner. Runs outside CI at ss,
-       -40 C, 1.98 V, at ff, 85 C, 1.62 V, and at tt on a mismatch sample
-       with 6 mV of adverse OTA offset, recorded in the design note
+       that MNIN already conducts at release. While it runs, the OTA ties its
+       output to its own diode node, so that ctl follows the tail current
+       (E7).
+     - Now: startup bench at every corner over ramps of 1 us to 1 ms, with
+       its release count, and the wakeup and brownout benches. Runs outside
+       CI at ss, -40 C, 1.98 V, at ff, 85 C, 1.62 V, and at tt on a mismatch
+       sample with 6 mV of adverse OTA offset, recorded in the design note
        "Start-up at the extreme crossings".
    * - B3, C1
      - The untrimmed mismatch was budgeted on the OTA alone with a gain of 7.
@@ -330,12 +334,13 @@ Each figure in the last column names the run that made it.
        the ramp. Seven start-up changes (clamped pull-ups, hysteresis, a filter on the start node) did not
        give one release and 12 us at every corner together with the slow_cold
        samples (design note "Start-up settling, attempts").
-     - Now: the project row startup_settle_samples, 20 samples at slow_cold,
-       15.5 to 17.0 us in the whole run of record at commit 8d1ceb4, and the
-       startup bench prints the peak vref. One release within 12 us is not
-       met and is listed. The crossing ff, 85 C, 1.98 V, res high took
-       21.8 us and now takes 15.4 us with the OTA of E1 (make crossings at
-       commit 8d1ceb4).
+     - Now: the project rows of E7. One release within 12 us is not met and
+       is listed, with 21 attempts in the design note. The 20 samples at
+       slow_cold settle in 19.1 to 20.1 us (signoff run of commit d782220),
+       two over the project's 20 us, where they took 15.5 to 17.0 us before
+       E7 (listed). The crossing ff, 85 C, 1.98 V, res high took 21.8 us
+       with the first OTA and 17.8 us now (schematics, scratch run of the
+       crossings script's cases on the netlists of commit d782220).
    * - R5
      - Rx and RB are 0.69 um res_xhigh_po against 5.73 um in the core, so
        the vx drop is no exact resistor ratio over the resistor corners.
@@ -446,6 +451,53 @@ Each figure in the last column names the run that made it.
        two disagreements that fail. On the OTA of commit c927f0e the trim
        bench then printed 8.94 mV and 82.5 ppm/C at fs_hot where it had
        stopped (design note "Trim bench by continuation").
+   * - E7
+     - The start-up overshoots at every power-up, to 713 mV at tt and 748 to
+       921 mV at fs_hot, and settles in 21.8 us at ff, 85 C, 1.98 V with
+       passives high. No row bounds the peak.
+     - misses a binding row at a crossing, integration risk
+     - While the start-up runs, the OTA ties its output to its diode node
+       (XMTIE), so ctl follows the tail current and MNIN carries the bank's
+       share of the working point at every current, and the pull-up on ctl
+       is 3.5 um long (2 to 5 uA). One release within 12 us is not reached:
+       the follower's 0.5 uA bias slews the gate line's 20 pF slowly, and
+       the OTA moves ctl through 11 pF with a small differential current
+       (design note "Start-up settling, attempts", 21 attempts).
+     - Now: project rows startup_peak, startup_settle_12us (aim 8 us as a
+       stretch row) and startup_releases at every corner over ramps of 1,
+       10, 100 and 1000 us, the same on 20 samples at slow_cold and fs_hot,
+       brownout rows and wake-up rows. Signoff run of commit d782220,
+       2026-12-26: every peak under 623 mV, and 660 mV is met everywhere;
+       settling 9.8 to 21.5 us and 1 to 7 releases, listed; the locked
+       20 us is met at every corner (19.6 us at slow_cold) and at the four
+       crossings (14.3 to 17.8 us).
+   * - P1
+     - In power-down a 0.15 um pfet with its gate high leaks 37 nA at
+       fast_hot, so the trim pins' inverters alone would take 227 nA with
+       every pin high, and MPI with its cascode still sources 1.9 nA into
+       iref at fs_hot.
+     - misses the power-down rows
+     - The enable pin en drives switches in the blocks they act on: y,
+       ing and the output cascodes' gates to vdd and nbias, ncas and MPI's
+       drain to vss in the mirror, ctl to vss in the OTA, and the start-up's
+       feeds, whose gates sit on enb. The en buffer and the trim pins'
+       inverters are 0.5 um long (design note "Power-down and the enable
+       pin").
+     - Now: project rows pd_current_tt (10 nA), pd_current (200 nA),
+       pd_vref and pd_iref at every corner with every trim pin low and
+       every pin high, and the fault powerdown_feed_left_on, caught by
+       pd_current_tt. Signoff run of commit d782220: 0.48, 0.35, 5.6 and
+       16.5 nA at tt, slow_cold, fast_hot and fs_hot, vref under 0.8 mV,
+       iref under 0.03 nA.
+   * - P5
+     - The slow ramps at a 20 ns step and 20 samples at two corners would
+       add about 17 minutes to CI.
+     - misses the 30-minute CI
+     - The startup bench caps its step at 200 ns on the 100 us and 1 ms
+       ramps and uses 50 ns on the fast ones, the wakeup and brownout
+       benches use 100 ns, which gave the same figures as 20 ns at tt, and
+       the samples run on the 10 us ramp only.
+     - Now: .ci/run prints its time.
 
 The first review also worked through the OTA loop sign, the PMOS orientation of
 the FVF input and its DC levels at tt, the OTA's input and output range at

@@ -25,7 +25,7 @@ from matplotlib.patches import Patch  # noqa: E402
 from lemtrimref.measure import MeasurementError, read_wrdata  # noqa: E402
 
 RECORD = Path("build/signoff/lemtrimref/spec")
-RECORD_NAME = "clean clone of 8d1ceb4, .ci/run"
+RECORD_NAME = "signoff run of commit d782220"
 TRIM_RUNS = Path("build/datasheet")
 PLOTS = Path("doc/plots")
 LIMITS = Path("signoff/lemtrimref.limits.toml")
@@ -273,6 +273,52 @@ def startup():
     save(fig, "startup.png")
 
 
+def at_folder(bench, corner, parameter, value):
+    """Run folder of one value of an at sweep, found by the parameter's name and value in the folder name."""
+    matches = []
+    for path in (RECORD / bench).glob(f"{corner}_{parameter}_*"):
+        try:
+            if float(path.name.rsplit("_", 1)[1]) == value:
+                matches.append(path)
+        except ValueError:
+            continue
+    if len(matches) != 1:
+        raise PlotError(f"{RECORD / bench}: {len(matches)} folders for {corner} at {parameter}={value:g}")
+    return matches[0]
+
+
+def startup_ramps():
+    fig, axes = figure("Start-up at tt after supply ramps of 1 us to 1 ms, code 16 (untrimmed)",
+                       f"{RECORD_NAME}, spec/startup/tt at ramp_us")
+    for ramp, colour in zip((1, 10, 100, 1000), ("black", "tab:blue", "tab:green", "tab:red")):
+        path = at_folder("startup", "tt", "ramp_us", ramp) / "startup.txt"
+        time, vref = wrdata(path, "time", "v(vref)")
+        axes.plot((time - ramp * 1e-6) * 1e6, vref * 1e3, color=colour, label=f"{ramp:g} us ramp")
+    axes.axhline(660, color="grey", linestyle="--", linewidth=0.8)
+    axes.text(-28, 662, "660 mV", fontsize=8, va="bottom")
+    axes.set_xlim(-30, 40)
+    axes.set_ylim(0, 700)
+    axes.set_xlabel("time after the end of the ramp (us)")
+    axes.set_ylabel("vref (mV)")
+    axes.legend(fontsize=9, loc="lower right")
+    save(fig, "startup_ramps.png")
+
+
+def wakeup():
+    fig, axes = figure("Three wake-ups from en with the supply up, code 16 (untrimmed)",
+                       f"{RECORD_NAME}, spec/wakeup/CORNER")
+    for corner in CORNERS:
+        time, enable, vref = wrdata(record_file("wakeup", corner), "time", "v(en)", "v(vref)")
+        axes.plot(time * 1e6, vref * 1e3, color=COLOURS[corner], label=f"{corner}, vref")
+        if corner == "tt":
+            axes.plot(time * 1e6, enable / enable.max() * 100, ":", color="grey", label="en (scaled)")
+    axes.set_xlim(20, 250)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("vref (mV)")
+    axes.legend(fontsize=8, loc="lower right")
+    save(fig, "wakeup.png")
+
+
 def iref():
     fig, axes = figure("Change of the iref output as its node swings from 0.1 to 1.0 V (untrimmed)",
                        f"{RECORD_NAME}, spec/iref/CORNER")
@@ -314,8 +360,8 @@ def model_histogram():
     save(fig, "model_trimmed_error.png")
 
 
-PLOT_FUNCTIONS = (vref_temperature, vref_temperature_silicon, iref_temperature, vref_code, psrr, noise, startup, iref,
-                  model_histogram)
+PLOT_FUNCTIONS = (vref_temperature, vref_temperature_silicon, iref_temperature, vref_code, psrr, noise, startup,
+                  startup_ramps, wakeup, iref, model_histogram)
 
 
 def main(names):

@@ -35,7 +35,7 @@ XQREPc vss vss vrep sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQREPd vss vss vrep sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * feeds, independent of the bank, on while en is high
-* Two long pfets in series with their gates on vss give 0.1 to 0.4 uA with the
+* Two long pfets in series with their gates on enb give 0.1 to 0.4 uA with the
 * core off, which is all the comparator needs to tell the dead state. Every
 * long pfet here is 16 um, because the kit's ss card for 20 um has a negative
 * pclm, which ngspice's model check rejects.

@@ -29,7 +29,9 @@ DECKS = {
     "op": [],
     "psrr": [],
     "iref": ["--sweep-from-us", "111"],
-    "startup": ["--ramp-end-us", "10"],
+    "startup": [],
+    "wakeup": [],
+    "brownout": [],
     "stability": [],
 }
 

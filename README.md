@@ -1,6 +1,6 @@
 # lemtrimref
 
-lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130A), made for the ADC and bias network of a battery-powered sensing chip. It gives 600 mV on `vref` at code 16, with a 5-bit trim in 2 mV steps, and sources 2 uA on `iref`, from a 1.62 to 1.98 V supply over -40 to 85 C. Every current source in it is an output of one PMOS flipped-voltage-follower (FVF) current mirror whose output drains are all held at one reference level vx, so the core branches, the Vref branch and the 2 uA output are copies of one device at one source-drain voltage.
+lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130A), made for the ADC and bias network of a battery-powered sensing chip. It gives 600 mV on `vref` at code 16, with a 5-bit trim in 2 mV steps, and sources 2 uA on `iref`, from a 1.62 to 1.98 V supply over -40 to 85 C. With its enable pin `en` low it draws leakage only, 0.5 nA at typical. Every current source in it is an output of one PMOS flipped-voltage-follower (FVF) current mirror whose output drains are all held at one reference level vx, so the core branches, the Vref branch and the 2 uA output are copies of one device at one source-drain voltage.
 
 ## Block diagram
 
@@ -16,57 +16,89 @@ lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130
   bgr_core   na: Q1 (x1) with R2A (tap sa at 2/3)       trim   top ── R3 string, 32 taps,
              nb: R1 ── Q2 (x8) with R2B (tap sb)               transmission-gate tree ──► vref
   ota        sa, sb ──► degenerated lvt pair in wells on vdd, degenerated lvt load, 11 pF ──► ctl
-  startup    na against a replica VEB (vrep); until release it pulls y down and ctl up
+  startup    na against a replica VEB (vrep); until release it pulls y down and ctl up,
+             and the OTA ties ctl to its diode node; en low turns every source off
 ```
 
 The OTA moves ctl until the taps sa and sb are level, which makes na equal nb and sets the PTAT-plus-VEB current of a Banba cell. MNIN draws that current from x, the FVF makes the gate line y carry it to every bank device, and two bank units feed the trim string, so Vref = 2 I R3(code). MNIN and the OTA's load share one current density and one source degeneration, so ctl rests at the load's diode voltage.
 
 ## Results
 
-Every figure below comes from one whole run, `.ci/run` on a clean clone of commit 8d1ceb4 on 2026-12-26 (`make run`, then `make test`: pytest, the layouts and `signoff run` on each configuration in signoff/, 1269 s). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". The silicon view is the same circuit with every res_xhigh_po body given the kit's temperature coefficient and thermal noise back (testbench `silicon`). A sampled row gives the range over its 20 fixed-seed mismatch samples. Every row of the configuration lemtrimref is met, and it ends in SIGNOFF PASS.
+Every figure below comes from one whole run of the configuration lemtrimref, `signoff run signoff/lemtrimref.toml` on commit d782220 on 2026-12-26 (35 of 45 spec items and 3 of 3 faults passed; the items that failed are on the pending list). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". The silicon view is the same circuit with every res_xhigh_po body given the kit's temperature coefficient and thermal noise back (testbench `silicon`). A sampled row gives the range over its 20 fixed-seed mismatch samples. The final commit changed only documents, plots and the plot script, the pending list, one start-up comment, the crossings script (which now also runs wakeup and brownout), the time steps of the startup, wakeup and brownout testbenches (50 and 100 ns in place of 20 ns, which gave the same figures at tt within 0.03 us and 0.06 mV), and the brown-out row, which now accepts a recovery with no release. `.ci/run` on a clean clone of the final commit is reported in the issue's closing note.
 
 | row | limit | tt | slow_cold | fast_hot | fs_hot | state and view |
 |---|---|---|---|---|---|---|
-| vref_trimmed | at most 6 mV | 2.13 | 2.00 | 2.15 | 1.97 | trimmed, extracted |
-| vref_trimmed_mismatch | at most 6 mV | 1.43 to 3.82 | | | | trimmed, extracted |
-| vref_trimmed_mismatch_corners (project row) | at most 6 mV | | 0.96 to 4.25 | 1.04 to 5.65 | 1.06 to 4.18 | trimmed, extracted |
-| code_margin (project row) | at least 2 | 5 to 15 | 4 to 15 | 5 to 15 | 5 to 15 | trimmed, extracted |
-| drift | at most 50 ppm/C | 32.9 | 34.2 | 30.7 | 34.9 | trimmed, extracted |
-| drift_silicon (project row) | at most 50 ppm/C | 46.0 | 47.6 | 46.2 | 46.9 | trimmed, silicon view |
+| vref_trimmed | at most 6 mV | 2.14 | 2.01 | 2.15 | 1.98 | trimmed, extracted |
+| vref_trimmed_mismatch | at most 6 mV | 1.07 to 3.99 | | | | trimmed, extracted |
+| vref_trimmed_mismatch_corners (project row) | at most 6 mV | | 1.29 to 3.74 | 0.75 to 3.33 | 1.39 to 3.97 | trimmed, extracted |
+| code_margin (project row) | at least 2 | 10 to 15 | 10 to 15 | 11 to 15 | 11 to 15 | trimmed, extracted |
+| drift | at most 50 ppm/C | 32.9 | 34.2 | 30.8 | 34.9 | trimmed, extracted |
+| drift_silicon (project row) | at most 50 ppm/C | 46.0 | 47.5 | 46.1 | 46.9 | trimmed, silicon view |
 | vref_trimmed_silicon (project row) | at most 6 mV | 2.64 | 2.44 | 2.83 | 2.18 | trimmed, silicon view |
 | function_typical | 594 to 606 mV | 600.1 | | | | untrimmed, extracted |
 | function_corners | 584 to 616 mV | 600.1 | 599.9 | 597.9 | 598.2 | untrimmed, extracted |
 | untrimmed_corners (project row) | 592 to 608 mV | | 600.3 | 600.0 | 600.5 | untrimmed, extracted |
-| untrimmed_spread_samples (project row, stretch) | within +-15 mV at 3 sigma | -23.8 to +24.5 | | | | untrimmed, extracted, missed |
+| untrimmed_spread_samples (project row, stretch) | within +-15 mV at 3 sigma | -12.9 to +14.0 | | | | untrimmed, extracted |
 | iref_typical | 1.9 to 2.1 uA | 2.000 | | | | untrimmed, extracted |
-| iref_regulation | at most 1 % | 0.0010 | 0.0013 | 0.0008 | 0.0011 | untrimmed, extracted |
+| iref_regulation | at most 1 % | 0.0010 | 0.0014 | 0.0009 | 0.0011 | untrimmed, extracted |
 | supply_current | at most 60 uA | 30.2 | | | | untrimmed, extracted |
-| psrr | at least 55 dB | 69.4 | 58.7 | 74.5 | 68.4 | untrimmed, extracted |
-| startup_settle | at most 20 us | 16.4 | 16.4 | 8.7 | 18.1 | untrimmed, extracted |
-| startup_settle_samples (project row) | at most 20 us | | 15.5 to 17.0 | | | untrimmed, extracted |
+| psrr | at least 55 dB | 69.5 | 59.3 | 74.5 | 68.6 | untrimmed, extracted |
+| startup_settle | at most 20 us | 13.8 | 19.6 | 9.8 | 16.0 | untrimmed, extracted |
+| startup_settle_samples (project row) | at most 20 us | | 19.1 to 20.1 | | 15.5 to 16.7 | untrimmed, extracted, missed |
 | startup_level | at least 500 mV | 600.1 | 599.9 | 597.9 | 598.2 | untrimmed, extracted |
-| ota_loop_gain (project row) | at least 30 dB | 36.6 | 36.9 | 34.9 | 32.0 | untrimmed, extracted |
+| ota_loop_gain (project row) | at least 30 dB | 36.7 | 37.5 | 34.8 | 32.2 | untrimmed, extracted |
 | ota_saturation (project row) | at least 50 mV | 412 | 101 | 247 | 165 | untrimmed, extracted |
-| ota_phase_margin | at least 50 deg | 59.5 | 64.8 | 56.0 | 63.3 | untrimmed, extracted |
-| input_loop_phase_margin | at least 50 deg | 58.2 | 67.9 | 52.6 | 60.5 | untrimmed, extracted |
-| output_loop_phase_margin | at least 50 deg | 71.8 | 83.9 | 62.4 | 70.7 | untrimmed, extracted |
+| ota_phase_margin | at least 50 deg | 59.3 | 63.2 | 56.2 | 62.6 | untrimmed, extracted |
+| input_loop_phase_margin | at least 50 deg | 57.9 | 67.6 | 52.3 | 60.2 | untrimmed, extracted |
+| output_loop_phase_margin | at least 50 deg | 70.7 | 82.9 | 61.3 | 69.8 | untrimmed, extracted |
 | mirror_peaking | at most 1 dB | 0 | 0 | 0 | 0 | untrimmed, extracted |
-| noise_1khz (stretch) | at most 250 nV/rtHz | 1087 | 1030 | 948 | 1002 | untrimmed, extracted, missed |
-| noise_silicon_1khz (project row, stretch) | at most 250 nV/rtHz | 1367 | 1438 | 1331 | 1332 | untrimmed, silicon view, missed |
-| model_agreement | at most 1 mV | 0.040 | 0.060 | 0.044 | 0.042 | trimmed, model against extracted |
+| noise_1khz (stretch) | at most 250 nV/rtHz | 1086 | 1084 | 1116 | 997 | untrimmed, extracted, missed |
+| noise_silicon_1khz (project row, stretch) | at most 250 nV/rtHz | 1369 | 1443 | 1331 | 1322 | untrimmed, silicon view, missed |
+| model_agreement | at most 1 mV | 0.040 | 0.059 | 0.044 | 0.043 | trimmed, model against extracted |
 | untrimmed_spread (stretch) | at most 15 mV | 25.8 | 26.7 | 25.1 | 25.6 | untrimmed, model, missed |
+
+Power-on, wake-up, brown-out and power-down are project rows. The ramp rows run the startup testbench with ramps of 1, 10, 100 and 1000 us, and the figures are given in that order.
+
+| row | limit | tt | slow_cold | fast_hot | fs_hot | state |
+|---|---|---|---|---|---|---|
+| startup_peak | at most 660 mV | 607.2, 604.4, 605.9, 600.1 | 600.5, 600.6, 599.9, 599.9 | 612.6, 603.4, 611.7, 597.9 | 599.3, 600.7, 600.9, 598.2 | met |
+| startup_settle_12us | at most 12 us | 20.7, 13.8, 0, 0 | 21.5, 19.6, 0.4, 0 | 18.9, 9.8, 0, 0 | 17.9, 16.0, 0, 0 | missed |
+| startup_settle_8us (stretch) | at most 8 us | as above | | | | missed |
+| startup_releases | exactly 1 | 2, 3, 4, 7 | 4, 4, 5, 7 | 1, 2, 3, 2 | 2, 2, 2, 1 | missed |
+| startup_peak_samples | at most 660 mV | | 588.4 to 610.7 | | 592.3 to 609.2 | met |
+| startup_samples_12us | at most 12 us | | 19.1 to 20.1 | | 15.5 to 16.7 | missed |
+| startup_releases_samples | exactly 1 | | 4 | | 2 | missed |
+| brownout_peak | at most 660 mV | 607.5 | 600.6 | 611.8 | 602.8 | met |
+| brownout_settle | at most 20 us | 14.2 | 13.2 | 9.9 | 11.8 | met |
+| brownout_releases | at most 1 | 1 | 1 | 0 | 0 | met |
+| wake_time | at most 20 us | 19.9 | 21.0 | 18.7 | 22.9 | missed |
+| wake_time_12us (stretch) | at most 12 us | 19.9 | 21.0 | 18.7 | 22.9 | missed |
+| wake_peak | at most 660 mV | 606.8 | 600.5 | 622.7 | 602.9 | met |
+| wake_releases | at most 1 | 2 | 4 | 1 | 1 | missed |
+| wake_restarts | at least 1 | 2 | 4 | 1 | 1 | met |
+| wake_off | at most 10 mV | 0.09 | 0.15 | 0.23 | 0.82 | met |
+| wake_time_samples | at most 20 us | | 20.6 to 21.4 | | | missed |
+| wake_peak_samples | at most 660 mV | | 588.3 to 610.7 | | | met |
+| wake_releases_samples | at most 1 | | 4 | | | missed |
+| pd_current_tt | at most 10 nA | 0.48 | | | | met |
+| pd_current_1na (stretch) | at most 1 nA | 0.48 | | | | met |
+| pd_current | at most 200 nA | 0.48 | 0.35 | 5.6 | 16.5 | met |
+| pd_vref | at most 10 mV | 0.05 | 0.04 | 0.23 | 0.79 | met |
+| pd_iref | at most 1 nA | 0.006 | 0.001 | 0.017 | 0.028 | met |
+
+Every power-down figure is the larger of the two trim levels (every pin low, every pin high), which differ by less than 0.1 nA. The planted fault powerdown_feed_left_on (the comparator's feed left on in power-down) is caught by pd_current_tt. The start-up keeps vref under 623 mV on every ramp, wake-up and dip, where the design before this change peaked at 834 mV at fs_hot, but it still lets go more than once and settles in up to 21.5 us (design note "Start-up settling, attempts"). The 20 samples at slow_cold now settle in up to 20.1 us, over the project's 20 us, where they took 17.0 us before. The locked startup_settle row is met at every corner and at the four crossings (design note "Benches at the crossings").
 
 The silicon bench also prints the range of iref and of the supply current over its sweep, which the datasheet gives beside the simulated one. In silicon iref follows the res_xhigh_po resistance, about +2500 ppm/C, where ngspice shows it flat.
 
-Two figures that are not rows are worse than before the fourth corner, and both are on the pending list: the untrimmed sigma of the 20 samples at tt is 8.05 mV against 7.6, and the worst trimmed sample at fast_hot is 5.65 mV against the 4.5 mV that the other corners keep (design note "OTA at every corner"). The OTA loop's gain at 10 Hz stays under the 40 dB aimed at.
+The mismatch samples changed with the drawn blocks. The kit draws one value per device instance in the order of the netlist, and the OTA and the mirror gained switches, so every seed now draws a new sample. The 20 samples at tt give a sigma of 4.5 mV untrimmed (8.05 mV in the previous set), and the worst trimmed sample is 3.99 mV (5.65 mV before). On the schematics the same kind of re-draw moved the sigma from 6.85 to 8.47 mV (`signoff sim signoff/lemtrimref.toml op --corner tt --schematic --samples 20` on commits dc9f95f and d782220), so we read the change as the spread of 20 samples, not as a better design. The model's 10,000 draws, which do not depend on instance order, still give 25.1 to 26.7 mV at 3 sigma.
 
-The three drawn blocks also sign off alone, each in its own configuration at the same four corners, with SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the extracted block. The planted layout fault (a Q2 emitter left off its strap) is caught there by LVS. The OTA's row drives its inputs at the balanced core's own tap level, 451, 531, 378 and 379 mV at the four corners.
+The three drawn blocks also sign off alone, each in its own configuration at the same four corners: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the extracted block. The planted layout fault (a Q2 emitter left off its strap) is caught there by LVS. The OTA's row drives its inputs at the balanced core's own tap level, 451, 531, 378 and 379 mV at the four corners. The ota and fvf_mirror figures come from `signoff run` of their configurations with the netlists and layout scripts of commit d782220 (SIGNOFF PASS, 2026-12-26), and bgr_core's from the run of record of commit 8d1ceb4, whose core is unchanged.
 
 | block | area | wiring capacitance | row | tt | slow_cold | fast_hot | fs_hot |
 |---|---|---|---|---|---|---|---|
 | bgr_core | 33432 um2 | 196 fF | balance_current, 1.6 to 2.5 uA | 2.00 | 1.74 | 2.35 | 1.74 |
-| ota | 47419 um2 | 1290 fF | dc_gain, at least 30 dB | 44.9 | 45.1 | 43.9 | 40.1 |
-| fvf_mirror | 47601 um2 | 2348 fF | copy_error, at most 0.5 % | 0.00005 | 0.00003 | 0.00005 | 0.00003 |
+| ota | 47755 um2 | 1300 fF | dc_gain, at least 30 dB | 44.9 | 45.1 | 43.9 | 40.1 |
+| fvf_mirror | 47601 um2 | 2460 fF | copy_error, at most 0.5 % | 0.00007 | 0.00005 | 0.0003 | 0.0001 |
 
 The transistor noise figure leaves out the thermal noise of every res_xhigh_po body, which ngspice does not model (design note "res_xhigh_po body in ngspice"), and the silicon view puts it back. The mirror's copy error is taken on nominal devices, so it shows the bank's wiring, not its mismatch.
 
@@ -76,11 +108,11 @@ Rows that are not met, and parts that are not built, are listed with their reaso
 
 | block | file | layout | ports |
 |---|---|---|---|
-| top level | netlist/lemtrimref.spice | not drawn | vdd vss vref iref trim4 trim3 trim2 trim1 trim0 |
+| top level | netlist/lemtrimref.spice | not drawn | vdd vss vref iref trim4 trim3 trim2 trim1 trim0 en |
 | core | netlist/bgr_core.spice | layout/bgr_core.tcl, doc/layout_bgr_core.png | na nb sa sb vss |
-| OTA | netlist/ota.spice | layout/ota.tcl, doc/layout_ota.png | vdd vss y inp inn out |
-| FVF mirror | netlist/fvf_mirror.spice | layout/fvf_mirror.tcl, doc/layout_fvf_mirror.png | vdd vss ctl y na nb top iref, and a port pair for each local loop |
-| start-up | netlist/startup.spice | not drawn | vdd vss sense y ctl |
+| OTA | netlist/ota.spice | layout/ota.tcl, doc/layout_ota.png | vdd vss y inp inn out start enb |
+| FVF mirror | netlist/fvf_mirror.spice | layout/fvf_mirror.tcl, doc/layout_fvf_mirror.png | vdd vss ctl y na nb top iref, a port pair for each local loop, en enb |
+| start-up and enable | netlist/startup.spice | not drawn | vdd vss sense y ctl start en enx enb |
 | trim | netlist/trim.spice | not drawn | vdd vss top vref trim4 trim3 trim2 trim1 trim0 |
 
 `lemtrimref_loops` in the top level brings out every loop (the OTA output and ctl, and each gain stage of the mirror with the gate it drives) so that the stability testbench can open them. `lemtrimref` joins the pairs. The drawn fvf_mirror labels each pair as two ports, so the loops open on its extraction too.
@@ -106,7 +138,7 @@ Longer runs outside CI:
 | `make layout-png` | redraws doc/layout_*.png from build/mag with layout/render.py, which needs KLayout's Python module (`PYTHON_EXE`) |
 | `make corners` | every testbench at tt, slow_cold, fast_hot and fs_hot, one at a time |
 | `make -j2 datasheet-runs plots` | the trim and silicon testbenches at the four corners and the model at tt into build/datasheet, then the datasheet's plots, which also read the last whole signoff run |
-| `make crossings` | op, psrr, iref, startup, stability and trim once at each of ss -40 C 1.98 V, ff 85 C 1.62 V, ss -40 C 1.62 V and ff 85 C 1.98 V, with the passives of the case (design note "Benches at the crossings") |
+| `make crossings` | op, psrr, iref, startup, wakeup, brownout, stability and trim once at each of ss -40 C 1.98 V, ff 85 C 1.62 V, ss -40 C 1.62 V and ff 85 C 1.98 V, with the passives of the case (design note "Benches at the crossings") |
 | `make noise-contributors` | the five largest noise contributors at 1 kHz at tt (design note "Noise contributors at 1 kHz") |
 | `make startup-extremes` | the start-up at ss -40 C 1.98 V, ff 85 C 1.62 V, ss -40 C 1.62 V with low resistors and 6 mV of adverse OTA offset, and one mismatch sample (design note "Start-up at the extreme crossings") |
 | `make res-check` | the one-resistor deck for the res_xhigh_po body (design note "res_xhigh_po body in ngspice") |
@@ -119,7 +151,10 @@ Longer runs outside CI:
 | op | benches/op.sp, 100 us from a 10 us supply ramp | vref_mv, iref_ua, idd_ua, each bank drain against vx, ota_sat_margin_mv (the OTA device it comes from is named in the log) |
 | psrr | benches/psrr.sp, AC from the supply with 10 pF on vref | psrr_1k_db |
 | iref | benches/iref.sp, the iref node swept slowly from 0.1 to 1.0 V | change_pct |
-| startup | benches/startup.sp, 10 us ramp through 10 Ohm | settle_us, vref_final_mv, vref_peak_mv |
+| startup | benches/startup.sp, a supply ramp through 10 Ohm of `ramp_us` (10 us unless a row sweeps it over 1 us to 1 ms, with the step capped at 200 ns on the slow ramps) | settle_us, vref_final_mv, vref_peak_mv, releases (falls of the start-up's output) |
+| wakeup | benches/wakeup.sp, supply up, en raised three times | wake_us (worst of three), wake_peak_mv, wake_releases_max, wake_releases_min, off_vref_mv |
+| brownout | benches/brownout.sp, supply dipped to 0.5 V for 20 us and back in 10 us | bo_settle_us, bo_peak_mv, bo_releases |
+| powerdown | benches/powerdown.sp, en low, every trim pin low or, with `trim_high`, every pin high | pd_idd_na, pd_vref_mv, pd_iref_na, averaged over 250 to 300 us |
 | stability | benches/stability.sp, a Tian probe on each loop | ota_pm_deg, input_pm_deg, output_pm_deg, peaking_db, ota_dc_gain_db (at 10 Hz), ota_crossing_khz |
 | noise | benches/noise.sp, .noise at vref | vref_1k_nv |
 | trim | `python3 -m lemtrimref.trim_bench` | code, code_margin, vref_error_mv, tc_box_ppm, vref_code16_error_mv, jump_points |
@@ -127,8 +162,8 @@ Longer runs outside CI:
 | model | `python3 -m lemtrimref.model_bench`: block runs, the model, then a whole-circuit sweep at the model's code | agreement_mv, model_code, spread_3sigma_mv, the spread by source and the yield after trim |
 | balance, gain, mirror | benches/blocks/*.sp, one drawn block alone | balance_ua, gain_db, copy_error_pct |
 
-Every whole-circuit bench loads vref with 10 pF and iref with an nfet diode near 0.5 V and 200 fF of wiring, the next stages. Every deck that works at a DC point (psrr, stability, noise) takes it from a transient and fails unless vref, iref and na lie in their windows. The trim bench takes one start-up transient at 27 C and 1.8 V and reaches every other supply and temperature by a node set from the neighbouring point, with the same windows and a 3 mV jump check on every point. A point that continuation, two half steps and a fresh start-up transient give alike is kept as a real step and counted (design note "Trim bench by continuation"). The silicon bench writes, at run time, a renamed copy of the kit's res_xhigh_po cells with the body's coefficient and a noise branch put back, renames every instance of the netlist it is given, checks one resistor against the kit and then runs the trim sweep with an iref window wide enough for the silicon current (design note "res_xhigh_po body in ngspice"); no kit text is kept in the project. The figures are computed by `lemtrimref.post` and `lemtrimref.measure`, which tests/ covers with curves of known answer.
+Every whole-circuit bench loads vref with 10 pF and iref with an nfet diode near 0.5 V and 200 fF of wiring, the next stages. Every deck that works at a DC point (psrr, stability, noise) takes it from a transient and fails unless vref, iref and na lie in their windows. The trim bench takes one start-up transient at 27 C and 1.8 V and reaches every other supply and temperature by a node set from the neighbouring point, with the same windows and a 3 mV jump check on every point. A point that continuation, two half steps and a fresh start-up transient give alike is kept as a real step and counted (design note "Trim bench by continuation"). The silicon bench writes, at run time, a renamed copy of the kit's res_xhigh_po cells with the body's coefficient and a noise branch put back, renames every instance of the netlist it is given, checks one resistor against the kit and then runs the trim sweep with an iref window wide enough for the silicon current (design note "res_xhigh_po body in ngspice"); no kit text is kept in the project. Every deck ties en to vdd except wakeup and powerdown. A release is a fall of the start-up's output from above 0.6 to below 0.4 of the supply, counted once the supply is above 0.6 V, and the wakeup and brownout posts fail when vref does not come back into 0.55 to 0.65 V. The figures are computed by `lemtrimref.post` and `lemtrimref.measure`, which tests/ covers with curves of known answer.
 
 ## Documents
 
-The datasheet (doc/datasheet.md) gives the pins, operating conditions, electrical characteristics from the last whole run, typical curves and the trim procedure. Its plots come from `make -j2 datasheet-runs plots` (doc/make_plots.py, which needs matplotlib), and the layout pictures from `make layout-png`. The design review (in doc) holds the review table of the plan, of the first circuit and of the extracted design, and the design notes (in doc/notes) hold a short note on each design failure met so far, with its cause and fix.
+The datasheet (doc/datasheet.md) gives the pins, operating conditions, electrical characteristics from the last whole run, typical curves and the trim procedure. Its plots come from `make -j2 datasheet-runs plots` (doc/make_plots.py, which needs matplotlib), and the layout pictures from `make layout-png`. The design review (in doc) holds the review table of the plan, of the first circuit, of the extracted design and of the plan beyond the specification, and the design notes (in doc/notes) hold a short note on each design failure met so far, with its cause and fix.

@@ -8,9 +8,10 @@ lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130
 - Within 6 mV of 600 mV after the trim over 1.62 to 1.98 V and -40 to 85 C
 - 2 uA reference current sourced into 0.1 to 1.0 V
 - 30 uA supply current at typical
-- Supply rejection of 58.7 dB or more at 1 kHz with 10 pF on vref
-- Settles within 20 us of the end of a 10 us supply ramp (8.7 to 18.1 us simulated), with an injecting start-up that tracks VEB
+- Supply rejection of 59.3 dB or more at 1 kHz with 10 pF on vref
+- Settles within 20 us of the end of a 10 us supply ramp (9.8 to 19.6 us simulated), with a start-up that tracks VEB and keeps vref under 623 mV on supply ramps of 1 us to 1 ms and on wake-ups
 - Five static trim pins, with no decoder and no clock
+- Enable pin en, with 0.48 nA of supply current in power-down at typical and at most 16.5 nA at the corners
 
 ## Block diagram
 
@@ -26,10 +27,11 @@ lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130
   bgr_core   na: Q1 (x1) with R2A (tap sa at 2/3)       trim   top ── R3 string, 32 taps,
              nb: R1 ── Q2 (x8) with R2B (tap sb)               transmission-gate tree ──► vref
   ota        sa, sb ──► degenerated lvt pair, wells on vdd, degenerated lvt load, 11 pF ──► ctl
-  startup    na against a replica VEB (vrep); until release it pulls y down and ctl up
+  startup    na against a replica VEB (vrep); until release it pulls y down and ctl up,
+             and the OTA ties ctl to its diode node; en low turns every source off
 ```
 
-The OTA drives ctl until the taps sa and sb are level, which makes na equal nb. MNIN then draws the core current from x, the FVF puts it on the gate line y, and every bank device copies it. Two bank units (4 uA) feed the trim string, so vref = 2 I R3(code), a ratio of resistors times VEB and VT. The start-up compares na with a replica VEB and, until Q1 conducts, pulls y down and ctl up.
+The OTA drives ctl until the taps sa and sb are level, which makes na equal nb. MNIN then draws the core current from x, the FVF puts it on the gate line y, and every bank device copies it. Two bank units (4 uA) feed the trim string, so vref = 2 I R3(code), a ratio of resistors times VEB and VT. The start-up compares na with a replica VEB and, until Q1 conducts, pulls y down and ctl up, while the OTA ties its output to its own diode node so that ctl follows the tail current. With en low, switches in the mirror, the OTA and the start-up turn every current source off.
 
 The OTA is an lvt pfet pair (w=60 l=10 a side) with 38 kOhm of source degeneration a side, made of two 76 kOhm bars in parallel, over an lvt nfet load (w=12 l=20) with 75 kOhm under each device. Its output carries about 11 pF of compensation in eight 26 um MIM units. The pair's n-wells sit on vdd, so body effect lifts the pair's sources most at fs_hot, where the pair needs the room, and least at slow_cold, where the tail needs it. MNIN (w=18 l=20) works at the load's current density over 50 kOhm, so ctl rests at the load's diode voltage.
 
@@ -46,6 +48,7 @@ The OTA is an lvt pfet pair (w=60 l=10 a side) with 38 kOhm of source degenerati
 | trim2 | input | trim code |
 | trim1 | input | trim code |
 | trim0 | input | trim code, least significant bit |
+| en | input | enable, high for on; low turns every current source off |
 
 ## Operating conditions
 
@@ -56,14 +59,15 @@ The OTA is an lvt pfet pair (w=60 l=10 a side) with 38 kOhm of source degenerati
 | vref load | up to 10 pF into a high-impedance input | the testbenches use a 10 pF mim capacitor |
 | iref load | 0.1 to 1.0 V at the pin | the testbenches use an nfet diode (w=32 l=2, near 0.5 V at 2 uA) with 200 fF of wiring |
 | trim pins | static, at vss or at vdd | the testbenches drive each pin through 1 kOhm |
+| en | static, at vss (off) or at vdd (on) | the testbenches tie it to vdd, or drive it with 100 ns edges |
 
-vref comes from a tap of a 150 kOhm string, so its source resistance is about 150 kOhm plus at most 3 kOhm of tree. The input it drives must draw almost no current. For example, 1 nA drawn from vref lowers it by about 0.15 mV. The trim pins have no pull resistor inside the block and must never float.
+vref comes from a tap of a 150 kOhm string, so its source resistance is about 150 kOhm plus at most 3 kOhm of tree. The input it drives must draw almost no current. For example, 1 nA drawn from vref lowers it by about 0.15 mV. The trim pins and en have no pull resistor inside the block and must never float. In power-down the trim pins may stay at their code, high or low, and draw no current.
 
 ## Electrical characteristics
 
 Typical is the tt corner (typical devices, 1.8 V, 27 C). Minimum and maximum are taken over the four corners tt, slow_cold (ss, resistors and capacitors high, 1.62 V, -40 C), fast_hot (ff, resistors and capacitors low, 1.98 V, 85 C) and fs_hot (the kit's fs process, which simulates slow nfets with fast pfets, resistors and capacitors high, 1.98 V, 85 C), and over the mismatch samples where the row says so. Every sample set is the 20 fixed seeds of signoff.
 
-Unless the run column says otherwise, every figure comes from the run of record, a clean clone of commit 8d1ceb4 run with `.ci/run` on 2026-12-26 (1269 s, SIGNOFF PASS on every configuration). Its bench folders are build/signoff/lemtrimref/spec/BENCH/CORNER, and spec/table.md and spec/values.csv hold every row at the four corners. The run column gives the bench.
+Unless the run column says otherwise, every figure comes from the signoff run of commit d782220, `signoff run signoff/lemtrimref.toml` on 2026-12-26 (the rows it misses are on the pending list). Its bench folders are build/signoff/lemtrimref/spec/BENCH/CORNER, and spec/table.md and spec/values.csv hold every row at the four corners. The run column gives the bench. Figures marked 8d1ceb4 come from the runs of that commit, before the enable pin, whose switches are off at en high.
 
 The state column says whether the part is trimmed and which view the figure comes from:
 
@@ -78,23 +82,23 @@ The state column says whether the part is trimmed and which view the figure come
 
 | parameter | conditions | min | typ | max | unit | limit | state | run |
 |---|---|---|---|---|---|---|---|---|
-| vref at code 16 | 27 C, 1.8 V, each corner's process | 599.95 | 600.12 | 600.52 | mV | 594 to 606 at tt, 592 to 608 at the other corners | untrimmed, mixed | trim, op |
+| vref at code 16 | 27 C, 1.8 V, each corner's process | 600.0 | 600.1 | 600.5 | mV | 594 to 606 at tt, 592 to 608 at the other corners | untrimmed, mixed | trim, op |
 | vref at code 16 | each corner's own supply and temperature | 597.87 | 600.12 | 600.12 | mV | 584 to 616 | untrimmed, mixed | op |
-| vref spread at code 16 | 27 C, 1.8 V, 20 samples at tt, mean +0.34 mV, sigma 8.05 mV | -23.8 | | +24.5 | mV (3 sigma) | +-15 (stretch) | untrimmed, mixed | trim |
+| vref spread at code 16 | 27 C, 1.8 V, 20 samples at tt, mean +0.54 mV, sigma 4.5 mV | -12.9 | | +14.0 | mV (3 sigma) | +-15 (stretch) | untrimmed, mixed | trim |
 | vref spread at code 16 | 27 C, 1.8 V, 10,000 draws at each corner | 25.1 | 25.8 | 26.7 | mV (3 sigma) | at most 15 (stretch) | untrimmed, model | model |
-| trimmed error, largest \|vref - 600 mV\| | 1.62 to 1.98 V, -40 to 85 C, nominal devices | 1.97 | 2.13 | 2.15 | mV | at most 6 | trimmed, mixed | trim |
-| trimmed error, largest \|vref - 600 mV\| | the same, 20 samples at each corner | 0.96 | | 5.65 | mV | at most 6 | trimmed, mixed | trim |
+| trimmed error, largest \|vref - 600 mV\| | 1.62 to 1.98 V, -40 to 85 C, nominal devices | 1.98 | 2.14 | 2.15 | mV | at most 6 | trimmed, mixed | trim |
+| trimmed error, largest \|vref - 600 mV\| | the same, 20 samples at each corner | 0.75 | | 3.99 | mV | at most 6 | trimmed, mixed | trim |
 | trimmed error, largest \|vref - 600 mV\| | 1.62 to 1.98 V, -40 to 85 C, nominal devices | 2.18 | 2.64 | 2.83 | mV | at most 6 | trimmed, silicon view | silicon |
-| drift, box method | -40 to 85 C at the corner's supply, nominal devices | 30.7 | 32.9 | 34.9 | ppm/C | at most 50 | trimmed, mixed | trim |
-| drift, box method | -40 to 85 C at the corner's supply, nominal devices | 46.0 | 46.0 | 47.6 | ppm/C | at most 50 | trimmed, silicon view | silicon |
-| model against transistors, largest difference | -40 to 85 C at the chosen code | 0.040 | 0.040 | 0.060 | mV | at most 1 | trimmed, model and mixed | model |
+| drift, box method | -40 to 85 C at the corner's supply, nominal devices | 30.8 | 32.9 | 34.9 | ppm/C | at most 50 | trimmed, mixed | trim |
+| drift, box method | -40 to 85 C at the corner's supply, nominal devices | 46.0 | 46.0 | 47.5 | ppm/C | at most 50 | trimmed, silicon view | silicon |
+| model against transistors, largest difference | -40 to 85 C at the chosen code | 0.040 | 0.040 | 0.059 | mV | at most 1 | trimmed, model and mixed | model |
 | chosen code | 27 C, 1.8 V, nominal devices | 16 | 16 | 16 | | | trimmed, mixed | trim |
-| code margin, min(code, 31 - code) | 20 samples at each corner | 4 | | 15 | | at least 2 | trimmed, mixed | trim |
+| code margin, min(code, 31 - code) | 20 samples at each corner | 10 | | 15 | | at least 2 | trimmed, mixed | trim |
 | trim step | 27 C, 1.8 V, between adjacent codes | 1.993 | 1.997 | 2.002 | mV | | untrimmed, mixed | build/datasheet/trim.CORNER |
 | vref at code 0 | 27 C, 1.8 V | 567.92 | 568.17 | 568.61 | mV | | untrimmed, mixed | build/datasheet/trim.CORNER |
 | vref at code 31 | 27 C, 1.8 V | 629.98 | 630.08 | 630.43 | mV | | untrimmed, mixed | build/datasheet/trim.CORNER |
 
-The worst trimmed sample is 3.82 mV at tt, 4.25 mV at slow_cold, 5.65 mV at fast_hot (sample 5) and 4.18 mV at fs_hot. Every sample meets the 6 mV row. Besides the rows, we hold the design to two targets of our own, the figures it kept before the fourth corner, and the run of record misses both. The untrimmed sigma of the 20 samples at tt is 8.05 mV against at most 7.6 mV, and the worst trimmed sample is 5.65 mV against at most 4.5 mV. Both rose when the OTA was re-biased for fs_hot (design note "OTA at every corner").
+The worst trimmed sample is 3.99 mV at tt, 3.74 mV at slow_cold, 3.33 mV at fast_hot and 3.97 mV at fs_hot. Every sample meets the 6 mV row. The samples are a new draw, because the kit draws one value per device instance in netlist order and the drawn OTA and mirror gained switches. The previous set gave an untrimmed sigma of 8.05 mV and a worst trimmed sample of 5.65 mV, and the model's 10,000 draws (section "Mismatch") still put the untrimmed sigma near 8.6 mV, so we do not read the smaller spread of this set as a better design.
 
 The last three rows come from the datasheet runs (`make -j2 datasheet-runs` on commit 8d1ceb4, 2026-12-26), which the section on iref over temperature describes.
 
@@ -102,20 +106,43 @@ The last three rows come from the datasheet runs (`make -j2 datasheet-runs` on c
 
 | parameter | conditions | min | typ | max | unit | limit | state | run |
 |---|---|---|---|---|---|---|---|---|
-| supply current | end of a transient, both outputs loaded | 25.4 | 30.2 | 36.6 | uA | at most 60 at tt | untrimmed, mixed | op |
+| supply current | end of a transient, both outputs loaded | 25.4 | 30.2 | 36.5 | uA | at most 60 at tt | untrimmed, mixed | op |
 | iref | into the nfet diode near 0.5 V | 1.735 | 2.000 | 2.346 | uA | 1.9 to 2.1 at tt | untrimmed, mixed | op |
-| iref change | node swept from 0.1 to 1.0 V | 0.0008 | 0.0010 | 0.0013 | % | at most 1 | untrimmed, mixed | iref |
-| PSRR | 1 kHz, 10 pF on vref | 58.7 | 69.4 | 74.5 | dB | at least 55 | untrimmed, mixed | psrr |
-| start-up settling, vref within 1 % | after the end of a 10 us ramp through 10 Ohm | 8.7 | 16.4 | 18.1 | us | at most 20 | untrimmed, mixed | startup |
-| start-up settling, vref within 1 % | the same, 20 samples at slow_cold | 15.5 | | 17.0 | us | at most 20 | untrimmed, mixed | startup |
-| vref at the end of start-up | 80 us | 597.87 | 600.12 | 600.12 | mV | at least 500 | untrimmed, mixed | startup |
-| vref peak during start-up | 10 us ramp | 599.5 | 678.0 | 833.8 | mV | | untrimmed, mixed | startup |
-| output noise density | 1 kHz | 948 | 1087 | 1087 | nV/rtHz | at most 250 (stretch) | untrimmed, mixed | noise |
-| output noise density | 1 kHz | 1331 | 1367 | 1438 | nV/rtHz | at most 250 (stretch) | untrimmed, silicon view | silicon |
-| output noise | 0.1 to 10 Hz, integrated from the spectrum by doc/make_plots.py | 52 | 66 | 66 | uV rms | | untrimmed, mixed | noise |
+| iref change | node swept from 0.1 to 1.0 V | 0.0009 | 0.0010 | 0.0014 | % | at most 1 | untrimmed, mixed | iref |
+| PSRR | 1 kHz, 10 pF on vref | 59.3 | 69.5 | 74.5 | dB | at least 55 | untrimmed, mixed | psrr |
+| start-up settling, vref within 1 % | after the end of a 10 us ramp through 10 Ohm | 9.8 | 13.8 | 19.6 | us | at most 20 | untrimmed, mixed | startup |
+| start-up settling, vref within 1 % | after the end of a 1 us ramp | 17.9 | 20.7 | 21.5 | us | at most 12 (project, missed) | untrimmed, mixed | startup, ramp_us=1 |
+| start-up settling, vref within 1 % | after the end of a 100 us or 1 ms ramp | 0 | 0 | 0.4 | us | at most 12 (project) | untrimmed, mixed | startup, ramp_us=100 and 1000 |
+| start-up settling, vref within 1 % | 10 us ramp, 20 samples at slow_cold and at fs_hot | 15.5 | | 20.1 | us | at most 20 (project, missed at slow_cold) | untrimmed, mixed | startup |
+| vref peak during start-up | ramps of 1 us to 1 ms | 597.9 | 607.2 | 612.6 | mV | at most 660 (project) | untrimmed, mixed | startup, ramp_us |
+| vref peak during start-up | 10 us ramp, 20 samples at slow_cold and at fs_hot | 588.4 | | 610.7 | mV | at most 660 (project) | untrimmed, mixed | startup |
+| start-up releases | ramps of 1 us to 1 ms | 1 | 3 | 7 | | exactly 1 (project, missed) | untrimmed, mixed | startup, ramp_us |
+| vref at the end of start-up | 70 us after the ramp | 597.87 | 600.12 | 600.12 | mV | at least 500 | untrimmed, mixed | startup |
+| recovery after a dip to 0.5 V | settling after the supply is back, 20 us dip | 9.9 | 14.2 | 14.2 | us | at most 20 (project) | untrimmed, mixed | brownout |
+| vref peak after the dip | | 600.6 | 607.5 | 611.8 | mV | at most 660 (project) | untrimmed, mixed | brownout |
+| output noise density | 1 kHz | 997 | 1086 | 1116 | nV/rtHz | at most 250 (stretch) | untrimmed, mixed | noise |
+| output noise density | 1 kHz | 1322 | 1369 | 1443 | nV/rtHz | at most 250 (stretch) | untrimmed, silicon view | silicon |
+| output noise | 0.1 to 10 Hz, integrated from the spectrum by doc/make_plots.py | 52 | 66 | 68 | uV rms | | untrimmed, mixed | noise |
 | output noise | the same | 51 | 66 | 71 | uV rms | | untrimmed, silicon view | silicon |
 
 The noise figures of the mixed view leave out the thermal noise of every res_xhigh_po body, which ngspice does not model (design note "res_xhigh_po body in ngspice"). The silicon view puts it back.
+
+### Power-down and wake-up
+
+With en at vss every current source is off: the gate line, the follower's gate and the output cascodes' gates go to vdd, the nfet bias lines, MPI's drain and the OTA output to vss, and the start-up's feeds stop. The trim pins may stay at their code, high or low. Only the en buffer and the trim pins' inverters stay powered, and all their devices are 0.5 um long for low leakage.
+
+| parameter | conditions | min | typ | max | unit | limit | state | run |
+|---|---|---|---|---|---|---|---|---|
+| supply current in power-down | en at vss, every trim pin at vss and every pin at vdd, 250 to 300 us after a 10 us ramp | 0.35 | 0.48 | 16.5 | nA | at most 10 at tt, 200 at every corner (project) | mixed | powerdown, trim_high |
+| vref in power-down | the same | 0.04 | 0.05 | 0.79 | mV | at most 10 (project) | mixed | powerdown |
+| iref in power-down | the same, into the nfet diode | 0.001 | 0.006 | 0.028 | nA | at most 1 (project) | mixed | powerdown |
+| wake-up time, vref within 1 % | supply up, worst of three rising edges of en | 18.7 | 19.9 | 22.9 | us | at most 20 (project, missed at slow_cold and fs_hot) | untrimmed, mixed | wakeup |
+| wake-up time | the same, 20 samples at slow_cold | 20.6 | | 21.4 | us | at most 20 (project, missed) | untrimmed, mixed | wakeup |
+| vref peak on wake-up | | 600.5 | 606.8 | 622.7 | mV | at most 660 (project) | untrimmed, mixed | wakeup |
+| start-up releases on a wake-up | | 1 | 2 | 4 | | at most 1 (project, missed at tt and slow_cold) | untrimmed, mixed | wakeup |
+| vref after 20 us with en low | between the wake-ups | 0.09 | 0.09 | 0.82 | mV | at most 10 (project) | mixed | wakeup |
+
+The power-down current is the larger of the two trim levels at each corner, which differ by less than 0.1 nA. It is 0.48, 0.35, 5.6 and 16.5 nA at tt, slow_cold, fast_hot and fs_hot. A wake-up behaves like a power-on with the supply already up, and every rising edge of en restarted the reference in the three tried on one record.
 
 ### Reference current and supply current over temperature
 
@@ -139,7 +166,7 @@ signoff sim signoff/lemtrimref.toml trim --corner CORNER --samples 0 -j 1 --out 
 signoff sim signoff/lemtrimref.toml silicon --corner CORNER --samples 0 -j 1 --out build/datasheet/silicon.CORNER
 ```
 
-and each figure is an extreme of curves.csv in build/datasheet/BENCH.CORNER/spec/BENCH/CORNER. These curve files, and the trim bench's codes.csv, are the same byte for byte as those of the run of record.
+and each figure is an extreme of curves.csv in build/datasheet/BENCH.CORNER/spec/BENCH/CORNER. These curve files, and the trim bench's codes.csv, were the same byte for byte as those of the run of record of that commit. The enable pin's switches are off at en high, and the signoff run of commit d782220 gives the same trimmed figures within 0.1 ppm/C and 0.01 mV.
 
 ![iref and supply current against temperature](plots/iref_temperature.png)
 
@@ -153,31 +180,31 @@ A stage fed by iref should treat it as a current set by a res_xhigh_po resistor 
 
 | parameter | conditions | min | typ | max | unit | limit | state | run |
 |---|---|---|---|---|---|---|---|---|
-| OTA loop phase margin | through the core | 56.0 | 59.5 | 64.8 | deg | at least 50 | untrimmed, mixed | stability |
-| OTA loop gain | 10 Hz | 32.0 | 36.6 | 36.9 | dB | at least 30 | untrimmed, mixed | stability |
-| OTA loop crossing | | 30.9 | 43.3 | 49.1 | kHz | | untrimmed, mixed | stability |
+| OTA loop phase margin | through the core | 56.2 | 59.3 | 63.2 | deg | at least 50 | untrimmed, mixed | stability |
+| OTA loop gain | 10 Hz | 32.2 | 36.7 | 37.5 | dB | at least 30 | untrimmed, mixed | stability |
+| OTA loop crossing | | 31.8 | 43.6 | 48.7 | kHz | | untrimmed, mixed | stability |
 | OTA saturation margin, smallest \|VDS\| - \|VDSAT\| | every OTA device that carries current, end of the op transient | 101 | 412 | 412 | mV | at least 50 | untrimmed, mixed | op |
-| mirror input loop phase margin | FVF with its super-transistor | 52.6 | 58.2 | 67.9 | deg | at least 50 | untrimmed, mixed | stability |
-| mirror output loops phase margin | smallest of the four super-cascodes | 62.4 | 71.8 | 83.9 | deg | at least 50 | untrimmed, mixed | stability |
+| mirror input loop phase margin | FVF with its super-transistor | 52.3 | 57.9 | 67.5 | deg | at least 50 | untrimmed, mixed | stability |
+| mirror output loops phase margin | smallest of the four super-cascodes | 61.3 | 70.7 | 82.9 | deg | at least 50 | untrimmed, mixed | stability |
 | mirror peaking | current transfer into the iref load | 0 | 0 | 0 | dB | at most 1 | untrimmed, mixed | stability |
 
 The OTA loop gain meets the 30 dB of its row at every corner, lowest at fs_hot, but not the 40 dB we aimed at. The saturation margin is set by the OTA tail at slow_cold.
 
 ### Drawn blocks alone
 
-Each drawn block also signs off alone in its own configuration, in the same run of record (build/signoff/BLOCK of that clone), on its extracted netlist.
+Each drawn block also signs off alone in its own configuration, on its extracted netlist. The ota and fvf_mirror figures come from `signoff run` of their configurations with the netlists and layout scripts of commit d782220 (2026-12-26), and bgr_core's from the run of record of commit 8d1ceb4, whose core is unchanged.
 
 | block | parameter | min | typ | max | unit | limit | state | run |
 |---|---|---|---|---|---|---|---|---|
 | bgr_core | balance current | 1.74 | 2.00 | 2.35 | uA | 1.6 to 2.5 | extracted | signoff/bgr_core.toml, balance |
 | ota | DC gain | 40.1 | 44.9 | 45.1 | dB | at least 30 | extracted | signoff/ota.toml, gain |
-| fvf_mirror | copy error, nominal devices | 0.00003 | 0.00005 | 0.00005 | % | at most 0.5 | extracted | signoff/fvf_mirror.toml, mirror |
+| fvf_mirror | copy error, nominal devices | 0.00005 | 0.00007 | 0.0003 | % | at most 0.5 | extracted | signoff/fvf_mirror.toml, mirror |
 
 The mirror's copy error is taken on nominal devices, so it shows the bank's wiring and not its mismatch.
 
 ## Typical curves
 
-The curves against temperature and code come from the datasheet runs (`make -j2 datasheet-runs` on commit 8d1ceb4, 2026-12-26, section "Reference current and supply current over temperature"). Every other curve is read from the run of record, a clean clone of commit 8d1ceb4 under `.ci/run` on 2026-12-26. `make plots` (doc/make_plots.py) redraws them all from those folders.
+The curves against temperature and code come from the datasheet runs (`make -j2 datasheet-runs` on commit 8d1ceb4, 2026-12-26, section "Reference current and supply current over temperature"), before the enable pin, whose switches are off at en high. Every other curve is read from the signoff run of commit d782220 on 2026-12-26. `make plots` (doc/make_plots.py) redraws them all from those folders.
 
 ![Vref against temperature](plots/vref_temperature.png)
 
@@ -189,7 +216,7 @@ At tt the 32 codes run from 568.17 to 630.08 mV in steps of 1.997 mV, and code 1
 
 ![PSRR against frequency](plots/psrr.png)
 
-The rejection is flat up to a few hundred hertz, at 59 dB at slow_cold and 70 to 84 dB at the other corners. Above 1 kHz the OTA loop (crossing 31 to 49 kHz) gives up its gain, and the rejection falls to 21 to 23 dB near 100 kHz.
+The rejection is flat up to a few hundred hertz, at 59 dB at slow_cold and 69 to 84 dB at the other corners. Above 1 kHz the OTA loop (crossing 31 to 49 kHz) gives up its gain, and the rejection falls to 21 to 23 dB near 100 kHz.
 
 ![Noise density](plots/noise.png)
 
@@ -197,7 +224,15 @@ The spectrum is flicker noise up to a few kilohertz. The last breakdown by devic
 
 ![Start-up](plots/startup.png)
 
-At tt vref overshoots to 678 mV and at fs_hot to 834 mV before it settles. At slow_cold it climbs in steps and overshoots by only 0.5 mV. fast_hot settles first, 8.7 us after the ramp, and every corner is within 1 % by 18.1 us after the ramp.
+vref climbs in steps and overshoots its final value by at most 5.5 mV (fast_hot). Each step is a release of the start-up, which fires again when the core sags after a release (design note "Start-up settling, attempts"). fast_hot settles first, 9.8 us after the ramp, and every corner is within 1 % by 19.6 us after the ramp.
+
+![Start-up over ramp times](plots/startup_ramps.png)
+
+At tt a 1 us ramp settles 20.7 us after its end and a 10 us ramp 13.8 us after. On the 100 us and 1 ms ramps the core starts while the supply is still rising, and vref is settled when the ramp ends. No ramp takes vref above 607 mV at tt or 613 mV at any corner.
+
+![Wake-up from en](plots/wakeup.png)
+
+Each rising edge of en restarts the reference, and each falling edge takes vref to near zero within about 10 us, through the 150 kOhm string and the 10 pF load. The wake-up at fast_hot peaks at 623 mV, and the slowest, at fs_hot, settles 22.9 us after the edge.
 
 ![iref against its node voltage](plots/iref.png)
 
@@ -207,7 +242,7 @@ The iref output moves by 8 to 13 ppm as its node swings from 0.1 to 1.0 V. The d
 
 The trim is done once on the tester, at 27 C and 1.8 V. The code is the binary number on trim4 (most significant) to trim0, with a pin at vdd for 1 and at vss for 0. Code 16 is nominal, and each code step changes vref by about 2 mV. Because a step is one 0.5 kOhm segment of a 150 kOhm string, it scales with the untrimmed value (V16 / 300).
 
-1. Apply 1.8 V at 27 C with code 16 and wait at least 20 us after the supply is up, within which the start-up settles.
+1. Apply 1.8 V at 27 C with en at vdd and code 16, and wait at least 25 us after the supply is up. The start-up settles within 21.5 us of the end of every ramp simulated.
 2. Measure vref as V16.
 3. Take the estimate code = 16 + round(300 (600 mV / V16 - 1)).
 4. Measure vref at that code and at its two neighbours, and keep the code nearest 600 mV. This is the same rule as the trim bench's, which reads every tap.
@@ -229,13 +264,13 @@ The vref column is the untrimmed part on nominal devices, from build/datasheet/t
 
 ## Layout
 
-The core, the OTA and the FVF mirror are drawn in Magic by the scripts in layout/ from the kit's device generators. The start-up, the trim and the top level are not drawn yet, so the estimated wire loads in netlist/lemtrimref.spice stand in for the wiring between blocks. Each drawn block passes its own signoff configuration in the run of record with zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match.
+The core, the OTA and the FVF mirror are drawn in Magic by the scripts in layout/ from the kit's device generators. The start-up, the trim and the top level are not drawn yet, so the estimated wire loads in netlist/lemtrimref.spice stand in for the wiring between blocks. Each drawn block passes its own signoff configuration (the runs of the section "Drawn blocks alone") with zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match.
 
 | block | area | wiring capacitance | LVS |
 |---|---|---|---|
 | bgr_core | 33432 um2 | 196 fF | 28 devices and 5 ports match |
-| ota | 47419 um2 | 1290 fF | 19 devices and 6 ports match |
-| fvf_mirror | 47601 um2 | 2348 fF | 84 devices and 18 ports match |
+| ota | 47755 um2 | 1300 fF | 21 devices and 8 ports match |
+| fvf_mirror | 47601 um2 | 2460 fF | 93 devices and 20 ports match |
 
 The three blocks come to 0.128 mm2 before the start-up, the trim string and the top-level wiring are added.
 
@@ -245,11 +280,11 @@ bgr_core places the pnps as a 3 by 3 array with Q1 in the middle, and R1 and the
 
 ![ota layout](layout_ota.png)
 
-The OTA pair is cross-coupled as two rows of four fingers (w=15 each) between dummies, and every finger sits in its own n-well with its ring on vdd. The load is common-centroid between dummies, the degeneration and load resistors are interdigitated 5.73 um bars with dummies, and the eight MIM units of the compensation sit beside the bars.
+The OTA pair is cross-coupled as two rows of four fingers (w=15 each) between dummies, and every finger sits in its own n-well with its ring on vdd. The load is common-centroid between dummies, the degeneration and load resistors are interdigitated 5.73 um bars with dummies, and the eight MIM units of the compensation sit beside the bars. The start-up preset switch and the power-down switch of the output sit right of the lower load row, with start and enb on their own channel.
 
 ![fvf_mirror layout](layout_fvf_mirror.png)
 
-The mirror's eight bank units form one mirror-symmetric row of fingers on the gate line y, with dummies at both ends.
+The mirror's eight bank units form one mirror-symmetric row of fingers on the gate line y, with dummies at both ends. The nine power-down switches sit in the gap of the second row right of the follower MF, the pfets in one n-well ring on vdd and the nfets in one p-tap ring, with en and enb on two tracks of the channel below.
 
 ## Silicon view
 
@@ -257,19 +292,19 @@ ngspice builds the body of every res_xhigh_po as a behavioural resistor, which d
 
 The silicon bench (lemtrimref/silicon_bench.py) therefore gives every res_xhigh_po body in the mixed netlist the kit's temperature coefficient, taken about 27 C so that the body keeps its ngspice value there, and a thermal-noise source. It first checks one resistor against the kit, then trims at 27 C and 1.8 V as a tester would, sweeps 1.62 to 1.98 V and -40 to 85 C like the trim bench, and runs a .noise at code 16. Its rows are drift_silicon and vref_trimmed_silicon, held to the same limits as drift and vref_trimmed, and the stretch row noise_silicon_1khz. These figures replace the Python model's former silicon estimate.
 
-From the run of record (clean clone of commit 8d1ceb4, `.ci/run`, 2026-12-26):
+From the signoff run of commit d782220 (2026-12-26):
 
 | figure | unit | tt | slow_cold | fast_hot | fs_hot | limit | state |
 |---|---|---|---|---|---|---|---|
-| drift, box method, simulated | ppm/C | 32.9 | 34.2 | 30.7 | 34.9 | at most 50 | trimmed, mixed |
-| drift, box method (drift_silicon) | ppm/C | 46.0 | 47.6 | 46.2 | 46.9 | at most 50 | trimmed, silicon view |
-| largest \|vref - 600 mV\|, simulated | mV | 2.13 | 2.00 | 2.15 | 1.97 | at most 6 | trimmed, mixed |
+| drift, box method, simulated | ppm/C | 32.9 | 34.2 | 30.8 | 34.9 | at most 50 | trimmed, mixed |
+| drift, box method (drift_silicon) | ppm/C | 46.0 | 47.5 | 46.1 | 46.9 | at most 50 | trimmed, silicon view |
+| largest \|vref - 600 mV\|, simulated | mV | 2.14 | 2.01 | 2.15 | 1.98 | at most 6 | trimmed, mixed |
 | largest \|vref - 600 mV\| (vref_trimmed_silicon) | mV | 2.64 | 2.44 | 2.83 | 2.18 | at most 6 | trimmed, silicon view |
-| noise density at 1 kHz, simulated | nV/rtHz | 1087 | 1030 | 948 | 1002 | at most 250 (stretch) | untrimmed, mixed |
-| noise density at 1 kHz (noise_silicon_1khz) | nV/rtHz | 1367 | 1438 | 1331 | 1332 | at most 250 (stretch) | untrimmed, silicon view |
+| noise density at 1 kHz, simulated | nV/rtHz | 1086 | 1084 | 1116 | 997 | at most 250 (stretch) | untrimmed, mixed |
+| noise density at 1 kHz (noise_silicon_1khz) | nV/rtHz | 1369 | 1443 | 1331 | 1322 | at most 250 (stretch) | untrimmed, silicon view |
 | body coefficient applied (body_tc1) | ppm/C | -2470 | -2620 | -2320 | -2620 | | |
 
-The silicon view adds 12 to 15 ppm/C of drift at every corner and still meets the 50 ppm/C limit, with 2.4 ppm/C to spare at slow_cold. The trimmed error grows by 0.2 to 0.7 mV. Every corner trims to code 16 in both views, because the bodies hold their ngspice value at the 27 C trim point.
+The silicon view adds 12 to 15 ppm/C of drift at every corner and still meets the 50 ppm/C limit, with 2.5 ppm/C to spare at slow_cold. The trimmed error grows by 0.2 to 0.7 mV. Every corner trims to code 16 in both views, because the bodies hold their ngspice value at the 27 C trim point.
 
 ![Vref against temperature, silicon view](plots/vref_temperature_silicon.png)
 
@@ -277,13 +312,13 @@ The plot comes from the datasheet runs (build/datasheet/silicon.CORNER, commit 8
 
 ## Mismatch
 
-The 20 fixed-seed samples of signoff give the spread and trimmed-error figures of the tables above. The Python model (design note "Python model") carries the same question to 10,000 draws at each corner. The bench `model` fits it at each corner to block simulations of the same netlists. It agrees with the transistors within 0.040 to 0.060 mV from -40 to 85 C (row model_agreement) and counts threshold and resistor-body mismatch only.
+The 20 fixed-seed samples of signoff give the spread and trimmed-error figures of the tables above. The Python model (design note "Python model") carries the same question to 10,000 draws at each corner. The bench `model` fits it at each corner to block simulations of the same netlists. It agrees with the transistors within 0.040 to 0.059 mV from -40 to 85 C (row model_agreement) and counts threshold and resistor-body mismatch only.
 
 ![Model mismatch study at tt](plots/model_trimmed_error.png)
 
-The plot is the study at tt from the datasheet runs (`signoff sim signoff/lemtrimref.toml model --corner tt -j 1 --out build/datasheet/model.tt`), whose draws equal those of the run of record. The untrimmed value spreads by 25.8 mV at 3 sigma (sigma 8.6 mV) about a mean of -0.03 mV, with draws from -35.1 to +36.7 mV. After the 27 C trim, 9,997 of the 10,000 draws stay within 6 mV over supply and temperature, the worst reads 11.0 mV, and 7 draws (0.07 %) lie beyond the trim's reach. 99.8 % of the draws stay within 4.5 mV. The OTA offset (19.1 mV at 3 sigma) and MP1 against MP2 (14.9 mV) lead the spread. Over the four corners the stretch row untrimmed_spread reads 25.1 to 26.7 mV against 15 mV.
+The plot is the study at tt from the datasheet runs (`signoff sim signoff/lemtrimref.toml model --corner tt -j 1 --out build/datasheet/model.tt`), whose draws equal those of the run of record of commit 8d1ceb4. The untrimmed value spreads by 25.8 mV at 3 sigma (sigma 8.6 mV) about a mean of -0.03 mV, with draws from -35.1 to +36.7 mV. After the 27 C trim, 9,997 of the 10,000 draws stay within 6 mV over supply and temperature, the worst reads 11.0 mV, and 7 draws (0.07 %) lie beyond the trim's reach. 99.8 % of the draws stay within 4.5 mV. The OTA offset (19.1 mV at 3 sigma) and MP1 against MP2 (14.9 mV) lead the spread. Over the four corners the stretch row untrimmed_spread reads 25.1 to 26.7 mV against 15 mV.
 
-The 20 samples at tt give a sigma of 8.05 mV, a little below the model's 8.6 mV. The worst trimmed sample of the run of record, 5.65 mV at fast_hot, lies deeper in the tail than the model's threshold and resistor mismatch alone would place it.
+The 20 samples at tt give a sigma of 4.5 mV in this run, against 8.05 mV for the set drawn before the switches were added and the model's 8.6 mV. A set of 20 samples has a wide spread of its own, and on the schematics the same kind of re-draw moved the sigma from 6.85 to 8.47 mV, so the model remains the better guide to yield.
 
 ## Not characterised
 
@@ -291,13 +326,12 @@ The following rows and targets miss their limit, and the following parts are not
 
 | item | state | reason |
 |---|---|---|
-| untrimmed sigma at tt, our target of at most 7.6 mV | missed, 8.05 mV | The OTA's re-bias for fs_hot halved the pair's area, so its own offset term grew (design note "OTA at every corner"). |
-| worst trimmed sample, our target of at most 4.5 mV | missed, 5.65 mV at fast_hot, sample 5 | The locked 6 mV row is met at every sample. The other corners give 3.82, 4.25 and 4.18 mV. |
-| untrimmed_spread_samples (stretch, +-15 mV at 3 sigma) | missed, -23.8 to +24.5 mV about a mean of +0.3 mV | The OTA offset and MP1 against MP2 set most of it (section "Mismatch"). |
 | untrimmed_spread (stretch, at most 15 mV from the model) | missed, 25.1 to 26.7 mV at 3 sigma | The model's study of 10,000 draws puts the OTA offset (19.1 mV at tt) and MP1 against MP2 (14.9 mV) first. |
-| noise_1khz (stretch, at most 250 nV/rtHz) | missed, 948 to 1087 nV/rtHz | The kit pnp's flicker noise leads (design note "Noise contributors at 1 kHz"), and no binding margin is spent on this row. |
-| noise_silicon_1khz (stretch, at most 250 nV/rtHz) | missed, 1331 to 1438 nV/rtHz | The same flicker noise, with the bodies' thermal noise added. |
-| OTA loop gain, our aim of 40 dB at 10 Hz | not met, 32.0 to 36.9 dB | The project row's 30 dB is met. Most of what is left is the load's output resistance. |
-| PSRR, our aim of 60 dB at 1 kHz at slow_cold | not met, 58.7 dB | The 55 dB row is met at every corner. |
-| start-up with a single release in 12 us | not met | vref peaks at 678 mV at tt and 834 mV at fs_hot and settles 8.7 to 18.1 us after the ramp. The 20 us limit is met. The startup bench does not count releases yet, and seven earlier attempts are recorded in the design note "Start-up settling, attempts". |
+| noise_1khz (stretch, at most 250 nV/rtHz) | missed, 997 to 1116 nV/rtHz | The kit pnp's flicker noise leads (design note "Noise contributors at 1 kHz"), and no binding margin is spent on this row. |
+| noise_silicon_1khz (stretch, at most 250 nV/rtHz) | missed, 1322 to 1443 nV/rtHz | The same flicker noise, with the bodies' thermal noise added. |
+| OTA loop gain, our aim of 40 dB at 10 Hz | not met, 32.2 to 37.5 dB | The project row's 30 dB is met. Most of what is left is the load's output resistance. |
+| PSRR, our aim of 60 dB at 1 kHz at slow_cold | not met, 59.3 dB | The 55 dB row is met at every corner. |
+| start-up with a single release in 12 us (project rows, aim 8 us) | missed, 1 to 7 releases, 9.8 to 21.5 us on the 1 and 10 us ramps | Every peak stays under 623 mV and the locked 20 us is met at every corner. The gate line's slew and the OTA's small drive into 11 pF set the settling (design note "Start-up settling, attempts", 21 attempts). |
+| start-up settling on the 20 samples at slow_cold (project row, 20 us) | missed, 19.1 to 20.1 us | It was 15.5 to 17.0 us with the earlier start-up, which let vref peak at 834 mV at fs_hot. |
+| wake-up from en in 20 us with one release (project rows, aim 12 us) | missed, 18.7 to 22.9 us, 1 to 4 releases | The wake-up is the start-up with the supply up and has its limits. |
 | start-up, trim and top level | not drawn | They are simulated as schematics with estimated wire loads. |

@@ -29,3 +29,16 @@ The OTA loop's gain at 10 Hz is 14 to 17 dB at both fast and hot crossings, agai
 | ff, 85 C, 1.98 V, res and cap high | 597.65 mV, 1.734 uA, 27.2 uA | 67.5 dB | 0.0009 % | 15.4 us, 603.0 mV | 61.1 deg, 36.0 dB, 266 mV | 80.8, 82.6 deg | 2.42 mV, 33.6 ppm/C |
 
 Every figure lies inside its limit, and the start-up miss at ff, 85 C, 1.98 V with high passives is gone: the loop now settles in 15.4 us with a peak of 603 mV there. The tightest figures are at ss, -40 C, 1.62 V with low passives, where PSRR is 56.0 dB and the OTA tail keeps 69 mV of saturation margin, because the low resistors raise the core current and with it the pair's VSG and the tail's VDSAT. The OTA loop's gain at 10 Hz is now 33.6 to 38.0 dB at every crossing, where it was 14 to 17 dB at the hot ones.
+
+## Start-up, wake-up and brown-out with the enable pin
+
+The crossings script now also runs the wakeup and brownout testbenches. Their cases were run on 2026-12-26 on the netlists of commit d782220 through the script's own functions (a scratch driver that ran only startup, wakeup and brownout), on the schematics as before:
+
+| crossing | start-up settling, peak, releases | worst wake-up, peak, releases | brown-out settling, peak, releases |
+|---|---|---|---|
+| ss, -40 C, 1.98 V, res and cap high | 14.7 us, 600.4 mV, 4 | 16.6 us, 600.6 mV, 3 | 8.7 us, 608.9 mV, 2 |
+| ff, 85 C, 1.62 V, res and cap low | 16.5 us, 613.1 mV, 2 | 20.4 us, 616.3 mV, 1 to 2 | 9.9 us, 614.4 mV, 0 |
+| ss, -40 C, 1.62 V, res and cap low | 14.3 us, 607.3 mV, 3 | 12.9 us, 605.0 mV, 3 | 9.5 us, 608.1 mV, 1 |
+| ff, 85 C, 1.98 V, res and cap high | 17.8 us, 603.0 mV, 2 | 18.2 us, 599.2 mV, 2 | 11.0 us, 603.1 mV, 0 |
+
+The locked 20 us of the start-up holds at every crossing, and no peak reaches 620 mV. The start-up still releases more than once, as at the signoff corners, and the wake-up at ff, 85 C, 1.62 V with low passives takes 20.4 us. At both hot crossings the core rides through the dip to 0.5 V without the start-up firing, and recovers within 11 us.

@@ -42,8 +42,14 @@ We now tie the OTA's output to its own diode node while the start-up runs (XMTIE
 | 15 | 9 with the output cascodes' gates pulled low while the start-up runs | 9.5 to 15.5 us | 2 to 6 | 801 mV on a wake-up at fast_hot |
 | 16 | 9 with the pull-up gated by the output cascode's gate | 22.2 to 30.6 us | 5 to 10 | 614 mV |
 | 17 | 9 with the pull-up w=0.42 l=4 | 17.6, 19.7, 14.5, 16.9 us | 3, 5, 2, 2 | 616 mV, samples at slow_cold up to 20.3 us |
+| 18 | kept, with the replica's feed four times larger, so that release waits for more current in Q1 | 12.7, 18.5, 8.7, 15.9 us | 3, 4, 2, 2 | 612 mV, wake-ups 15.9 to 20.0 us |
+| 19 | kept, with a second comparator on sa against sb that holds the start-up on until the core reaches its balance, the pull-down on y only until Q1 conducts, and the pull-up w=0.42 l=3.5, 6 or 10 | 15.1 to 25.5 us | 1 to 4 | up to 1289 mV |
+| 20 | 19 with the pull-up gated by the follower's gate ing | stays at 377 to 455 mV at tt and fs_hot, 21 to 41 us elsewhere | 1 to 5 | 601 mV |
+| 21 | kept, and 19, each with a slew boost on y in the mirror (a 1/19 copy of the input stage's inverting pfet over a 0.1 uA dead zone, mirrored 20 times onto y) | kept: 9.1 to 23.0 us, 19: no settling at tt and fast_hot | 1 to 26 | 612 mV, 19: 1.6 V |
 | kept | 9 with the pull-up w=0.42 l=3.5 | 13.1, 19.1, 9.1, 15.2 us | 3, 4, 2, 2 | 613 mV, 1 us ramps and wake-ups included |
 
 The kept design keeps vref under 615 mV on every ramp and wake-up tried, at the price of settling near the 20 us limit at slow_cold, where four samples of the scratch deck gave 18.4 to 20.0 us. A pull-up of 3 um gave 665 and 691 mV at fast_hot on a 1 us ramp and a wake-up, and one of 4 um pushed the slow_cold samples past 20 us. The start-up still releases more than once. After the first release the core sags below the comparator's threshold while the OTA slowly raises ctl, and the start-up fires again for a fraction of a microsecond. Hysteresis removes the extra pulses but then nothing speeds up the sag, and the settling grows past 20 us.
+
+Attempt 19 showed the limit behind all of them. The gate line y can fall only as fast as the follower's bias IB1 (0.5 uA into about 20 pF of bank gates) or the start-up's pull-down lets it, so the bank lags ctl by microseconds after the pull-down lets go. A preset of ctl that waits for the core's balance then sees the balance late and overshoots. Any extra sink on y adds its own current to the bank, because the follower must supply it from x. A slew boost that acts only while the follower is cut off (attempt 21) was still on at rest at fs_hot, where the fast pfet copy outruns the slow nfet dead zone, and moved vref by 6 mV there, and with the balance comparator of attempt 19 it oscillated.
 
 None of these attempts reaches one release and 12 us at every corner. Both need a start-up that hands over within a few percent of the working current, which only the OTA's own input knows, or a loop that is several times faster during the hand-over. The figures of the signoff runs are in the README, and the rows are on the pending list.
