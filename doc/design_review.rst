@@ -467,7 +467,8 @@ Each figure in the last column names the run that made it.
        stretch row) and startup_releases at every corner over ramps of 1,
        10, 100 and 1000 us, the same on 20 samples at slow_cold and fs_hot,
        brownout rows and wake-up rows. Signoff run of commit d782220,
-       2026-12-26: every peak under 623 mV, and 660 mV is met everywhere;
+       2026-12-26: every peak under 623 mV (623.6 mV on the wake-up at
+       fast_hot in the CI run of commit 2e711d8), and 660 mV is met everywhere;
        settling 9.8 to 21.5 us and 1 to 7 releases, listed; the locked
        20 us is met at every corner (19.6 us at slow_cold) and at the four
        crossings (14.3 to 17.8 us).
@@ -497,7 +498,9 @@ Each figure in the last column names the run that made it.
        ramps and uses 50 ns on the fast ones, the wakeup and brownout
        benches use 100 ns, which gave the same figures as 20 ns at tt, and
        the samples run on the 10 us ramp only.
-     - Now: .ci/run prints its time.
+     - Now: .ci/run prints its time. On a clean clone of commit 2e711d8,
+       2026-12-26, it took 1611 s, 1279 s of them in the spec rows of
+       lemtrimref.
 
 The first review also worked through the OTA loop sign, the PMOS orientation of
 the FVF input and its DC levels at tt, the OTA's input and output range at

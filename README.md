@@ -24,7 +24,7 @@ The OTA moves ctl until the taps sa and sb are level, which makes na equal nb an
 
 ## Results
 
-Every figure below comes from one whole run of the configuration lemtrimref, `signoff run signoff/lemtrimref.toml` on commit d782220 on 2026-12-26 (35 of 45 spec items and 3 of 3 faults passed; the items that failed are on the pending list). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". The silicon view is the same circuit with every res_xhigh_po body given the kit's temperature coefficient and thermal noise back (testbench `silicon`). A sampled row gives the range over its 20 fixed-seed mismatch samples. The final commit changed only documents, plots and the plot script, the pending list, one start-up comment, the crossings script (which now also runs wakeup and brownout), the time steps of the startup, wakeup and brownout testbenches (50 and 100 ns in place of 20 ns, which gave the same figures at tt within 0.03 us and 0.06 mV), and the brown-out row, which now accepts a recovery with no release. `.ci/run` on a clean clone of the final commit is reported in the issue's closing note.
+Every figure below comes from one whole run of the configuration lemtrimref, `signoff run signoff/lemtrimref.toml` on commit d782220 on 2026-12-26 (35 of 45 spec items and 3 of 3 faults passed; the items that failed are on the pending list). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". The silicon view is the same circuit with every res_xhigh_po body given the kit's temperature coefficient and thermal noise back (testbench `silicon`). A sampled row gives the range over its 20 fixed-seed mismatch samples. The final commit changed only documents, plots and the plot script, the pending list, one start-up comment, the crossings script (which now also runs wakeup and brownout), the time steps of the startup, wakeup and brownout testbenches (50 and 100 ns in place of 20 ns), and the brown-out row, which now accepts a recovery with no release. `.ci/run` on a clean clone of commit 2e711d8, which holds all of these but the last edits of the documents, ran on 2026-12-26 and exited 0 in 1611 s. Its lemtrimref run gave the same figures as the run above, except that the start-up, wake-up and brown-out figures moved by at most 0.04 us and 0.03 mV with the new steps, and the wake-up peak at fast_hot by 0.9 mV, to 623.6 mV. The brown-out row then passes, and the configuration ends in SIGNOFF OPEN with 36 of 45 spec items, every failure on the pending list.
 
 | row | limit | tt | slow_cold | fast_hot | fs_hot | state and view |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Power-on, wake-up, brown-out and power-down are project rows. The ramp rows run 
 | pd_vref | at most 10 mV | 0.05 | 0.04 | 0.23 | 0.79 | met |
 | pd_iref | at most 1 nA | 0.006 | 0.001 | 0.017 | 0.028 | met |
 
-Every power-down figure is the larger of the two trim levels (every pin low, every pin high), which differ by less than 0.1 nA. The planted fault powerdown_feed_left_on (the comparator's feed left on in power-down) is caught by pd_current_tt. The start-up keeps vref under 623 mV on every ramp, wake-up and dip, where the design before this change peaked at 834 mV at fs_hot, but it still lets go more than once and settles in up to 21.5 us (design note "Start-up settling, attempts"). The 20 samples at slow_cold now settle in up to 20.1 us, over the project's 20 us, where they took 17.0 us before. The locked startup_settle row is met at every corner and at the four crossings (design note "Benches at the crossings").
+Every power-down figure is the larger of the two trim levels (every pin low, every pin high), which differ by less than 0.1 nA. The planted fault powerdown_feed_left_on (the comparator's feed left on in power-down) is caught by pd_current_tt. The start-up keeps vref under 624 mV on every ramp, wake-up and dip, where the design before this change peaked at 834 mV at fs_hot, but it still lets go more than once and settles in up to 21.5 us (design note "Start-up settling, attempts"). The 20 samples at slow_cold now settle in up to 20.1 us, over the project's 20 us, where they took 17.0 us before. The locked startup_settle row is met at every corner and at the four crossings (design note "Benches at the crossings").
 
 The silicon bench also prints the range of iref and of the supply current over its sweep, which the datasheet gives beside the simulated one. In silicon iref follows the res_xhigh_po resistance, about +2500 ppm/C, where ngspice shows it flat.
 

@@ -9,7 +9,7 @@ lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130
 - 2 uA reference current sourced into 0.1 to 1.0 V
 - 30 uA supply current at typical
 - Supply rejection of 59.3 dB or more at 1 kHz with 10 pF on vref
-- Settles within 20 us of the end of a 10 us supply ramp (9.8 to 19.6 us simulated), with a start-up that tracks VEB and keeps vref under 623 mV on supply ramps of 1 us to 1 ms and on wake-ups
+- Settles within 20 us of the end of a 10 us supply ramp (9.8 to 19.6 us simulated), with a start-up that tracks VEB and keeps vref under 624 mV on supply ramps of 1 us to 1 ms and on wake-ups
 - Five static trim pins, with no decoder and no clock
 - Enable pin en, with 0.48 nA of supply current in power-down at typical and at most 16.5 nA at the corners
 
@@ -232,7 +232,7 @@ At tt a 1 us ramp settles 20.7 us after its end and a 10 us ramp 13.8 us after. 
 
 ![Wake-up from en](plots/wakeup.png)
 
-Each rising edge of en restarts the reference, and each falling edge takes vref to near zero within about 10 us, through the 150 kOhm string and the 10 pF load. The wake-up at fast_hot peaks at 623 mV, and the slowest, at fs_hot, settles 22.9 us after the edge.
+Each rising edge of en restarts the reference, and each falling edge takes vref to near zero within about 10 us, through the 150 kOhm string and the 10 pF load. The wake-up at fast_hot peaks at 622.7 mV (623.6 mV in the CI run of commit 2e711d8), and the slowest, at fs_hot, settles 22.9 us after the edge.
 
 ![iref against its node voltage](plots/iref.png)
 
@@ -331,7 +331,7 @@ The following rows and targets miss their limit, and the following parts are not
 | noise_silicon_1khz (stretch, at most 250 nV/rtHz) | missed, 1322 to 1443 nV/rtHz | The same flicker noise, with the bodies' thermal noise added. |
 | OTA loop gain, our aim of 40 dB at 10 Hz | not met, 32.2 to 37.5 dB | The project row's 30 dB is met. Most of what is left is the load's output resistance. |
 | PSRR, our aim of 60 dB at 1 kHz at slow_cold | not met, 59.3 dB | The 55 dB row is met at every corner. |
-| start-up with a single release in 12 us (project rows, aim 8 us) | missed, 1 to 7 releases, 9.8 to 21.5 us on the 1 and 10 us ramps | Every peak stays under 623 mV and the locked 20 us is met at every corner. The gate line's slew and the OTA's small drive into 11 pF set the settling (design note "Start-up settling, attempts", 21 attempts). |
+| start-up with a single release in 12 us (project rows, aim 8 us) | missed, 1 to 7 releases, 9.8 to 21.5 us on the 1 and 10 us ramps | Every peak stays under 624 mV and the locked 20 us is met at every corner. The gate line's slew and the OTA's small drive into 11 pF set the settling (design note "Start-up settling, attempts", 21 attempts). |
 | start-up settling on the 20 samples at slow_cold (project row, 20 us) | missed, 19.1 to 20.1 us | It was 15.5 to 17.0 us with the earlier start-up, which let vref peak at 834 mV at fs_hot. |
 | wake-up from en in 20 us with one release (project rows, aim 12 us) | missed, 18.7 to 22.9 us, 1 to 4 releases | The wake-up is the start-up with the supply up and has its limits. |
 | start-up, trim and top level | not drawn | They are simulated as schematics with estimated wire loads. |

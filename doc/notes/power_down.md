@@ -25,4 +25,4 @@ The powerdown testbench ramps the supply with en held low and averages the suppl
 
 ## Wake-up
 
-When en rises the start-up sees the dead core as at power-on, with the supply already up. The replica of the comparator and the bank come up within a fraction of a microsecond of each other, so the wakeup testbench toggles en three times on one record and counts the releases of each wake-up. The wake-up has the start-up's own limits (design note "Start-up settling, attempts"): no overshoot on any corner tried, but more than one release and 15 to 22 us at the slowest corners.
+When en rises the start-up sees the dead core as at power-on, with the supply already up. The replica of the comparator and the bank come up within a fraction of a microsecond of each other, so the wakeup testbench toggles en three times on one record and counts the releases of each wake-up. The wake-up has the start-up's own limits (design note "Start-up settling, attempts"): vref stays under 624 mV, but the start-up releases up to four times and the wake-up takes 18.7 to 22.9 us in the signoff run of commit d782220.
