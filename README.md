@@ -88,6 +88,8 @@ Power-on, wake-up, brown-out and power-down are project rows. The ramp rows run 
 
 Every power-down figure is the larger of the two trim levels (every pin low, every pin high), which differ by less than 0.1 nA. The planted fault powerdown_feed_left_on (the comparator's feed left on in power-down) is caught by pd_current_tt. The start-up keeps vref under 624 mV on every ramp, wake-up and dip, where the design before this change peaked at 834 mV at fs_hot, but it still lets go more than once and settles in up to 21.5 us (design note "Start-up settling, attempts"). The 20 samples at slow_cold now settle in up to 20.1 us, over the project's 20 us, where they took 17.0 us before. The locked startup_settle row is met at every corner and at the four crossings (design note "Benches at the crossings").
 
+With en high every other row stays met. PSRR at slow_cold reads 59.3 dB against 58.7 dB before, and the stretch noise row at fast_hot 1116 against 948 nV/rtHz. For the noise, commit dc9f95f itself gives 948 nV/rtHz on the extracted blocks and 1116 nV/rtHz on the schematics (`signoff sim signoff/lemtrimref.toml noise --corner fast_hot`, with and without `--schematic`, 2026-12-26), so this figure follows small changes of the OTA's drawn devices, which we have not traced further.
+
 The silicon bench also prints the range of iref and of the supply current over its sweep, which the datasheet gives beside the simulated one. In silicon iref follows the res_xhigh_po resistance, about +2500 ppm/C, where ngspice shows it flat.
 
 The mismatch samples changed with the drawn blocks. The kit draws one value per device instance in the order of the netlist, and the OTA and the mirror gained switches, so every seed now draws a new sample. The 20 samples at tt give a sigma of 4.5 mV untrimmed (8.05 mV in the previous set), and the worst trimmed sample is 3.99 mV (5.65 mV before). On the schematics the same kind of re-draw moved the sigma from 6.85 to 8.47 mV (`signoff sim signoff/lemtrimref.toml op --corner tt --schematic --samples 20` on commits dc9f95f and d782220), so we read the change as the spread of 20 samples, not as a better design. The model's 10,000 draws, which do not depend on instance order, still give 25.1 to 26.7 mV at 3 sigma.
