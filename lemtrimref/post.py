@@ -130,14 +130,12 @@ def iref_figures(folder, args):
     return {"change_pct": change_pct(sweep[inside], current[inside], IREF_REFERENCE)}
 
 
-def ramp_end_time(data, path, expected_us=None):
+def ramp_end_time(data, path):
     """End of the supply ramp, from the constant v(ramp) that the deck writes in us."""
     ramp = column(data, "v(ramp)", path)
     length = ramp[0]
     if length <= 0 or np.max(np.abs(ramp - length)) > 1e-9 * length:
         raise MeasurementError(f"{path}: v(ramp) is not a constant ramp length ({ramp.min():g} to {ramp.max():g})")
-    if expected_us is not None and not math.isclose(length, expected_us, rel_tol=1e-6):
-        raise MeasurementError(f"{path}: the deck ramps in {length:g} us, not the {expected_us:g} us given")
     return length * 1e-6
 
 
@@ -166,7 +164,7 @@ def startup_figures(folder, args):
     vdd = column(data, "v(vdd)", path)
     vref = column(data, "v(vref)", path)
     start = column(data, START, path)
-    ramp_end = ramp_end_time(data, path, args.ramp_end_us)
+    ramp_end = ramp_end_time(data, path)
     check_supply_ramp(time, vdd, ramp_end, path)
 
     try:
@@ -354,9 +352,6 @@ def main(argv=None):
     kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
     for kind in BENCHES:
         bench = kinds.add_parser(kind)
-        if kind == "startup":
-            bench.add_argument("--ramp-end-us", type=float,
-                               help="end of the supply ramp in us, checked against the record's v(ramp)")
         if kind == "iref":
             bench.add_argument("--sweep-from-us", type=float, required=True,
                                help="start of the rising sweep of the iref node in the deck, in us")

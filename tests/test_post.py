@@ -79,7 +79,7 @@ def iref_files(folder, write_wrdata, write_values, point):
     write_wrdata(folder / "iref.txt", "time", time, {"v(iref)": node, "i(viref)": current})
 
 
-def startup_files(folder, write_wrdata, tail_drift=0.0, spike=0.0):
+def startup_files(folder, write_wrdata, tail_drift=0.0, spike=0.0, ramp_us=10.0):
     time = np.linspace(0, 60e-6, 6001)
     vdd = np.minimum(time / 10e-6, 1) * 1.8
     since = np.maximum(time - 11e-6, 0)
@@ -89,7 +89,7 @@ def startup_files(folder, write_wrdata, tail_drift=0.0, spike=0.0):
     # the start node rises with the supply and releases once at 10.5 us
     start = np.where(time < 10.5e-6, vdd, 0.002)
     write_wrdata(folder / "startup.txt", "time", time, {
-        "v(vdd)": vdd, "v(vref)": vref, "v(ramp)": np.full(time.size, 10.0), "v(xdut.xloops.start)": start})
+        "v(vdd)": vdd, "v(vref)": vref, "v(ramp)": np.full(time.size, ramp_us), "v(xdut.xloops.start)": start})
 
 
 def slow_startup_files(folder, write_wrdata):
@@ -247,7 +247,7 @@ def bench(folder, write_wrdata, write_values, loop_vectors, nominal_point):
     return build
 
 
-STARTUP = ["startup", "--ramp-end-us", "10"]
+STARTUP = ["startup"]
 IREF = ["iref", "--sweep-from-us", "100"]
 
 
@@ -475,10 +475,11 @@ def test_startup_not_settled(bench, capsys):
     assert "v still moves" in error
 
 
-@pytest.mark.parametrize("ramp_end", ["5", "20", "70"])
-def test_startup_wrong_ramp_end(bench, capsys, ramp_end):
-    bench("startup")
-    code, _, error = run_post(capsys, "startup", "--ramp-end-us", ramp_end)
+@pytest.mark.parametrize("ramp_us", [5.0, 20.0, 70.0])
+def test_startup_wrong_ramp_end(bench, capsys, ramp_us):
+    # v(ramp) disagrees with the supply the deck drove
+    bench("startup", ramp_us=ramp_us)
+    code, _, error = run_post(capsys, *STARTUP)
     assert code == 1
     assert "startup.txt" in error
 

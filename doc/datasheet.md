@@ -318,7 +318,7 @@ The 20 fixed-seed samples of signoff give the spread and trimmed-error figures o
 
 The plot is the study at tt from the datasheet runs (`signoff sim signoff/lemtrimref.toml model --corner tt -j 1 --out build/datasheet/model.tt`), whose draws equal those of the run of record of commit 8d1ceb4. The untrimmed value spreads by 25.8 mV at 3 sigma (sigma 8.6 mV) about a mean of -0.03 mV, with draws from -35.1 to +36.7 mV. After the 27 C trim, 9,997 of the 10,000 draws stay within 6 mV over supply and temperature, the worst reads 11.0 mV, and 7 draws (0.07 %) lie beyond the trim's reach. 99.8 % of the draws stay within 4.5 mV. The OTA offset (19.1 mV at 3 sigma) and MP1 against MP2 (14.9 mV) lead the spread. Over the four corners the stretch row untrimmed_spread reads 25.1 to 26.7 mV against 15 mV.
 
-The 20 samples at tt give a sigma of 4.5 mV in this run, against 8.05 mV for the set drawn before the switches were added and the model's 8.6 mV. A set of 20 samples has a wide spread of its own, and on the schematics the same kind of re-draw moved the sigma from 6.85 to 8.47 mV, so the model remains the better guide to yield.
+The 20 samples at tt give a sigma of 4.5 mV in the signoff run of commit d782220, against 8.05 mV for the set drawn before the switches were added and the model's 8.6 mV. A set of 20 samples has a wide spread of its own, and on the schematics the same kind of re-draw moved the sigma from 6.85 to 8.47 mV, so the model remains the better guide to yield.
 
 ## Not characterised
 
@@ -334,4 +334,5 @@ The following rows and targets miss their limit, and the following parts are not
 | start-up with a single release in 12 us (project rows, aim 8 us) | missed, 1 to 7 releases, 9.8 to 21.5 us on the 1 and 10 us ramps | Every peak stays under 624 mV and the locked 20 us is met at every corner. The gate line's slew and the OTA's small drive into 11 pF set the settling (design note "Start-up settling, attempts", 21 attempts). |
 | start-up settling on the 20 samples at slow_cold (project row, 20 us) | missed, 19.1 to 20.1 us | It was 15.5 to 17.0 us with the earlier start-up, which let vref peak at 834 mV at fs_hot. |
 | wake-up from en in 20 us with one release (project rows, aim 12 us) | missed, 18.7 to 22.9 us, 1 to 4 releases | The wake-up is the start-up with the supply up and has its limits. |
+| second trim field for the temperature slope | not built | The specification's later work, with its two-temperature procedure and the model with both fields. It is the next issue. |
 | start-up, trim and top level | not drawn | They are simulated as schematics with estimated wire loads. |
