@@ -24,7 +24,7 @@ The OTA moves ctl until the taps sa and sb are level, which makes na equal nb an
 
 ## Results
 
-Every figure below comes from one whole run of the configuration lemtrimref, `signoff run signoff/lemtrimref.toml` on commit d782220 on 2026-12-26 (35 of 45 spec items and 3 of 3 faults passed; the items that failed are on the pending list). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". The silicon view is the same circuit with every res_xhigh_po body given the kit's temperature coefficient and thermal noise back (testbench `silicon`). A sampled row gives the range over its 20 fixed-seed mismatch samples. The final commit changed only documents, plots and the plot script, the pending list, one start-up comment, the crossings script (which now also runs wakeup and brownout), the time steps of the startup, wakeup and brownout testbenches (50 and 100 ns in place of 20 ns), and the brown-out row, which now accepts a recovery with no release. `.ci/run` on a clean clone of commit 2e711d8, which holds all of these but the last edits of the documents, ran on 2026-12-26 and exited 0 in 1611 s. Its lemtrimref run gave the same figures as the run above, except that the start-up, wake-up and brown-out figures moved by at most 0.04 us and 0.03 mV with the new steps, and the wake-up peak at fast_hot by 0.9 mV, to 623.6 mV. The brown-out row then passes, and the configuration ends in SIGNOFF OPEN with 36 of 45 spec items, every failure on the pending list.
+Every figure below comes from one whole run of the configuration lemtrimref, `signoff run signoff/lemtrimref.toml` on commit d782220 on 2026-12-26 (35 of 45 spec items and 3 of 3 faults passed; the items that failed are on the pending list). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". The silicon view is the same circuit with every res_xhigh_po body given the kit's temperature coefficient and thermal noise back (testbench `silicon`). A sampled row gives the range over its 20 fixed-seed mismatch samples. The later commits changed only documents, plots and the plot script, the pending list, one start-up comment, the crossings script (which now also runs wakeup and brownout), the startup post (which now takes the ramp from the record alone) and its tests, the time steps of the startup, wakeup and brownout testbenches (50 and 100 ns in place of 20 ns), and the brown-out row, which now accepts a recovery with no release. `.ci/run` on a clean clone of commit 2e711d8, which holds all of these but the review's edits, ran on 2026-12-26 and exited 0 in 1611 s, and the run on the final commit is reported in the issue's closing note. Its lemtrimref run gave the same figures as the run above, except that the start-up, wake-up and brown-out figures moved by at most 0.04 us and 0.03 mV with the new steps, and the wake-up peak at fast_hot by 0.9 mV, to 623.6 mV. The brown-out row then passes, and the configuration ends in SIGNOFF OPEN with 36 of 45 spec items, every failure on the pending list.
 
 | row | limit | tt | slow_cold | fast_hot | fs_hot | state and view |
 |---|---|---|---|---|---|---|
