@@ -8,7 +8,7 @@ CORNERS := tt slow_cold fast_hot fs_hot
 LAYOUTS := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: deps run test pytest layout layout-png datasheet-runs plots signoff corners crossings noise-contributors stability-deck res-check startup-extremes clean
+.PHONY: deps run test pytest layout layout-png datasheet-runs plots signoff corners crossings noise-contributors stability-deck res-check startup-extremes slope-codes clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest
@@ -81,6 +81,9 @@ startup-extremes: deps
 
 crossings: deps
 	$(PYTHON) benches/checks/crossings.py
+
+slope-codes: deps
+	$(PYTHON) benches/checks/slope_codes.py
 
 noise-contributors: deps
 	$(PYTHON) benches/checks/noise_contributors.py

@@ -10,6 +10,12 @@ Rtrim2 trim2 0 1k
 Rtrim1 trim1 0 1k
 Rtrim0 trim0 0 1k
 
+* slope code 8 through pin drivers
+Rslope3 vdd slope3 1k
+Rslope2 slope2 0 1k
+Rslope1 slope1 0 1k
+Rslope0 slope0 0 1k
+
 XCload vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * load node held at 0.5 V until 60 us, then swept slowly to 90 mV, held there
@@ -20,7 +26,7 @@ Viref irefload 0 pwl(0 0.5 60u 0.5 100u 0.09 110u 0.09 210u 1.0)
 Riref iref irefload 100
 Cwireiref iref 0 200f
 
-Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 vdd lemtrimref
+Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 vdd slope3 slope2 slope1 slope0 lemtrimref
 
 .options method=gear reltol=1e-4
 .control

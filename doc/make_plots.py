@@ -22,11 +22,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 from matplotlib.patches import Patch  # noqa: E402
 
-from lemtrimref.measure import MeasurementError, read_wrdata  # noqa: E402
+from lemtrimref.measure import MeasurementError, box_drift_ppm, read_wrdata  # noqa: E402
 
 RECORD = Path("build/signoff/lemtrimref/spec")
 RECORD_NAME = "signoff run of commit d782220"
 TRIM_RUNS = Path("build/datasheet")
+SLOPE_RUNS = Path("build/slope_codes")
+SLOPE_RUN_NAME = "slope-codes run on this working tree"
 PLOTS = Path("doc/plots")
 LIMITS = Path("signoff/lemtrimref.limits.toml")
 
@@ -360,8 +362,43 @@ def model_histogram():
     save(fig, "model_trimmed_error.png")
 
 
+def vref_slope_codes():
+    slopes = (0, 4, 8, 12, 15)
+    views = {"kit": "kit as ngspice simulates it", "silicon": "silicon view"}
+    fig, panels = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
+    fig.suptitle("Vref against temperature at tt, 1.8 V at five slope codes, each at its 27 C vref code "
+                 f"(schematics)\n{SLOPE_RUN_NAME}, build/slope_codes/VIEW.csv", fontsize=10)
+    colours = plt.get_cmap("viridis")
+    for axes, (view, label) in zip(panels, views.items()):
+        path = SLOPE_RUNS / f"{view}.csv"
+        slope, code, temperature, vref = table(path, "slope_code", "vref_code", "temp_c", "vref_mv")
+        for level in slopes:
+            chosen = slope == level
+            if not chosen.any():
+                raise PlotError(f"{path}: no curve at slope code {level}")
+            order = np.argsort(temperature[chosen])
+            try:
+                drift = box_drift_ppm(temperature[chosen], vref[chosen])
+            except MeasurementError as error:
+                raise PlotError(f"{path}, slope code {level}: {error}") from None
+            axes.plot(temperature[chosen][order], vref[chosen][order], marker=".", markersize=4,
+                      color=colours(level / slopes[-1] * 0.9),
+                      label=f"slope {level}, code {int(code[chosen][0])}: {drift:.1f} ppm/C")
+        axes.axhspan(594, 606, color="green", alpha=0.06, label="600 mV +-6 mV")
+        axes.set_title(label, fontsize=10)
+        axes.set_xlabel("temperature (C)")
+        axes.set_xlim(-40, 85)
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8, loc="lower center")
+    panels[0].set_ylabel("vref (mV)")
+
+    # room under the curves for the legends
+    panels[0].set_ylim(589, 606)
+    save(fig, "vref_slope_codes.png")
+
+
 PLOT_FUNCTIONS = (vref_temperature, vref_temperature_silicon, iref_temperature, vref_code, psrr, noise, startup,
-                  startup_ramps, wakeup, iref, model_histogram)
+                  startup_ramps, wakeup, iref, model_histogram, vref_slope_codes)
 
 
 def main(names):

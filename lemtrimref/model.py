@@ -6,16 +6,19 @@ import numpy as np
 from scipy.integrate import trapezoid
 from scipy.interpolate import CubicSpline
 
+from lemtrimref import procedure
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
-TARGET = 0.600
-CODES = np.arange(32)
-CODE_NOMINAL = 16
-TRIM_TEMP = 27.0
-TRIM_SUPPLY = 1.8
+CODES = np.arange(procedure.VREF_CODES)
+SLOPES = np.arange(procedure.SLOPE_CODES)
 TRIMMED_LIMIT = 0.006
+DRIFT_LIMIT_PPM = 50.0
+
+# the trim's curvature is the kit's as ngspice simulates it, which the model is fitted to
+VIEW = "kit"
 
 # halvings of the Q1 current bracket in the Banba solve
 BISECTIONS = 60
@@ -90,7 +93,11 @@ class Pnp:
 
 @dataclass
 class Core:
-    """R1, R2 and the tap ratios at each temperature, taken at the core's balance under equal branch currents."""
+    """R1, R2 and the tap ratios at each temperature, taken at the core's balance under equal branch currents.
+
+    kb holds the b side's ratio at every joint of its tap string (last axis),
+    which the slope code picks.
+    """
     temps: np.ndarray
     balance_current: np.ndarray
     na: np.ndarray
@@ -101,34 +108,53 @@ class Core:
     ka: np.ndarray
     kb: np.ndarray
 
+    def __post_init__(self):
+        self.kb = np.asarray(self.kb, dtype=float)
+        if self.kb.shape != (np.size(self.temps), SLOPES.size):
+            raise ModelError(f"core: kb is {self.kb.shape}, not one ratio for each temperature and slope code")
+        _finite("core kb", self.kb)
+        if np.any(np.diff(self.kb, axis=1) <= 0):
+            raise ModelError("core: kb does not rise with the slope code")
 
-def balance(current, na, nb, sa, sb):
-    """Where the taps cross under equal branch currents: current, na, nb, sa, sb."""
+
+def balance(current, na, nb, sa, sb, *others):
+    """Where the taps cross under equal branch currents: current, na, nb, sa, sb, then each of others there.
+
+    others may hold several sweeps on their first axis.
+    """
     current, na, nb, sa, sb = (np.asarray(value, dtype=float) for value in (current, na, nb, sa, sb))
-    _finite("core sweep", current, na, nb, sa, sb)
+    others = [np.asarray(value, dtype=float) for value in others]
+    _finite("core sweep", current, na, nb, sa, sb, *others)
     difference = sa - sb
     crossings = np.flatnonzero(np.sign(difference[:-1]) * np.sign(difference[1:]) < 0)
     if crossings.size != 1:
         raise ModelError(f"core sweep: the taps cross {crossings.size} times, not once")
     step = crossings[0]
     fraction = difference[step] / (difference[step] - difference[step + 1])
-    values = [value[step] + fraction * (value[step + 1] - value[step]) for value in (current, na, nb, sa, sb)]
-    return tuple(values)
+    return tuple(value[..., step] + fraction * (value[..., step + 1] - value[..., step])
+                 for value in (current, na, nb, sa, sb, *others))
 
 
 def fit_core(pnp, temps, sweeps):
     """Core parameters from one equal-current sweep at each temperature.
 
-    R2 comes from branch a, where Q1 carries what R2A does not. The shunts are
-    the same units, so R2B is taken equal to R2A, and R1 is then what branch b
-    needs between nb and Q2's emitter.
+    The balance is where sa crosses the b side's joint of the nominal slope
+    code, and every joint's ratio kb is read there. R2 comes from branch a,
+    where Q1 carries what R2A does not. The shunts are the same units, so R2B
+    is taken equal to R2A, and R1 is then what branch b needs between nb and
+    Q2's emitter.
     """
     temps = np.asarray(temps, dtype=float)
     if len(sweeps) != temps.size or not np.allclose(temps, pnp.temps):
         raise ModelError("core: its temperatures differ from the pnp deck's")
-    rows = []
+    rows, kb = [], []
     for index, sweep in enumerate(sweeps):
-        current, na, nb, sa, sb = balance(sweep["current"], sweep["na"], sweep["nb"], sweep["sa"], sweep["sb"])
+        taps = np.asarray(sweep["sb"], dtype=float)
+        if taps.ndim != 2 or taps.shape[0] != SLOPES.size:
+            raise ModelError(f"core at {temps[index]} C: the sweep holds {taps.shape[:-1]} b-side joints, "
+                             f"not {SLOPES.size}")
+        current, na, nb, sa, sb, joints = balance(sweep["current"], sweep["na"], sweep["nb"], sweep["sa"],
+                                                  taps[procedure.SLOPE_NOMINAL], taps)
         q1 = pnp.current_at(1, index, na)
         r2a = na / (current - q1)
         r2b = r2a
@@ -138,9 +164,9 @@ def fit_core(pnp, temps, sweeps):
         r1 = (nb - pnp.veb(2, index, q2)) / q2
         if r1 <= 0:
             raise ModelError(f"core at {temps[index]} C: R1 comes out {r1:.4g} Ohm")
-        rows.append((current, na, nb, r1, r2a, r2b, sa / na, sb / nb))
-    columns = np.array(rows).T
-    return Core(temps, *columns)
+        rows.append((current, na, nb, r1, r2a, r2b, sa / na))
+        kb.append(joints / nb)
+    return Core(temps, *np.array(rows).T, np.array(kb))
 
 
 @dataclass
@@ -258,13 +284,37 @@ NOMINAL = Mismatch()
 
 
 @dataclass
+class Trim:
+    """The two-field trim of one part or of every draw (arrays over draws).
+
+    chord is taken at the nominal codes, untrimmed holds vref of every code
+    at the nominal slope code, by_code the same at the chosen one.
+    """
+    chord: object
+    target: float
+    slope: object
+    slope_cut: object
+    untrimmed: np.ndarray
+    by_code: np.ndarray
+    code: object
+    vref_cut: object
+
+
+def _at(mismatch, index):
+    """The errors at one temperature index, from one Mismatch or a list with one for each temperature."""
+    return mismatch if isinstance(mismatch, Mismatch) else mismatch[index]
+
+
+@dataclass
 class Model:
     """lemtrimref at one corner: Vref = R3(code) times MPV's copy of the branch current.
 
     At each temperature the Banba cell is solved for the Q1 current at which
-    ka na - kb nb equals the input that the OTA and mirror need for that
-    current, plus any offset. With ideal copies and no offset this is
-    Vref = 2 R3 (VEB1 / R2 + dVBE / R1).
+    ka na - kb(slope) nb equals the input that the OTA and mirror need for
+    that current, plus any offset. With ideal copies, no offset and kb = ka
+    this is Vref = 2 R3 (VEB1 / R2 + dVBE / R1). A higher slope code raises
+    kb and so holds nb lower by (1 - ka/kb) VEB1, a CTAT share that both R1
+    and R2B lose, so vref falls and its slope turns up.
     """
     pnp: Pnp
     core: Core
@@ -280,23 +330,27 @@ class Model:
     def index(self, temp):
         return _index(self.temps, temp)
 
-    def solve(self, index, supply, mismatch=NOMINAL):
+    def solve(self, index, supply, mismatch=NOMINAL, slope=procedure.SLOPE_NOMINAL):
         """Banba cell in the loop at one temperature: the Q1 current that makes the OTA's input what it needs.
 
         Returns the unit current of the bank (MP1's copy at its load), na, nb
-        and the string current. Works on arrays of draws and supplies.
+        and the string current. Works on arrays of draws, supplies and slope
+        codes.
         """
         core, forward, pnp = self.core, self.forward, self.pnp
         m = mismatch
+        slope = np.asarray(slope)
+        if not np.issubdtype(slope.dtype, np.integer) or np.any((slope < 0) | (slope >= SLOPES.size)):
+            raise ModelError(f"slope code outside 0 to {SLOPES.size - 1}")
         r1 = core.r1[index] * (1 + np.asarray(m.r1))
         r2a = core.r2a[index] * (1 + np.asarray(m.r2a))
         r2b = core.r2b[index] * (1 + np.asarray(m.r2b))
         ka = core.ka[index] * (1 + np.asarray(m.ka))
-        kb = core.kb[index] * (1 + np.asarray(m.kb))
+        kb = core.kb[index][slope] * (1 + np.asarray(m.kb))
         supply = np.asarray(supply, dtype=float)
-        shape = np.broadcast_shapes(np.shape(supply), *(np.shape(value) for value in
-                                                        (m.vos, m.mp1, m.mp2, m.mpv, m.ka, m.kb, m.r1, m.r2a,
-                                                         m.r2b, m.veb1, m.veb2)))
+        shape = np.broadcast_shapes(np.shape(supply), np.shape(slope),
+                                    *(np.shape(value) for value in (m.vos, m.mp1, m.mp2, m.mpv, m.ka, m.kb, m.r1,
+                                                                    m.r2a, m.r2b, m.veb1, m.veb2)))
 
         def branches(q1):
             na = pnp.veb(1, index, q1) + m.veb1
@@ -328,55 +382,89 @@ class Model:
         top_current = top_current + forward.g_top[index] * (top - forward.top_load[index])
         return {"q1": q1, "q2": q2, "unit": unit, "na": na, "nb": nb, "top_current": top_current}
 
-    def vref(self, index, supply, mismatch=NOMINAL):
+    def vref(self, index, supply, mismatch=NOMINAL, slope=procedure.SLOPE_NOMINAL):
         """Vref at every code (last axis), V."""
-        point = self.solve(index, supply, mismatch)
+        point = self.solve(index, supply, mismatch, slope)
         r3 = self.string.at(index, point["top_current"]) * (1 + np.asarray(mismatch.r3))
         return point["top_current"][..., None] * r3
 
-    def curve(self, supply, code, mismatch=NOMINAL):
-        """Vref against the model's temperatures at one code."""
-        return np.array([self.vref(index, supply, mismatch)[..., code] for index in range(self.temps.size)])
+    def curve(self, supply, code, mismatch=NOMINAL, slope=procedure.SLOPE_NOMINAL):
+        """Vref against the model's temperatures at one code, or at one code of each draw."""
+        code = np.asarray(code)
+        return np.array([np.take_along_axis(self.vref(index, supply, _at(mismatch, index), slope),
+                                            code[..., None], axis=-1)[..., 0] for index in range(self.temps.size)])
 
-    def sensitivities(self, supply=TRIM_SUPPLY, temp=TRIM_TEMP, code=CODE_NOMINAL):
+    def trim(self, mismatch=NOMINAL, view=VIEW):
+        """The production trim on the model, both fields, as lemtrimref.procedure states it.
+
+        vref at 27 C and 85 C, 1.8 V, at the nominal codes gives the chord and
+        so the slope code; the vref code is then the tap nearest the target at
+        27 C at that slope code. mismatch is one Mismatch, or one for each
+        temperature.
+        """
+        trim_index, hot_index = self.index(procedure.TRIM_TEMP), self.index(procedure.HOT_TEMP)
+        untrimmed = self.vref(trim_index, procedure.TRIM_SUPPLY, _at(mismatch, trim_index))
+        hot = self.vref(hot_index, procedure.TRIM_SUPPLY, _at(mismatch, hot_index))[..., procedure.VREF_NOMINAL]
+        chord = procedure.chord_ppm(untrimmed[..., procedure.VREF_NOMINAL], hot)
+        _finite("chord at the nominal codes", chord)
+        target = procedure.target_chord_ppm(procedure.CURVATURE[view])
+        slope, slope_cut = procedure.slope_code(chord, target)
+        by_code = self.vref(trim_index, procedure.TRIM_SUPPLY, _at(mismatch, trim_index), slope)
+        _finite("vref at the chosen slope code", by_code)
+        return Trim(chord, target, slope, slope_cut, untrimmed, by_code, procedure.vref_code(by_code),
+                    unreachable(by_code))
+
+    def slope_step_ppm(self, low=4, high=12, supply=procedure.TRIM_SUPPLY):
+        """Chord turned by one slope code at the nominal vref code, ppm/C, from two slope codes."""
+        trim_index, hot_index = self.index(procedure.TRIM_TEMP), self.index(procedure.HOT_TEMP)
+        slopes = np.array([low, high])
+        chord = procedure.chord_ppm(self.vref(trim_index, supply, slope=slopes)[..., procedure.VREF_NOMINAL],
+                                    self.vref(hot_index, supply, slope=slopes)[..., procedure.VREF_NOMINAL])
+        return float((chord[1] - chord[0]) / (high - low))
+
+    def sensitivities(self, supply=procedure.TRIM_SUPPLY, temp=procedure.TRIM_TEMP, code=procedure.VREF_NOMINAL,
+                      slope=procedure.SLOPE_NOMINAL):
         """Vref change per unit of each error, by central differences: V per V, or V per unit relative error."""
         index = self.index(temp)
         steps = {"vos": 1e-4, "mp1": 1e-3, "mp2": 1e-3, "mpv": 1e-3, "ka": 1e-3, "kb": 1e-3, "r1": 1e-3,
                  "r2a": 1e-3, "r2b": 1e-3, "r3": 1e-3, "veb1": 1e-4, "veb2": 1e-4}
         result = {}
         for name, step in steps.items():
-            up = self.vref(index, supply, replace(NOMINAL, **{name: step}))[code]
-            down = self.vref(index, supply, replace(NOMINAL, **{name: -step}))[code]
+            up = self.vref(index, supply, replace(NOMINAL, **{name: step}), slope)[code]
+            down = self.vref(index, supply, replace(NOMINAL, **{name: -step}), slope)[code]
             result[name] = (up - down) / (2 * step)
         return result
 
 
-def vref_ideal(veb1, dvbe, vos, r1, r2, r3, k=1.0, mv=2.0):
-    """Vref of the Banba cell in closed form, with equal tap ratios k and an offset vos at the taps.
+def vref_ideal(veb1, dvbe, vos, r1, r2, r3, k=1.0, mv=2.0, kb=None):
+    """Vref of the Banba cell in closed form, with tap ratios k on the a side and kb on the b side (k if not
+    given) and an offset vos at the taps.
 
-    dvbe is VEB1 - VEB2 at the pnps' own currents. Then Q2 carries
-    (dvbe - vos/k) / R1, Q1 carries vos / (k R2) less, and
-    Vref = mv R3 [VEB1 / R2 + (dvbe - vos/k) / R1 - vos / (k R2)].
+    dvbe is VEB1 - VEB2 at the pnps' own currents. The OTA holds
+    nb = (k / kb) VEB1 - vos / kb, so with ratio = k / kb
+    Vref = mv R3 [(dvbe - (1 - ratio) VEB1 - vos/kb) / R1 + (ratio VEB1 - vos/kb) / R2].
     """
-    offset = vos / k
-    current = veb1 / r2 + (dvbe - offset) / r1 - offset / r2
+    kb = k if kb is None else kb
+    ratio, offset = k / kb, vos / kb
+    current = (dvbe - (1 - ratio) * veb1 - offset) / r1 + (ratio * veb1 - offset) / r2
     return mv * current * r3
 
 
 # Trim and yield
 
-def nearest_code(by_code, target=TARGET):
-    """The code a tester picks: nearest to the target, the lower code on a tie."""
-    by_code = np.asarray(by_code, dtype=float)
-    return np.argmin(np.abs(by_code - target), axis=-1)
-
-
-def unreachable(by_code, target=TARGET):
+def unreachable(by_code, target=procedure.TARGET):
     """True where the target lies outside the trim range by more than half an end step."""
     ordered = np.sort(np.asarray(by_code, dtype=float), axis=-1)
     low = ordered[..., 0] - (ordered[..., 1] - ordered[..., 0]) / 2
     high = ordered[..., -1] + (ordered[..., -1] - ordered[..., -2]) / 2
     return (target < low) | (target > high)
+
+
+def box_drift_ppm(temps, curves):
+    """Box drift of each curve (temperature on the first axis), ppm/C of its own mean."""
+    curves = np.asarray(curves, dtype=float)
+    span = np.ptp(np.asarray(temps, dtype=float))
+    return (curves.max(axis=0) - curves.min(axis=0)) / (curves.mean(axis=0) * span) * 1e6
 
 
 def three_sigma(values):

@@ -1,12 +1,13 @@
 """Model bench: block simulations at the corner, the model fitted to them, and the whole circuit against it."""
 
 import re
+import string
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lemtrimref import model, trim_bench
+from lemtrimref import model, procedure, trim_bench
 from lemtrimref.measure import MeasurementError, box_drift_ppm, check_operating_point, read_wrdata
 from lemtrimref.ngspice import BenchEnvironmentError, SimulationError, bench_environment, run_deck
 
@@ -19,9 +20,6 @@ SEED = 20261225
 NOISE_BAND = (0.1, 10.0)
 
 # forward deck schedule, us: each plateau is read at its end
-# The servo is held open for the first 40 us with sa 20 mV high, because it
-# would otherwise pull ctl down while the kick on y has the bank far above
-# its set current, and the block then sits in its zero-current state.
 SERVO_OHMS = 2e4
 SENSE_OHMS = 1e4
 STEP_MV = 40
@@ -83,8 +81,10 @@ def geometry(root):
     ota = instances(root / "netlist/ota.spice")
     mirror = instances(root / "netlist/fvf_mirror.spice")
     trim = instances(root / "netlist/trim.spice")
-    q1 = [name for name, device in core.items() if device["model"] == PNP and device["nodes"][2] == "na"]
-    q2 = [name for name, device in core.items() if device["model"] == PNP and device["nodes"][2] != "na"]
+    pnps = {name: device for name, device in core.items() if device["model"] == PNP}
+    q1 = [name for name, device in pnps.items() if device["nodes"][2] == "na"]
+    # the dummy ring has its emitters on the base
+    q2 = [name for name, device in pnps.items() if device["nodes"][2] not in ("na", device["nodes"][1])]
     if len(q1) != 1 or not q2:
         raise ModelBenchError(f"bgr_core holds {len(q1)} Q1 and {len(q2)} Q2 units")
 
@@ -176,49 +176,40 @@ def kit_coefficients(header):
 
 # Decks
 
-HEAD = """* lemtrimref model: {title}
-.include {header}
-{cells}
-"""
-
-CONTROL = """.control
-set wr_vecnames
-set wr_singlescale
-{body}
-.endc
-.end
-"""
+DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
 
 
-def unrolled(template, **values):
-    """One copy of the analysis block for every temperature of the model."""
-    return "\n".join(template.format(index=index, temp=temp, **{key: value[index] if isinstance(value, list)
-                                                              else value for key, value in values.items()})
-                     for index, temp in enumerate(TEMPS))
+class DeckTemplate(string.Template):
+    """A deck of benches/model. Only ${name} is ours, so ngspice's own $variables pass through."""
+    pattern = r"\$(?:(?P<escaped>(?!))|(?P<named>(?!))|\{(?P<braced>[a-z_][a-z0-9_]*)\}|(?P<invalid>(?!)))"
+
+
+def fill(name, **values):
+    """The deck benches/model/NAME.sp with its placeholders filled; each value must have its place."""
+    try:
+        template = DeckTemplate((DECKS / f"{name}.sp").read_text())
+    except OSError as error:
+        raise ModelBenchError(f"deck {name}: {error}") from None
+    unused = set(values) - set(template.get_identifiers())
+    if unused:
+        raise ModelBenchError(f"deck {name} has no place for {', '.join(sorted(unused))}")
+    try:
+        return template.substitute(values)
+    except KeyError as missing:
+        raise ModelBenchError(f"deck {name} needs a value for {missing}") from None
+
+
+def listed(values, quoted=False):
+    return " ".join(f'"{value}"' if quoted else str(value) for value in values)
 
 
 def pnp_deck(header, layout):
     q2 = "\n".join(f"XQ2_{unit} 0 0 e2 {PNP}" for unit in range(layout["q2_units"]))
-    body = unrolled("option temp={temp}\ndc Ie1 0.1u 3u 0.05u\nwrdata pnp_{index}.txt v(e1) v(e2)")
-    return HEAD.format(title="pnp", header=header, cells="") + f"""
-XQ1 0 0 e1 {PNP}
-{q2}
-* Q2 carries the same emitter current as Q1
-Ie1 0 m1 dc 1u
-Vm1 m1 e1 0
-Fe2 0 e2 Vm1 1
-""" + CONTROL.format(body=body)
+    return fill("pnp", header=header, q2_units=q2, temps=listed(TEMPS))
 
 
 def core_deck(header, cells):
-    body = unrolled("option temp={temp}\ndc Ina 0.8u 4u 0.05u\nwrdata core_{index}.txt v(na) v(nb) v(sa) v(sb)")
-    return HEAD.format(title="core", header=header, cells=f".include {cells}") + """
-Xcore na nb sa sb 0 bgr_core
-* equal branch currents, as from two ideal mirror outputs
-Ina 0 mna dc 2u
-Vmna mna na 0
-Fnb 0 nb Vmna 1
-""" + CONTROL.format(body=body)
+    return fill("core", header=header, cells=cells, temps=listed(TEMPS))
 
 
 def string_nodeset(layout, top):
@@ -233,18 +224,11 @@ def string_nodeset(layout, top):
 
 
 def string_deck(header, cells, supply, layout, rs):
-    taps = " ".join(f"v(xtrim.tap{code})" for code in model.CODES)
-    sweep = f"{STRING_CURRENT[0]:.6g} {STRING_CURRENT[-1]:.6g} {STRING_CURRENT[1] - STRING_CURRENT[0]:.6g}"
-    body = unrolled("option temp={temp}\ndc Itop " + sweep + "\nwrdata string_{index}.txt " + taps)
     estimate = STRING_CURRENT[0] * sum(ohms(device, {"rs": rs}) for device in layout["base"] + layout["segments"])
-    return HEAD.format(title="string", header=header, cells=f".include {cells}") + f"""
-Vsupply vdd 0 dc {supply}
-Xtrim vdd 0 top vref 0 0 0 0 0 trim
-Itop 0 top dc {STRING_CURRENT[0]:.6g}
-* From zero, Newton's first step put the whole drop across the top segment,
-* which overflows the res_xhigh_po body expression.
-{string_nodeset(layout, estimate)}
-""" + CONTROL.format(body=body)
+    return fill("string", header=header, cells=cells, supply=supply, temps=listed(TEMPS),
+                first=f"{STRING_CURRENT[0]:.6g}", last=f"{STRING_CURRENT[-1]:.6g}",
+                step=f"{STRING_CURRENT[1] - STRING_CURRENT[0]:.6g}", nodesets=string_nodeset(layout, estimate),
+                taps=" ".join(f"v(xtrim.tap{code})" for code in model.CODES))
 
 
 def bars_deck(header, layout):
@@ -257,9 +241,8 @@ def bars_deck(header, layout):
         lines.append(f"I{name} 0 {name}_a dc {current}")
         lines.append(instance_line(f"X{name}", [f"{name}_a", "0", "0"], device))
         reads.append(f"v({name}_a) v(x{name}.x0.t1) v(x{name}.x0.t2)")
-    body = unrolled("option temp={temp}\nop\nprint " + " ".join(reads) + " > bars_{index}.txt")
-    return HEAD.format(title="resistor bodies", header=header, cells="") + "\n".join(lines) + "\n" + \
-        CONTROL.format(body=body), {name: float(current[:-1]) * 1e-6 for name, (_, current) in kinds.items()}
+    deck = fill("bars", header=header, bars="\n".join(lines), reads=" ".join(reads), temps=listed(TEMPS))
+    return deck, {name: float(current[:-1]) * 1e-6 for name, (_, current) in kinds.items()}
 
 
 def devices_deck(header, layout, supply):
@@ -272,24 +255,13 @@ def devices_deck(header, layout, supply):
     well = wells[pair["nodes"][3]]
     bars = "\n".join(instance_line(f"XRD{number}", ["vdd", "ps", "0"], device)
                      for number, device in enumerate(degeneration))
-    body = unrolled("option temp={temp}\ndc Iunit 1u 3.5u 0.05u\nwrdata devices_{index}.txt v(pd) v(ld)")
-    return HEAD.format(title="OTA and bank devices", header=header, cells="") + f"""
-Vsupply vdd 0 dc {supply}
-Iunit 0 mu dc 2u
-Vmu mu 0 0
-* pair half with its degeneration, each half carrying half the tail
-{bars}
-{instance_line("XMP", ["pd", "pd", "ps", well], pair)}
-Fp pd 0 Vmu 0.5
-* load half over its source resistor
-Fl 0 ld Vmu 0.5
-{instance_line("XML", ["ld", "ld", "lr", "0"], load)}
-{instance_line("XRL", ["lr", "0", "0"], load_resistor)}
-""" + CONTROL.format(body=body)
+    return fill("devices", header=header, supply=supply, temps=listed(TEMPS), degeneration=bars,
+                pair_half=instance_line("XMP", ["pd", "pd", "ps", well], pair),
+                load_half=instance_line("XML", ["ld", "ld", "lr", "0"], load),
+                load_resistor=instance_line("XRL", ["lr", "0", "0"], load_resistor))
 
 
 def forward_deck(header, cells, supply, loads):
-    end = PLATEAUS[-1][1]
     times = dict(PLATEAUS)
 
     def steps(start, stop, level):
@@ -302,65 +274,19 @@ def forward_deck(header, cells, supply, loads):
     for number, level in enumerate(SUPPLIES):
         levels.append(f"{previous + 1}u {level} {times[f'supply{number}']}u {level}")
         previous = times[f"supply{number}"]
-    supply_source = f"pwl(0 0 5u {supply} " + " ".join(levels) + ")"
-    body = unrolled("""option temp={temp}
-alter vnabase dc={na}
-alter vnbbase dc={nb}
-alter vtopbase dc={top}
-alter vcm dc={cm}
-alter vibal dc={ibal}
-tran 0.5u {end}u uic
-wrdata forward_{index}.txt v(sa) v(sb) i(vmna) i(vmnb) i(vmtop) i(viref) v(y) v(ctl) v(vdd)""",
-                    na=list(loads["na"]), nb=list(loads["nb"]), top=list(loads["top"]), cm=list(loads["sb"]),
-                    ibal=[f"{value * 1e6:.6f}" for value in loads["current"]], end=end)
-    return HEAD.format(title="OTA and mirror with a servo in place of the core", header=header,
-                       cells=f".include {cells}") + f"""
-Vsupply vsupply 0 {supply_source}
-Rsupply vsupply vdd 10
-Xota vdd 0 y sa sb ctl 0 0 ota
-Xmirror vdd 0 ctl y na nb top iref lin lin l1 l1 l2 l2 lv lv li li vdd 0 fvf_mirror
-
-* outputs held at the core's balance levels, each stepped in turn
-Vmna na na1 0
-Vnastep na1 na2 {steps(times["base"], times["na_step"], f"{STEP_MV}m")}
-Vnabase na2 0 dc 0.67
-Vmnb nb nb1 0
-Vnbstep nb1 nb2 {steps(times["na_step"], times["nb_step"], f"{STEP_MV}m")}
-Vnbbase nb2 0 dc 0.67
-Vmtop top top1 0
-Vtopstep top1 top2 {steps(times["nb_step"], times["top_step"], f"{STEP_MV}m")}
-Vtopbase top2 0 dc 0.63
-Viref iref irefd 0
-XMiref irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-Cwireiref iref 0 200f
-
-* servo on the iref copy in place of the core, sb at the core's tap level
-Vibal ibal 0 dc 2
-Vstair stair 0 {stair}
-Vcm cm 0 dc 0.45
-Vservo servo 0 pwl(0 0 30u 0 40u 1)
-Bsa sa 0 V = v(cm) + (1 - v(servo))*20m + v(servo)*{SERVO_OHMS:g}*(1e-6*v(ibal)*v(stair) - i(viref))
-Vsb sb cm dc 0 ac 1
-
-* start-up stand-in, pulls the gate line down for 20 us
-Ikick y 0 pwl(0 0 2u 10u 20u 10u 21u 0)
-
-.options method=gear reltol=1e-4
-""" + CONTROL.format(body=body)
+    return fill("forward", header=header, cells=cells, temps=listed(TEMPS), end=PLATEAUS[-1][1],
+                supply_source=f"pwl(0 0 5u {supply} " + " ".join(levels) + ")",
+                na_step=steps(times["base"], times["na_step"], f"{STEP_MV}m"),
+                nb_step=steps(times["na_step"], times["nb_step"], f"{STEP_MV}m"),
+                top_step=steps(times["nb_step"], times["top_step"], f"{STEP_MV}m"),
+                stair=stair, servo_ohms=f"{SERVO_OHMS:g}",
+                **{f"{name}_levels": listed(loads[name], quoted=True) for name in ("na", "nb", "top", "sb")},
+                balance_ua=listed((f"{value * 1e6:.6f}" for value in loads["current"]), quoted=True))
 
 
-def core_noise_deck(header, cells, temp, current):
-    return HEAD.format(title="core noise", header=header, cells=f".include {cells}") + f"""
-Xcore na nb sa sb 0 bgr_core
-Ina 0 mna dc {current:.6g} ac 1
-Vmna mna na 0
-Fnb 0 nb Vmna 1
-""" + CONTROL.format(body=f"""option temp={temp}
-op
-print v(na) v(nb) > core_noise_op.txt
-noise v(sa,sb) Ina dec 10 {NOISE_BAND[0]} {NOISE_BAND[1]}
-setplot noise1
-wrdata core_noise.txt onoise_spectrum""")
+def core_noise_deck(header, cells, temp, current, slope):
+    return fill("core_noise", header=header, cells=cells, temp=temp, current=f"{current:.6g}", tap=f"sb{slope}",
+                low=NOISE_BAND[0], high=NOISE_BAND[1])
 
 
 def forward_noise_deck(header, cells, supply, temp, levels):
@@ -372,41 +298,11 @@ def forward_noise_deck(header, cells, supply, temp, levels):
     """
     sense = SENSE_OHMS
     current = levels["current"]
-    return HEAD.format(title="OTA and mirror noise", header=header, cells=f".include {cells}") + f"""
-Vsupply vdd 0 dc {supply}
-Xota vdd 0 y sa sb ctl 0 0 ota
-Xmirror vdd 0 ctl y na nb top iref lin lin l1 l1 l2 l2 lv lv li li vdd 0 fvf_mirror
-
-* loads at the core's levels through noiseless sense resistors, top at half the value for its two units
-Rsna na na2 {sense:g} noisy=0
-Vnabase na2 0 dc {levels["na"] - current * sense:.8g}
-Rsnb nb nb2 {sense:g} noisy=0
-Vnbbase nb2 0 dc {levels["nb"] - current * sense:.8g}
-Rstop top top2 {sense / 2:g} noisy=0
-Vtopbase top2 0 dc {levels["top"] - current * sense:.8g}
-Viref iref irefd 0
-XMiref irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-
-Bservo servo 0 V = {SERVO_OHMS:g}*({current:.8g} - i(viref))
-Rservo servo servof 1e9 noisy=0
-Cservo servof 0 0.159
-Vcm cm 0 dc {levels["sb"]:.8g}
-Bsa sa 0 V = v(cm) + v(servof)
-Vsb sb cm dc 0 ac 1
-.nodeset v(y)={levels["y"]:.6g} v(ctl)={levels["ctl"]:.6g}
-.options method=gear reltol=1e-4
-""" + CONTROL.format(body=f"""option temp={temp}
-op
-print v(na) v(na2) v(y) v(ctl) > forward_noise_op.txt
-noise v(na) Vsb dec 10 {NOISE_BAND[0]} {NOISE_BAND[1]}
-setplot noise1
-wrdata forward_noise_in.txt inoise_spectrum
-noise v(na,nb) Vsb dec 10 {NOISE_BAND[0]} {NOISE_BAND[1]}
-setplot noise3
-wrdata forward_noise_copy.txt onoise_spectrum
-noise v(top,na) Vsb dec 10 {NOISE_BAND[0]} {NOISE_BAND[1]}
-setplot noise5
-wrdata forward_noise_top.txt onoise_spectrum""")
+    return fill("forward_noise", header=header, cells=cells, supply=supply, temp=temp, sense=f"{sense:g}",
+                sense_top=f"{sense / 2:g}", na_base=f"{levels['na'] - current * sense:.8g}",
+                nb_base=f"{levels['nb'] - current * sense:.8g}", top_base=f"{levels['top'] - current * sense:.8g}",
+                servo_ohms=f"{SERVO_OHMS:g}", current=f"{current:.8g}", cm=f"{levels['sb']:.8g}",
+                y=f"{levels['y']:.6g}", ctl=f"{levels['ctl']:.6g}", low=NOISE_BAND[0], high=NOISE_BAND[1])
 
 
 # Reading block results
@@ -433,12 +329,14 @@ def read_pnp(folder):
 
 
 def read_core(folder, pnp):
+    """The core's sweeps, with every joint of the b-side tap string."""
+    joints = [f"v(sb{joint})" for joint in model.SLOPES]
     sweeps = []
     for index in range(len(TEMPS)):
-        current, (na, nb, sa, sb) = read_sweep(folder, f"core_{index}.txt", ["v(na)", "v(nb)", "v(sa)", "v(sb)"])
+        current, (na, nb, sa, *sb) = read_sweep(folder, f"core_{index}.txt", ["v(na)", "v(nb)", "v(sa)"] + joints)
         if np.any((na < 0.1) | (na > 1.0) | (nb < 0.1) | (nb > 1.0)):
             raise ModelBenchError(f"core at {TEMPS[index]} C leaves 0.1 to 1 V, so a point is false")
-        sweeps.append({"current": current, "na": na, "nb": nb, "sa": sa, "sb": sb})
+        sweeps.append({"current": current, "na": na, "nb": nb, "sa": sa, "sb": np.array(sb)})
     return model.fit_core(pnp, TEMPS, sweeps)
 
 
@@ -647,26 +545,33 @@ def only(mismatch, names):
                              for name in model.Mismatch.__dataclass_fields__})
 
 
-def yield_study(fitted, per_temp, groups, count):
-    """Untrimmed spread, trim at 27 C and 1.8 V, then the trimmed error over supply and temperature."""
-    trim_index = fitted.index(model.TRIM_TEMP)
-    untrimmed = fitted.vref(trim_index, model.TRIM_SUPPLY, per_temp[trim_index])
-    code = model.nearest_code(untrimmed)
+def yield_study(fitted, per_temp, groups, count, supply):
+    """Untrimmed spread, the two-field trim of every draw, then its trimmed error and drift.
+
+    The error is the largest over every supply and temperature, the box
+    drift is taken at the corner's supply.
+    """
+    trim_index = fitted.index(procedure.TRIM_TEMP)
+    trim = fitted.trim(per_temp)
     worst = np.zeros(count)
-    for index in range(len(TEMPS)):
-        for supply in SUPPLIES:
-            vref = fitted.vref(index, supply, per_temp[index])
-            picked = np.take_along_axis(vref, code[:, None], axis=1)[:, 0]
-            worst = np.maximum(worst, np.abs(picked - model.TARGET))
+    for level in SUPPLIES:
+        curves = fitted.curve(level, trim.code, per_temp, trim.slope)
+        worst = np.maximum(worst, np.abs(curves - procedure.TARGET).max(axis=0))
+    curves = fitted.curve(supply, trim.code, per_temp, trim.slope)
     breakdown = {}
     for group, names in groups.items():
-        alone = fitted.vref(trim_index, model.TRIM_SUPPLY, only(per_temp[trim_index], names))[..., model.CODE_NOMINAL]
+        alone = fitted.vref(trim_index, procedure.TRIM_SUPPLY,
+                            only(per_temp[trim_index], names))[..., procedure.VREF_NOMINAL]
         breakdown[group] = model.three_sigma(np.broadcast_to(alone, (count,)))
     return {
-        "untrimmed": untrimmed[:, model.CODE_NOMINAL],
-        "code": code,
+        "untrimmed": trim.untrimmed[:, procedure.VREF_NOMINAL],
+        "chord": trim.chord,
+        "slope": trim.slope,
+        "code": trim.code,
         "worst": worst,
-        "unreachable": model.unreachable(untrimmed),
+        "drift": model.box_drift_ppm(fitted.temps, curves),
+        "slope_cut": trim.slope_cut,
+        "vref_cut": trim.vref_cut,
         "breakdown": breakdown,
     }
 
@@ -674,7 +579,10 @@ def yield_study(fitted, per_temp, groups, count):
 # Whole circuit
 
 def transistor_sweep(folder, circuit, code, supply):
-    """Vref of the whole circuit from -40 to 85 C at one code and supply, by the trim bench's continuation."""
+    """Vref of the whole circuit from -40 to 85 C at one code and supply, by the trim bench's continuation.
+
+    The slope code is circuit["slope"]; by_code holds every tap at 27 C and 1.8 V at that slope code.
+    """
     taps = " ".join(f"v(xdut.xloops.xtrim.tap{tap})" for tap in model.CODES)
     control = trim_bench.POINT.format(optran=trim_bench.OPTRAN_START, name="circuit") + f"\nprint {taps}"
     text = run_deck(folder, "circuit", trim_bench.deck(circuit, code, trim_bench.SEARCH_SUPPLY,
@@ -718,32 +626,34 @@ def main():
 
         top = np.array([string.at(index, 2 * core.balance_current[index])[-1] * 2 * core.balance_current[index]
                         for index in range(len(TEMPS))])
-        loads = {"na": core.na, "nb": core.nb, "sb": core.kb * core.nb, "top": top, "current": core.balance_current}
+        loads = {"na": core.na, "nb": core.nb, "sb": core.kb[:, procedure.SLOPE_NOMINAL] * core.nb, "top": top,
+                 "current": core.balance_current}
         run_deck(folder, "forward", forward_deck(header, cells, supply, loads))
         forward = read_forward(folder, supply, loads)
 
-        # the model and its code, as a tester would pick it
+        # the model and its codes, by the production trim
         fitted = model.Model(pnp, core, string, forward)
-        trim_index = fitted.index(model.TRIM_TEMP)
-        by_code = fitted.vref(trim_index, model.TRIM_SUPPLY)
-        code = int(model.nearest_code(by_code))
-        curve = fitted.curve(supply, code)
+        trim_index = fitted.index(procedure.TRIM_TEMP)
+        trim = fitted.trim()
+        code, slope = int(trim.code), int(trim.slope)
+        curve = fitted.curve(supply, code, slope=slope)
 
-        # the whole circuit at that code
+        # the whole circuit at those codes
+        circuit["slope"] = slope
         transistor_by_code, temperature, transistor, fallbacks, retries = transistor_sweep(folder, circuit, code,
                                                                                            supply)
         if not np.allclose(temperature, TEMPS):
             raise ModelBenchError("the transistor sweep and the model hold different temperatures")
         agreement = np.abs(curve - transistor)
-        transistor_code = int(model.nearest_code(transistor_by_code))
+        transistor_code = int(procedure.vref_code(transistor_by_code))
 
         # noise at the corner's temperature
         noise_index = fitted.index(corner_temp)
-        point = fitted.solve(noise_index, supply)
-        run_deck(folder, "core_noise", core_noise_deck(header, cells, corner_temp, point["unit"]))
+        point = fitted.solve(noise_index, supply, slope=slope)
+        run_deck(folder, "core_noise", core_noise_deck(header, cells, corner_temp, point["unit"], slope))
         levels = forward_levels(folder, noise_index, loads)
         run_deck(folder, "forward_noise", forward_noise_deck(header, cells, supply, corner_temp, levels))
-        noise = noise_estimate(folder, fitted, noise_index, supply, code, layout, bars, point, levels)
+        noise = noise_estimate(folder, fitted, noise_index, supply, code, slope, layout, bars, point, levels)
 
         # mismatch, trim and yield
         rng = np.random.default_rng(SEED)
@@ -752,15 +662,17 @@ def main():
         r3_nominal = string.at(trim_index, 2 * unit_current[trim_index])
         per_temp, groups = draw_mismatch(rng, DRAWS, layout, kit, gains, r3_nominal, unit_current,
                                          model.thermal_voltage(np.array(TEMPS)))
-        study = yield_study(fitted, per_temp, groups, DRAWS)
+        study = yield_study(fitted, per_temp, groups, DRAWS, supply)
         with open(folder / "draws.csv", "w") as table:
-            table.write("untrimmed_mv,code,trimmed_worst_mv\n")
-            table.writelines(f"{untrimmed * 1e3:.4f},{code},{worst * 1e3:.4f}\n"
-                             for untrimmed, code, worst in zip(study["untrimmed"], study["code"], study["worst"]))
+            table.write("untrimmed_mv,chord_ppm,slope_code,code,trimmed_worst_mv,drift_ppm\n")
+            table.writelines(f"{untrimmed * 1e3:.4f},{chord:.3f},{slope_code},{vref_code},{worst * 1e3:.4f},"
+                             f"{drift:.3f}\n" for untrimmed, chord, slope_code, vref_code, worst, drift in
+                             zip(*(study[name] for name in ("untrimmed", "chord", "slope", "code", "worst", "drift"))))
 
         # curves over supply, sensitivities and VEB1 for the printout
-        model_curves = [fitted.curve(level, code) for level in SUPPLIES]
-        sensitivity = fitted.sensitivities(model.TRIM_SUPPLY, model.TRIM_TEMP, model.CODE_NOMINAL)
+        model_curves = [fitted.curve(level, code, slope=slope) for level in SUPPLIES]
+        sensitivity = fitted.sensitivities()
+        slope_step = fitted.slope_step_ppm()
         veb1 = np.array([pnp.veb(1, index, fitted.solve(index, supply)["q1"]) for index in range(len(TEMPS))])
     except (ModelBenchError, model.ModelError, trim_bench.TrimError, SimulationError, MeasurementError,
             OSError) as error:
@@ -768,17 +680,24 @@ def main():
         return 1
 
     temps = np.array(TEMPS)
+    nominal = procedure.VREF_NOMINAL
     print(f"model_code = {code}")
+    print(f"model_slope_code = {slope}")
+    print(f"model_slope_cut = {int(trim.slope_cut)}")
     print(f"transistor_code = {transistor_code}")
+    print(f"model_chord_ppm = {float(trim.chord):.4f}")
+    print(f"target_chord_ppm = {trim.target:.4f}")
+    print(f"model_slope_step_ppm = {slope_step:.4f}")
     print(f"agreement_mv = {agreement.max() * 1e3:.4f}")
     print(f"agreement_temp_c = {temps[int(np.argmax(agreement))]:g}")
     print(f"model_vref_27c_mv = {curve[trim_index] * 1e3:.4f}")
     print(f"transistor_vref_27c_mv = {transistor[trim_index] * 1e3:.4f}")
-    print(f"model_code16_mv = {by_code[model.CODE_NOMINAL] * 1e3:.4f}")
-    print(f"transistor_code16_mv = {transistor_by_code[model.CODE_NOMINAL] * 1e3:.4f}")
+    print(f"model_untrimmed_mv = {trim.untrimmed[nominal] * 1e3:.4f}")
+    print(f"model_code16_mv = {trim.by_code[nominal] * 1e3:.4f}")
+    print(f"transistor_code16_mv = {transistor_by_code[nominal] * 1e3:.4f}")
     print(f"model_drift_ppm = {box_drift_ppm(temps, curve):.4f}")
     print(f"transistor_drift_ppm = {box_drift_ppm(temperature, transistor):.4f}")
-    print(f"model_error_mv = {max(np.abs(level - model.TARGET).max() for level in model_curves) * 1e3:.4f}")
+    print(f"model_error_mv = {max(np.abs(level - procedure.TARGET).max() for level in model_curves) * 1e3:.4f}")
     print(f"fallback_points = {fallbacks}")
     print(f"retried_points = {retries}")
     for index, temp in enumerate(TEMPS):
@@ -789,16 +708,17 @@ def main():
     # block parameters at 27 C
     index = trim_index
     print(f"balance_current_ua = {core.balance_current[index] * 1e6:.5f}")
-    curvature, slope, _ = np.polyfit(temps - model.TRIM_TEMP, veb1, 2)
+    curvature, veb1_slope, _ = np.polyfit(temps - procedure.TRIM_TEMP, veb1, 2)
     print(f"veb1_mv = {veb1[index] * 1e3:.4f}")
-    print(f"veb1_slope_mv_per_c = {slope * 1e3:.5f}")
+    print(f"veb1_slope_mv_per_c = {veb1_slope * 1e3:.5f}")
     print(f"veb1_curvature_uv_per_c2 = {curvature * 1e6:.4f}")
     print(f"ptat_gain_mv = {pnp.ptat_gain(index, pnp.current_at(1, index, veb1[index])) * 1e3:.4f}")
-    print(f"ptat_gain_ideal_mv = {model.thermal_voltage(model.TRIM_TEMP) * np.log(layout['q2_units']) * 1e3:.4f}")
+    print(f"ptat_gain_ideal_mv = {model.thermal_voltage(procedure.TRIM_TEMP) * np.log(layout['q2_units']) * 1e3:.4f}")
     print(f"r1_kohm = {core.r1[index] / 1e3:.4f}")
     print(f"r2_kohm = {core.r2a[index] / 1e3:.4f}")
     print(f"tap_ratio = {core.ka[index]:.6f}")
-    print(f"r3_code16_kohm = {string.at(index, 2 * core.balance_current[index])[model.CODE_NOMINAL] / 1e3:.4f}")
+    print(f"slope_tap_step_ppm = {np.mean(np.diff(core.kb[index])) / core.ka[index] * 1e6:.2f}")
+    print(f"r3_code16_kohm = {string.at(index, 2 * core.balance_current[index])[nominal] / 1e3:.4f}")
     print(f"ota_vid_uv = {forward.value('vid', index, core.balance_current[index], supply) * 1e6:.3f}")
     print(f"copy_mp2_ppm = {(forward.value('m2', index, core.balance_current[index], supply) - 1) * 1e6:.3f}")
     print(f"copy_mpv_ppm = {(forward.value('mv', index, core.balance_current[index], supply) / 2 - 1) * 1e6:.3f}")
@@ -819,8 +739,15 @@ def main():
     print(f"spread_3sigma_mv = {model.three_sigma(study['untrimmed']) * 1e3:.4f}")
     print(f"untrimmed_mean_mv = {np.mean(study['untrimmed']) * 1e3:.4f}")
     print(f"trimmed_yield_pct = {np.mean(study['worst'] <= model.TRIMMED_LIMIT) * 100:.3f}")
-    print(f"unreachable_pct = {np.mean(study['unreachable']) * 100:.3f}")
+    print(f"slope_unreachable_pct = {np.mean(study['slope_cut']) * 100:.3f}")
+    print(f"vref_unreachable_pct = {np.mean(study['vref_cut']) * 100:.3f}")
+    print(f"unreachable_pct = {np.mean(study['slope_cut'] | study['vref_cut']) * 100:.3f}")
     print(f"trimmed_worst_mv = {study['worst'].max() * 1e3:.4f}")
+    print(f"slope_code_min = {study['slope'].min()}")
+    print(f"slope_code_max = {study['slope'].max()}")
+    print(f"drift_worst_ppm = {study['drift'].max():.3f}")
+    print(f"drift_p99_ppm = {np.percentile(study['drift'], 99):.3f}")
+    print(f"drift_over_limit_pct = {np.mean(study['drift'] > model.DRIFT_LIMIT_PPM) * 100:.3f}")
     for group, value in study["breakdown"].items():
         print(f"spread_{group}_mv = {value * 1e3:.4f}")
     return 0
@@ -833,7 +760,7 @@ def spectrum_rms(folder, name, vector):
     return model.band_rms(data[next(iter(data))], np.abs(data[vector]), *NOISE_BAND)
 
 
-def noise_estimate(folder, fitted, index, supply, code, layout, bars, point, levels):
+def noise_estimate(folder, fitted, index, supply, code, slope, layout, bars, point, levels):
     """0.1 to 10 Hz rms at vref from the blocks' .noise and every res_xhigh_po body that ngspice leaves out.
 
     The core's tap noise, its bodies and the OTA and mirror referred to the
@@ -850,7 +777,7 @@ def noise_estimate(folder, fitted, index, supply, code, layout, bars, point, lev
     frequency = data[next(iter(data))]
     taps = model.band_rms(frequency, np.abs(data["onoise_spectrum"]), *NOISE_BAND)
     temp = fitted.temps[index]
-    sensitivities = fitted.sensitivities(supply, temp, code)
+    sensitivities = fitted.sensitivities(supply, temp, code, slope)
     sensitivity = sensitivities["vos"]
     band = NOISE_BAND[1] - NOISE_BAND[0]
 

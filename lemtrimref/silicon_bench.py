@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lemtrimref import trim_bench
+from lemtrimref import procedure, trim_bench
 from lemtrimref.trim_bench import trim_figures
 from lemtrimref.measure import (OPERATING_WINDOWS, MeasurementError, check_operating_point, noise_at_nv,
                                 read_wrdata)
@@ -450,7 +450,7 @@ Viref iref irefd 0
 XMiref irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Cwireiref iref 0 200f
 
-Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 vdd lemtrimref
+Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 vdd slope3 slope2 slope1 slope0 lemtrimref
 
 .options method=gear reltol=1e-4
 .control
@@ -471,9 +471,12 @@ wrdata noise.txt onoise_spectrum
 """
 
 
-def code_pins(code):
-    """Each code pin through 1 kOhm to vdd or vss, as benches/noise.sp ties them."""
-    return "\n".join(f"Rtrim{bit} {'vdd' if code >> bit & 1 else '0'} trim{bit} 1k" for bit in reversed(range(5)))
+def code_pins(code, slope=procedure.SLOPE_NOMINAL):
+    """Each code pin of both fields through 1 kOhm to vdd or vss, as benches/noise.sp ties them."""
+    pins = [f"Rtrim{bit} {'vdd' if code >> bit & 1 else '0'} trim{bit} 1k" for bit in reversed(range(5))]
+    pins += [f"Rslope{bit} {'vdd' if slope >> bit & 1 else '0'} slope{bit} 1k"
+             for bit in reversed(range(procedure.SLOPE_BITS))]
+    return "\n".join(pins)
 
 
 def noise_density(folder, circuit, supply, temp):
@@ -508,7 +511,7 @@ def main():
         tc1, *_ = check_resistor(folder, kit, resistors, body_nodes, kit_quadratic(kit_files(header)))
 
         circuit = dict(header=header, cells=cells, root=root, top=top)
-        result = trim_bench.trim_sweep(folder, circuit, SILICON_WINDOWS)
+        result = trim_bench.trim_sweep(folder, circuit, SILICON_WINDOWS, view="silicon")
         noise = noise_density(folder, circuit, corner_supply, corner_temp)
 
         trim_bench.write_curves(folder / "curves.csv", result.curves)

@@ -1,7 +1,7 @@
-"""Trim bench: code search at 27 C and 1.8 V, then Vref over temperature and supply at that code.
+"""Trim bench: the two-field trim procedure, then Vref over temperature and supply at the chosen codes.
 
-trim_sweep holds the search and the sweep, with the operating-point windows as an argument, so that the
-silicon bench (lemtrimref.silicon_bench) runs the same steps on its renamed circuit with its own windows.
+trim_sweep holds the procedure and the sweep, with the operating-point windows and the view as arguments, so
+that the silicon bench (lemtrimref.silicon_bench) runs the same steps on its renamed circuit.
 """
 
 import re
@@ -13,6 +13,7 @@ import numpy as np
 
 from lemtrimref.measure import (OPERATING_WINDOWS, MeasurementError, box_drift_ppm, check_operating_point,
                                 worst_error_mv)
+from lemtrimref import procedure
 from lemtrimref.ngspice import BenchEnvironmentError, SimulationError, bench_environment, run_deck
 
 TARGET = 0.600
@@ -26,6 +27,9 @@ TEMP_LOW, TEMP_HIGH = -40.0, 85.0
 # walked outwards from 27 C, about 12.5 C a step
 TEMPS_UP = (39.5, 52.0, 64.5, 77.0, 85.0)
 TEMPS_DOWN = (14.5, 2.0, -10.5, -23.0, -35.5, -40.0)
+
+# the hot insertion, walked up from 27 C in two steps
+HOT_STEPS = (56.0, 85.0)
 
 # a code step is about 1.96 mV; a 12.5 C step moves vref by about 1 mV at most
 STEP_MV = (1.0, 3.0)
@@ -52,8 +56,11 @@ SUPPLY_STEP = 0.045
 # Nodes that a source drives take no node set, and neither do the code pins,
 # the tree and vref, which the code sets. A node set from another code put
 # the tree on a false point (vref at -0.57 V) on one mismatch sample.
-DRIVEN = {"vsupply", "irefload", "code0", "code1", "code2", "code3", "code4", "vref"}
-CODED = re.compile(r"(^|\.)trim[0-4]$|xtrim\.(trimb|pick)")
+DRIVEN = {"vsupply", "irefload", "code0", "code1", "code2", "code3", "code4", "slcode0", "slcode1", "slcode2",
+          "slcode3", "vref"}
+# the codes a set of node voltages was solved at, kept beside them
+CODES_KEY = "#codes"
+CODED = re.compile(r"(^|\.)(trim[0-4]|slope[0-3]|sbp)$|xtrim\.(trimb|pick|slopeb|spick)")
 
 CIRCUIT = """* lemtrimref trim run
 .include {header}
@@ -69,13 +76,19 @@ Rtrim2 code2 trim2 1k
 Rtrim1 code1 trim1 1k
 Rtrim0 code0 trim0 1k
 
+{slope_sources}
+Rslope3 slcode3 slope3 1k
+Rslope2 slcode2 slope2 1k
+Rslope1 slcode1 slope1 1k
+Rslope0 slcode0 slope0 1k
+
 XCload vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * next stage on iref: a bias input's nfet diode, near 0.5 V at 2 uA, and its wiring
 Viref iref irefd 0
 XMiref irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Cwireiref iref 0 200f
 
-Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 vdd lemtrimref
+Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 vdd slope3 slope2 slope1 slope0 lemtrimref
 {nodeset}
 .options method=gear reltol=1e-4
 .control
@@ -137,29 +150,54 @@ class Curve:
 
 @dataclass
 class TrimResult:
-    """The code search at 27 C and 1.8 V and the sweeps at the chosen code."""
+    """The two trims and the sweeps at the chosen codes.
+
+    by_code holds vref of every vref code at 27 C and 1.8 V at the chosen
+    slope code, untrimmed the same at the nominal slope code; chord is the
+    27 to 85 C chord at the nominal codes, in ppm/C.
+    """
     by_code: np.ndarray
     code: int
     curves: dict = field(default_factory=dict)
     tally: Tally = field(default_factory=Tally)
+    slope: int = procedure.SLOPE_NOMINAL
+    slope_cut: bool = False
+    untrimmed: np.ndarray = None
+    chord: float = np.nan
+    target_chord: float = np.nan
+    vref_hot: float = np.nan
 
 
-def code_sources(code, supply):
-    """The five code pins, each driven to vss or to the supply."""
-    return "\n".join(f"Vcode{bit} code{bit} 0 dc {supply if code >> bit & 1 else 0}" for bit in reversed(range(5)))
+def code_sources(code, supply, name="code", bits=5):
+    """The code pins of one field, each driven to vss or to the supply."""
+    return "\n".join(f"V{name}{bit} {name}{bit} 0 dc {supply if code >> bit & 1 else 0}"
+                     for bit in reversed(range(bits)))
 
 
-def nodeset_lines(nodes):
-    """.nodeset lines for every node voltage of a neighbouring solution."""
-    names = [name for name in nodes if name not in DRIVEN and not CODED.search(name)]
+def nodeset_lines(nodes, codes=None):
+    """.nodeset lines for every node voltage of a neighbouring solution.
+
+    The code pins, the trees and their complements are set too when the
+    neighbour was solved at the same codes: at fast_hot and -40 C Newton
+    failed from a neighbour that left them out, and gmin and source stepping
+    then cost a minute a point.
+    """
+    same = codes is not None and nodes.get(CODES_KEY) == codes
+    names = [name for name in nodes if name != CODES_KEY and name not in DRIVEN and (same or not CODED.search(name))]
     return "\n".join(f".nodeset v({name})={nodes[name]:.10g}" for name in names)
 
 
 def deck(circuit, code, supply, temp, control, nodes=None):
-    """A point's deck. circuit holds header, cells and root, and may name its own top level as top."""
-    circuit = {"top": f"{circuit['root']}/netlist/lemtrimref.spice", **circuit}
-    return CIRCUIT.format(**circuit, code_sources=code_sources(code, supply), supply=supply, temp=temp,
-                          control=control, nodeset=nodeset_lines(nodes) if nodes else "")
+    """A point's deck at a vref code.
+
+    circuit holds header, cells and root, and may name its own top level as
+    top and the slope code as slope (the nominal code otherwise).
+    """
+    circuit = {"top": f"{circuit['root']}/netlist/lemtrimref.spice", "slope": procedure.SLOPE_NOMINAL, **circuit}
+    nodeset = nodeset_lines(nodes, (code, circuit["slope"])) if nodes else ""
+    return CIRCUIT.format(**circuit, code_sources=code_sources(code, supply),
+                          slope_sources=code_sources(circuit["slope"], supply, "slcode", procedure.SLOPE_BITS),
+                          supply=supply, temp=temp, control=control, nodeset=nodeset)
 
 
 def printed(text, name):
@@ -197,7 +235,9 @@ def solve_point(folder, circuit, code, supply, temp, name, nodes=None, windows=O
     values["idd"] = -values.pop("vsupply_current")
     check_operating_point(values, windows)
     fallback = bool(nodes) and FALLBACK in (folder / f"{name}.log").read_text()
-    return Point(values, read_nodes(folder / f"{name}.nodes"), fallback)
+    nodes = read_nodes(folder / f"{name}.nodes")
+    nodes[CODES_KEY] = (code, circuit.get("slope", procedure.SLOPE_NOMINAL))
+    return Point(values, nodes, fallback)
 
 
 def jump_mv(point, previous):
@@ -291,19 +331,21 @@ def sweep_supply(folder, circuit, code, supply, index, base_nodes, base_vref, wi
     return curve.temperature, curve.vref, tally.fallbacks, tally.retries
 
 
-def trim_sweep(folder, circuit, windows=OPERATING_WINDOWS):
-    """The code search at 27 C and 1.8 V, then the chosen code from -40 to 85 C at each supply.
+def search(folder, circuit, name, nodes=None, windows=OPERATING_WINDOWS):
+    """vref of every code at 27 C and 1.8 V, read from the taps at code 16, and the node voltages.
 
-    One start-up transient at code 16 gives every tap; each later point is
-    continued from its neighbour. Every point is held to the windows.
+    The first search is a start-up transient with the sources on at once; a
+    search at another slope code is continued from the first one's nodes.
+    The tree carries no DC current, so every tap of the string is the vref
+    of its code.
     """
-    # operating point at 27 C, 1.8 V, code 16, from a transient with the sources on at once
-    # The tree carries no DC current, so every tap of the string is the vref of its code.
     taps = " ".join(f"v(xdut.xloops.xtrim.tap{code})" for code in CODES)
-    control = POINT.format(optran=OPTRAN_START, name="search") + f"\nprint {taps}"
-    text = run_deck(folder, "search", deck(circuit, CODE_NOMINAL, SEARCH_SUPPLY, SEARCH_TEMP, control))
-    check_operating_point({name: printed(text, name) for name in ("vref", "iref", "na")}, windows)
+    control = POINT.format(optran=OPTRAN_CONTINUE if nodes else OPTRAN_START, name=name) + f"\nprint {taps}"
+    text = run_deck(folder, name, deck(circuit, CODE_NOMINAL, SEARCH_SUPPLY, SEARCH_TEMP, control, nodes))
+    check_operating_point({key: printed(text, key) for key in ("vref", "iref", "na")}, windows)
     by_code = np.array([printed(text, f"v(xdut.xloops.xtrim.tap{code})") for code in CODES])
+    if not np.all(np.isfinite(by_code)):
+        raise TrimError(f"a tap of the string reads no number: {by_code.tolist()}")
     if abs(by_code[CODE_NOMINAL] - printed(text, "vref")) > TREE_DROP:
         raise TrimError(f"vref differs from tap {CODE_NOMINAL} by more than {TREE_DROP * 1e3:g} mV, "
                         "so the tree carries current")
@@ -311,10 +353,47 @@ def trim_sweep(folder, circuit, windows=OPERATING_WINDOWS):
     if np.any(steps_mv < STEP_MV[0]) or np.any(steps_mv > STEP_MV[1]):
         raise TrimError(f"a code step lies outside {STEP_MV[0]} to {STEP_MV[1]} mV, so the operating point is "
                         f"false: {np.round(by_code * 1e3, 2).tolist()} mV")
-    result = TrimResult(by_code, int(np.argmin(np.abs(by_code - TARGET))))
-    search_nodes = read_nodes(folder / "search.nodes")
+    nodes = read_nodes(folder / f"{name}.nodes")
+    nodes[CODES_KEY] = (CODE_NOMINAL, circuit.get("slope", procedure.SLOPE_NOMINAL))
+    return by_code, nodes
 
-    # the chosen code at 27 C and 1.8 V, then a temperature sweep at each supply
+
+def hot_insertion(folder, circuit, nodes, vref, tally, windows=OPERATING_WINDOWS):
+    """vref at the hot insertion, 85 C and 1.8 V at code 16, walked up from the 27 C point."""
+    points, _ = walk(folder, circuit, CODE_NOMINAL, [(SEARCH_SUPPLY, temp) for temp in HOT_STEPS], nodes, vref,
+                     "hot", (SEARCH_SUPPLY, SEARCH_TEMP), tally, windows)
+    (supply, temp), values = points[-1]
+    if temp != procedure.HOT_TEMP:
+        raise TrimError(f"the hot insertion reached {temp:g} C, not {procedure.HOT_TEMP:g} C")
+    return values["vref"]
+
+
+def trim_sweep(folder, circuit, windows=OPERATING_WINDOWS, view="kit"):
+    """The two-field trim procedure, then the chosen codes from -40 to 85 C at each supply.
+
+    The slope code comes from the chord between 27 and 85 C at the nominal
+    codes, aimed at the chord that centres the box for the view's curvature;
+    the vref code is then the tap nearest 600 mV at 27 C at that slope code.
+    Each point after the first is continued from its neighbour, and every
+    point is held to the windows.
+    """
+    circuit = dict(circuit, slope=procedure.SLOPE_NOMINAL)
+    untrimmed, search_nodes = search(folder, circuit, "search", None, windows)
+    tally = Tally()
+    hot = hot_insertion(folder, circuit, search_nodes, untrimmed[CODE_NOMINAL], tally, windows)
+    chord = procedure.chord_ppm(untrimmed[CODE_NOMINAL], hot)
+    target = procedure.target_chord_ppm(procedure.CURVATURE[view])
+    slope, cut = procedure.slope_code(chord, target)
+    circuit["slope"] = int(slope)
+    if circuit["slope"] == procedure.SLOPE_NOMINAL:
+        by_code = untrimmed
+    else:
+        by_code, search_nodes = search(folder, circuit, "search_slope", search_nodes, windows)
+    result = TrimResult(by_code, int(procedure.vref_code(by_code)), tally=tally)
+    result.slope, result.slope_cut, result.untrimmed = circuit["slope"], bool(cut), untrimmed
+    result.chord, result.target_chord, result.vref_hot = chord, target, hot
+
+    # the chosen codes at 27 C and 1.8 V, then a temperature sweep at each supply
     base = solve_point(folder, circuit, result.code, SEARCH_SUPPLY, SEARCH_TEMP, "base", search_nodes, windows)
     result.tally.add(base)
     if abs(base.values["vref"] - by_code[result.code]) > TREE_DROP:
@@ -337,12 +416,20 @@ def trim_figures(result, corner_supply):
     """The 'name = value' lines that the trim bench and the silicon bench share."""
     curves = result.curves
     nearest = curves[nearest_supply(corner_supply)]
+    untrimmed = result.by_code if result.untrimmed is None else result.untrimmed
     lines = [
         f"code = {result.code}",
         f"code_margin = {min(result.code, CODES[-1] - result.code)}",
+        f"slope_code = {result.slope}",
+        f"slope_code_margin = {procedure.code_margin(result.slope, procedure.SLOPE_CODES)}",
+        f"slope_cut = {int(result.slope_cut)}",
+        f"chord_ppm = {result.chord:.4f}",
+        f"target_chord_ppm = {result.target_chord:.4f}",
+        f"vref_hot_mv = {result.vref_hot * 1e3:.4f}",
         f"vref_27c_mv = {result.by_code[result.code] * 1e3:.4f}",
-        f"vref_code16_mv = {result.by_code[CODE_NOMINAL] * 1e3:.4f}",
-        f"vref_code16_error_mv = {(result.by_code[CODE_NOMINAL] - TARGET) * 1e3:.4f}",
+        f"vref_code16_mv = {untrimmed[CODE_NOMINAL] * 1e3:.4f}",
+        f"vref_code16_error_mv = {(untrimmed[CODE_NOMINAL] - TARGET) * 1e3:.4f}",
+        f"vref_slope_shift_mv = {(result.by_code[CODE_NOMINAL] - untrimmed[CODE_NOMINAL]) * 1e3:.4f}",
         f"vref_error_mv = {worst_error_mv([curve.vref for curve in curves.values()], TARGET):.4f}",
         f"tc_box_ppm = {box_drift_ppm(nearest.temperature, nearest.vref):.4f}",
         f"fallback_points = {result.tally.fallbacks}",

@@ -1,5 +1,5 @@
 * lemtrimref bandgap core: pnp 1:8 with split shunts
-.subckt bgr_core na nb sa sb vss
+.subckt bgr_core na nb sa sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vss
 
 * Q1, one unit
 XQ1 vss vss na sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -13,6 +13,25 @@ XQ2e vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* dummy ring, sixteen units around the 3 x 3 array, so that Q1 and every Q2
+* unit has a neighbour on each side
+XQD1 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD2 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD3 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD4 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD5 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD6 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD7 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD8 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD9 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD10 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD11 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD12 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD13 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD14 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD15 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD16 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PTAT resistor
 * R1 sets I with R2. Its length tilts the simulated drift to about -25 ppm/C,
@@ -30,10 +49,31 @@ XR1 nb e2 vss sky130_fd_pr__res_xhigh_po_5p73 l=173.8  ; 61 kOhm, 5.73 um wide f
 * R2A1, 203 kOhm, a third of R2
 XR2A1a na r2a1_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 XR2A1b r2a1_ab r2a1_bc vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
-XR2A1c r2a1_bc sa vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2A1c r2a1_bc ta15 vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+
+* tap string of the a side, fifteen shortest bars, sa fixed at joint 9
+* It copies the b side's string, so that the two dividers match at slope
+* code 9 and carry the same contact heads. Code 8, the untrimmed code, sits
+* one step above 600 mV, and the codes that the kit as simulated and the
+* silicon view need (about 11 and 4) lie on either side of the middle.
+XRSA15 ta15 ta14 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA14 ta14 ta13 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA13 ta13 ta12 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA12 ta12 ta11 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA11 ta11 ta10 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA10 ta10 sa vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA9 sa ta8 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA8 ta8 ta7 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA7 ta7 ta6 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA6 ta6 ta5 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA5 ta5 ta4 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA4 ta4 ta3 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA3 ta3 ta2 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA2 ta2 ta1 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSA1 ta1 ta0 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
 
 * R2A2a and R2A2b, the two units below the tap
-XR2A2aa sa r2a2a_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2A2aa ta0 r2a2a_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 XR2A2ab r2a2a_ab r2a2a_bc vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 XR2A2ac r2a2a_bc ra1 vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 XR2A2ba ra1 r2a2b_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
@@ -45,10 +85,30 @@ XR2A2bc r2a2b_bc vss vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 * R2B1
 XR2B1a nb r2b1_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 XR2B1b r2b1_ab r2b1_bc vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
-XR2B1c r2b1_bc sb vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2B1c r2b1_bc sb15 vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+
+* tap string of the b side, the slope field's taps sb15 (top) to sb0
+* Each bar is about 0.22 kOhm, 0.055 % of the divider below the tap, which
+* turns vref's temperature slope by about 10 ppm/C. The slope tree in the
+* trim block picks the joint that the OTA sees, so no switch carries current.
+XRSB15 sb15 sb14 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB14 sb14 sb13 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB13 sb13 sb12 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB12 sb12 sb11 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB11 sb11 sb10 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB10 sb10 sb9 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB9 sb9 sb8 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB8 sb8 sb7 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB7 sb7 sb6 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB6 sb6 sb5 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB5 sb5 sb4 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB4 sb4 sb3 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB3 sb3 sb2 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB2 sb2 sb1 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+XRSB1 sb1 sb0 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
 
 * R2B2a and R2B2b
-XR2B2aa sb r2b2a_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
+XR2B2aa sb0 r2b2a_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 XR2B2ab r2b2a_ab r2b2a_bc vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 XR2B2ac r2b2a_bc rb1 vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 XR2B2ba rb1 r2b2b_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56

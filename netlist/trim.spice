@@ -10,7 +10,17 @@ xn1 in1 sel out vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 xp1 in1 selb out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends trim_select
 
-.subckt trim vdd vss top vref trim4 trim3 trim2 trim1 trim0
+* One level of the slope tree, the same logic as trim_select. It only
+* charges the OTA gate through the taps' 135 kOhm, so small devices do.
+.subckt slope_select in0 in1 sel selb out vdd vss
+xn0 in0 selb out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp0 in0 sel out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 in1 sel out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 in1 selb out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends slope_select
+
+.subckt trim vdd vss top vref trim4 trim3 trim2 trim1 trim0 slope3 slope2 slope1 slope0
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sbp
 
 * Base of R3, 142 kOhm
 * Eight long units of the same 5.73 um width as the segments and the core
@@ -118,5 +128,43 @@ xsel3_1 pick3_2 pick3_3 trim3 trimb3 pick4_1 vdd vss trim_select
 
 * Level 4, trim4
 xsel4_0 pick4_0 pick4_1 trim4 trimb4 vref vdd vss trim_select
+
+
+* Slope field: a 4-bit tree that picks the b-side tap the OTA sees
+* It carries only the OTA gate's charge, so its on-resistance and its
+* temperature dependence add no error at DC.
+
+* slope code complements, long for the same leakage reason
+xsinvn0 slopeb0 slope0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsinvp0 slopeb0 slope0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsinvn1 slopeb1 slope1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsinvp1 slopeb1 slope1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsinvn2 slopeb2 slope2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsinvp2 slopeb2 slope2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsinvn3 slopeb3 slope3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsinvp3 slopeb3 slope3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* slope level 0, slope0
+xssel0_0 sb0 sb1 slope0 slopeb0 spick1_0 vdd vss slope_select
+xssel0_1 sb2 sb3 slope0 slopeb0 spick1_1 vdd vss slope_select
+xssel0_2 sb4 sb5 slope0 slopeb0 spick1_2 vdd vss slope_select
+xssel0_3 sb6 sb7 slope0 slopeb0 spick1_3 vdd vss slope_select
+xssel0_4 sb8 sb9 slope0 slopeb0 spick1_4 vdd vss slope_select
+xssel0_5 sb10 sb11 slope0 slopeb0 spick1_5 vdd vss slope_select
+xssel0_6 sb12 sb13 slope0 slopeb0 spick1_6 vdd vss slope_select
+xssel0_7 sb14 sb15 slope0 slopeb0 spick1_7 vdd vss slope_select
+
+* slope level 1, slope1
+xssel1_0 spick1_0 spick1_1 slope1 slopeb1 spick2_0 vdd vss slope_select
+xssel1_1 spick1_2 spick1_3 slope1 slopeb1 spick2_1 vdd vss slope_select
+xssel1_2 spick1_4 spick1_5 slope1 slopeb1 spick2_2 vdd vss slope_select
+xssel1_3 spick1_6 spick1_7 slope1 slopeb1 spick2_3 vdd vss slope_select
+
+* slope level 2, slope2
+xssel2_0 spick2_0 spick2_1 slope2 slopeb2 spick3_0 vdd vss slope_select
+xssel2_1 spick2_2 spick2_3 slope2 slopeb2 spick3_1 vdd vss slope_select
+
+* slope level 3, slope3
+xssel3_0 spick3_0 spick3_1 slope3 slopeb3 sbp vdd vss slope_select
 
 .ends trim

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lemtrimref import trim_bench
+from lemtrimref import procedure, trim_bench
 
 
 def test_printed_reads_one_value():
@@ -58,6 +58,24 @@ def test_nodeset_leaves_out_driven_and_coded_nodes():
              "xdut.xloops.xtrim.trimb0": 1.8, "xdut.xloops.xtrim.tap16": 0.6, "xdut.xloops.na": 0.676}
     lines = trim_bench.nodeset_lines(nodes).splitlines()
     assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(xdut.xloops.xtrim.tap16)=0.6", ".nodeset v(xdut.xloops.na)=0.676"]
+
+
+def coded_nodes(codes):
+    return {"vdd": 1.8, "vref": 0.6, "trim3": 0.0, "xdut.xloops.xtrim.trimb0": 1.8, "xdut.xloops.sbp": 0.45,
+            "xdut.xloops.xtrim.spick2_1": 0.45, "xdut.xloops.na": 0.676, trim_bench.CODES_KEY: codes}
+
+
+def test_nodeset_sets_coded_nodes_at_the_same_codes():
+    lines = trim_bench.nodeset_lines(coded_nodes((19, 11)), (19, 11)).splitlines()
+    assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(trim3)=0", ".nodeset v(xdut.xloops.xtrim.trimb0)=1.8",
+                     ".nodeset v(xdut.xloops.sbp)=0.45", ".nodeset v(xdut.xloops.xtrim.spick2_1)=0.45",
+                     ".nodeset v(xdut.xloops.na)=0.676"]
+
+
+@pytest.mark.parametrize("codes", [(16, 11), (19, 8), None])
+def test_nodeset_leaves_out_coded_nodes_at_other_codes(codes):
+    lines = trim_bench.nodeset_lines(coded_nodes((19, 11)), codes).splitlines()
+    assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(xdut.xloops.na)=0.676"]
 
 
 def fake_solver(monkeypatch, levels, fail=()):
@@ -153,3 +171,74 @@ def test_curves_file_refuses_a_point_without_current(tmp_path):
     with pytest.raises(trim_bench.TrimError):
         trim_bench.write_curves(tmp_path / "curves.csv", curves)
     assert not (tmp_path / "curves.csv").exists()
+
+
+# Two-field procedure
+
+def fake_procedure(monkeypatch, chord_ppm):
+    """A part whose chord at the nominal codes is chord_ppm; each slope code turns it by the nominal step."""
+    calls = []
+    untrimmed = np.linspace(0.568, 0.630, 32)
+
+    def search(folder, circuit, name, nodes=None, windows=None):
+        calls.append(("search", circuit["slope"]))
+        shift = -0.002 * (circuit["slope"] - procedure.SLOPE_NOMINAL)
+        return untrimmed + shift, {"vref": untrimmed[16] + shift}
+
+    def hot_insertion(folder, circuit, nodes, vref, tally, windows=None):
+        calls.append(("hot", circuit["slope"]))
+        return vref + chord_ppm * 1e-6 * procedure.TARGET * (procedure.HOT_TEMP - procedure.TRIM_TEMP)
+
+    def solve_point(folder, circuit, code, supply, temp, name, nodes=None, windows=None):
+        shift = -0.002 * (circuit["slope"] - procedure.SLOPE_NOMINAL)
+        return trim_bench.Point({"vref": untrimmed[code] + shift, "iref": 2e-6, "na": 0.67, "idd": 30e-6}, {})
+
+    def sweep_curve(folder, circuit, code, supply, index, base, tally, windows=None):
+        calls.append(("sweep", circuit["slope"], code))
+        temperature = np.array([-40.0, 27.0, 85.0])
+        return trim_bench.Curve(temperature, np.full(3, base.values["vref"]), np.full(3, 2e-6), np.full(3, 30e-6))
+
+    for name, function in (("search", search), ("hot_insertion", hot_insertion), ("solve_point", solve_point),
+                           ("sweep_curve", sweep_curve)):
+        monkeypatch.setattr(trim_bench, name, function)
+    return calls
+
+
+@pytest.mark.parametrize("view", ["kit", "silicon"])
+@pytest.mark.parametrize("offset_codes", [3, -4])
+def test_procedure_sets_slope_then_vref(monkeypatch, view, offset_codes):
+    target = procedure.target_chord_ppm(procedure.CURVATURE[view])
+    calls = fake_procedure(monkeypatch, target - offset_codes * procedure.SLOPE_STEP_PPM)
+    result = trim_bench.trim_sweep(None, {}, view=view)
+    assert result.slope == procedure.SLOPE_NOMINAL + offset_codes
+    assert calls[:3] == [("search", 8), ("hot", 8), ("search", result.slope)]
+    # the vref code is picked at the new slope code, which moved vref by 2 mV a code
+    assert result.by_code[result.code] == pytest.approx(0.600, abs=0.0011)
+    assert all(call[1] == result.slope for call in calls if call[0] == "sweep")
+    figures = trim_bench.trim_figures(result, 1.8)
+    assert f"slope_code = {result.slope}" in figures
+    assert f"vref_slope_shift_mv = {-2.0 * offset_codes:.4f}" in figures
+
+
+def test_procedure_keeps_the_nominal_search(monkeypatch):
+    calls = fake_procedure(monkeypatch, procedure.target_chord_ppm(procedure.CURVATURE["kit"]))
+    result = trim_bench.trim_sweep(None, {})
+    assert result.slope == procedure.SLOPE_NOMINAL
+    assert [call for call in calls if call[0] == "search"] == [("search", 8)]
+
+
+def test_procedure_flags_a_cut_slope(monkeypatch):
+    fake_procedure(monkeypatch, procedure.target_chord_ppm(procedure.CURVATURE["kit"]) + 30 * procedure.SLOPE_STEP_PPM)
+    result = trim_bench.trim_sweep(None, {})
+    assert result.slope == 0 and result.slope_cut
+    assert "slope_cut = 1" in trim_bench.trim_figures(result, 1.8)
+
+
+def test_search_with_a_tap_that_reads_no_number_fails(monkeypatch):
+    taps = 0.568 + 0.002 * np.arange(32)
+    lines = ["vref = 0.600", "iref = 2e-06", "na = 0.67", "vsupply_current = -3e-05"]
+    lines += [f"v(xdut.xloops.xtrim.tap{code}) = {'nan' if code == 5 else f'{value:.6f}'}"
+              for code, value in enumerate(taps)]
+    monkeypatch.setattr(trim_bench, "run_deck", lambda folder, name, deck: "\n".join(lines) + "\n")
+    with pytest.raises(trim_bench.TrimError, match="no number"):
+        trim_bench.search(None, {"header": "h", "cells": "c", "root": "r"}, "search")

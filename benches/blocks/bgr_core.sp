@@ -14,7 +14,8 @@ Gnb vdd nb ctl 0 1u
 XMloada vdd sa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XMloadb vdd sb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
-Xdut na nb sa sb 0 bgr_core
+* the OTA sees tap 8 of the b side, slope code 8
+Xdut na nb sa sbx0 sbx1 sbx2 sbx3 sbx4 sbx5 sbx6 sbx7 sb sbx9 sbx10 sbx11 sbx12 sbx13 sbx14 sbx15 0 bgr_core
 
 .control
 set num_threads=1

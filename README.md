@@ -110,16 +110,16 @@ Rows that are not met, and parts that are not built, are listed with their reaso
 
 | block | file | layout | ports |
 |---|---|---|---|
-| top level | netlist/lemtrimref.spice | not drawn | vdd vss vref iref trim4 trim3 trim2 trim1 trim0 en |
-| core | netlist/bgr_core.spice | layout/bgr_core.tcl, doc/layout_bgr_core.png | na nb sa sb vss |
+| top level | netlist/lemtrimref.spice | not drawn | vdd vss vref iref trim4 trim3 trim2 trim1 trim0 en slope3 slope2 slope1 slope0 |
+| core | netlist/bgr_core.spice | layout/bgr_core.tcl, doc/layout_bgr_core.png | na nb sa sb0 to sb15 vss |
 | OTA | netlist/ota.spice | layout/ota.tcl, doc/layout_ota.png | vdd vss y inp inn out start enb |
 | FVF mirror | netlist/fvf_mirror.spice | layout/fvf_mirror.tcl, doc/layout_fvf_mirror.png | vdd vss ctl y na nb top iref, a port pair for each local loop, en enb |
 | start-up and enable | netlist/startup.spice | not drawn | vdd vss sense y ctl start en enx enb |
-| trim | netlist/trim.spice | not drawn | vdd vss top vref trim4 trim3 trim2 trim1 trim0 |
+| trim | netlist/trim.spice | not drawn | vdd vss top vref trim4 trim3 trim2 trim1 trim0 slope3 slope2 slope1 slope0 sb0 to sb15 sbp |
 
 `lemtrimref_loops` in the top level brings out every loop (the OTA output and ctl, and each gain stage of the mirror with the gate it drives) so that the stability testbench can open them. `lemtrimref` joins the pairs. The drawn fvf_mirror labels each pair as two ports, so the loops open on its extraction too.
 
-Each layout script places the kit's generator devices (`magic::gencell`) with the matching its block needs and wires them by hand: the pnps as a 3 by 3 array with Q1 in the middle, the core's resistors as interdigitated 5.73 um bars with dummies, the OTA pair cross-coupled, each finger in its own n-well on vdd, its load and degeneration interdigitated with dummies, and the mirror's eight bank units as one mirror-symmetric row of fingers with dummies on the gate line y. Each block ties the substrate to vss. signoff/bgr_core.toml, signoff/ota.toml and signoff/fvf_mirror.toml sign each block off alone, and signoff/lemtrimref.toml gives the three cells their layouts, so every bench simulates their extraction.
+Each layout script places the kit's generator devices (`magic::gencell`) with the matching its block needs and wires them by hand: the pnps as a 5 by 5 array with Q1 in the middle, the eight Q2 units around it and a ring of sixteen dummies, the core's resistors as interdigitated 5.73 um bars with dummies, the two slope tap strings as one row of interdigitated short bars, the OTA pair cross-coupled, each finger in its own n-well on vdd, its load and degeneration interdigitated with dummies, and the mirror's eight bank units as one mirror-symmetric row of fingers with dummies on the gate line y. Each block ties the substrate to vss. signoff/bgr_core.toml, signoff/ota.toml and signoff/fvf_mirror.toml sign each block off alone, and signoff/lemtrimref.toml gives the three cells their layouts, so every bench simulates their extraction.
 
 ## Set-up and use
 
@@ -141,6 +141,7 @@ Longer runs outside CI:
 | `make corners` | every testbench at tt, slow_cold, fast_hot and fs_hot, one at a time |
 | `make -j2 datasheet-runs plots` | the trim and silicon testbenches at the four corners and the model at tt into build/datasheet, then the datasheet's plots, which also read the last whole signoff run |
 | `make crossings` | op, psrr, iref, startup, wakeup, brownout, stability and trim once at each of ss -40 C 1.98 V, ff 85 C 1.62 V, ss -40 C 1.62 V and ff 85 C 1.98 V, with the passives of the case (design note "Benches at the crossings") |
+| `make slope-codes` | vref from -40 to 85 C at tt and 1.8 V at slope codes 0, 4, 8, 12 and 15 on both views, into build/slope_codes for the datasheet's plot (design note "Slope trim field") |
 | `make noise-contributors` | the five largest noise contributors at 1 kHz at tt (design note "Noise contributors at 1 kHz") |
 | `make startup-extremes` | the start-up at ss -40 C 1.98 V, ff 85 C 1.62 V, ss -40 C 1.62 V with low resistors and 6 mV of adverse OTA offset, and one mismatch sample (design note "Start-up at the extreme crossings") |
 | `make res-check` | the one-resistor deck for the res_xhigh_po body (design note "res_xhigh_po body in ngspice") |
@@ -159,9 +160,9 @@ Longer runs outside CI:
 | powerdown | benches/powerdown.sp, en low, every trim pin low or, with `trim_high`, every pin high | pd_idd_na, pd_vref_mv, pd_iref_na, averaged over 250 to 300 us |
 | stability | benches/stability.sp, a Tian probe on each loop | ota_pm_deg, input_pm_deg, output_pm_deg, peaking_db, ota_dc_gain_db (at 10 Hz), ota_crossing_khz |
 | noise | benches/noise.sp, .noise at vref | vref_1k_nv |
-| trim | `python3 -m lemtrimref.trim_bench` | code, code_margin, vref_error_mv, tc_box_ppm, vref_code16_error_mv, jump_points |
-| silicon | `python3 -m lemtrimref.silicon_bench`: the trim sweep and a .noise with every res_xhigh_po body given the kit's temperature coefficient and thermal noise | tc_box_ppm, vref_error_mv, vref_1k_nv, iref_min_ua, iref_max_ua, idd_min_ua, idd_max_ua, code |
-| model | `python3 -m lemtrimref.model_bench`: block runs, the model, then a whole-circuit sweep at the model's code | agreement_mv, model_code, spread_3sigma_mv, the spread by source and the yield after trim |
+| trim | `python3 -m lemtrimref.trim_bench`: the two-field trim procedure (slope code from 27 and 85 C, then the vref code at 27 C), then the sweep at the chosen codes | slope_code, slope_code_margin, chord_ppm, code, code_margin, vref_error_mv, tc_box_ppm, vref_code16_error_mv, vref_slope_shift_mv, jump_points |
+| silicon | `python3 -m lemtrimref.silicon_bench`: the same procedure and sweep and a .noise with every res_xhigh_po body given the kit's temperature coefficient and thermal noise | tc_box_ppm, vref_error_mv, slope_code, slope_code_margin, vref_1k_nv, iref_min_ua, iref_max_ua, idd_min_ua, idd_max_ua, code |
+| model | `python3 -m lemtrimref.model_bench`: block runs from the decks in benches/model, the model with both trim fields, then a whole-circuit sweep at the model's two codes | agreement_mv, model_code, model_slope_code, spread_3sigma_mv, the spread by source and the yield after both trims |
 | balance, gain, mirror | benches/blocks/*.sp, one drawn block alone | balance_ua, gain_db, copy_error_pct |
 
 Every whole-circuit bench loads vref with 10 pF and iref with an nfet diode near 0.5 V and 200 fF of wiring, the next stages. Every deck that works at a DC point (psrr, stability, noise) takes it from a transient and fails unless vref, iref and na lie in their windows. The trim bench takes one start-up transient at 27 C and 1.8 V and reaches every other supply and temperature by a node set from the neighbouring point, with the same windows and a 3 mV jump check on every point. A point that continuation, two half steps and a fresh start-up transient give alike is kept as a real step and counted (design note "Trim bench by continuation"). The silicon bench writes, at run time, a renamed copy of the kit's res_xhigh_po cells with the body's coefficient and a noise branch put back, renames every instance of the netlist it is given, checks one resistor against the kit and then runs the trim sweep with an iref window wide enough for the silicon current (design note "res_xhigh_po body in ngspice"); no kit text is kept in the project. Every deck ties en to vdd except wakeup and powerdown. A release is a fall of the start-up's output from above 0.6 to below 0.4 of the supply, counted once the supply is above 0.6 V, and the wakeup and brownout posts fail when vref does not come back into 0.55 to 0.65 V. The figures are computed by `lemtrimref.post` and `lemtrimref.measure`, which tests/ covers with curves of known answer.

@@ -1,8 +1,75 @@
 # Python model
 
-lemtrimref/model.py is a behavioural model of the reference, fitted at each corner to block simulations that the command bench `model` (lemtrimref/model_bench.py) runs itself: Q1 and the eight Q2 units (VEB against emitter current at the trim bench's 12 temperatures), bgr_core with equal forced branch currents (R2, R1 and the tap ratio), the trim block driven with a current (R3 for every code), the OTA and the mirror together with a servo in place of the core (the OTA input difference needed at each current, the MP2 and MPV copy ratios and each output's conductance, at 1.62, 1.8 and 1.98 V), one bar of each resistor (its body's value, for the bodies' thermal noise) and `.noise` of the core and of the OTA with the mirror. The model solves the Banba cell at each temperature and supply, picks the code nearest 600 mV at 27 C and 1.8 V, and the bench then runs the whole circuit's sweep at that code with the trim bench's continuation and compares.
+lemtrimref/model.py is a behavioural model of the reference, fitted at each corner to block simulations that the command bench `model` (lemtrimref/model_bench.py) runs itself: Q1 and the eight Q2 units (VEB against emitter current at the trim bench's 12 temperatures), bgr_core with equal forced branch currents (R2, R1, the a side's tap ratio and the b side's ratio at each of its sixteen joints), the trim block driven with a current (R3 for every code), the OTA and the mirror together with a servo in place of the core (the OTA input difference needed at each current, the MP2 and MPV copy ratios and each output's conductance, at 1.62, 1.8 and 1.98 V), one bar of each resistor (its body's value, for the bodies' thermal noise) and `.noise` of the core and of the OTA with the mirror. The model solves the Banba cell at each temperature, supply and slope code, and trims both fields by the production procedure of lemtrimref/procedure.py. The bench then runs the whole circuit's sweep at the model's vref code and slope code with the trim bench's continuation and compares.
 
-The model works on the kit as ngspice simulates it. It gives the agreement with the transistors, the code, the untrimmed spread and the yield after trim from 10,000 mismatch draws, and the 0.1 to 10 Hz noise.
+The model works on the kit as ngspice simulates it. It gives the agreement with the transistors, the two codes, the untrimmed spread, the yield and drift after both trims from 10,000 mismatch draws, and the 0.1 to 10 Hz noise.
+
+## Slope field
+
+The b-side shunt of bgr_core carries a string of fifteen short bars, whose joints sb0 (bottom) to sb15 (top) go to the slope tree in the trim block. The tree hands the OTA's inverting input (sbp) the joint of the slope code, and the a side holds sa at joint 8 of an identical string, so slope code 8 is the balanced divider. The core deck leaves every joint open and reads all sixteen. The model keeps kb for every slope code at every temperature (`Core.kb`, temperatures by codes), each read where sa crosses sb8 in the equal-current sweep.
+
+The Banba solve (`Model.solve`) takes the slope code as a number or as an array over draws, and the OTA then holds
+
+    ka na - kb(slope) nb = vid(I) + vos
+
+With ideal copies and no offset, and r = ka / kb, this becomes
+
+    Vref = 2 R3 [(dVBE - (1 - r) VEB1) / R1 + r VEB1 / R2]
+
+A higher code raises kb and holds nb lower by (1 - r) VEB1. That CTAT share is lost from R1's drop and from R2B's current alike, so vref falls and its slope turns up. `model.vref_ideal` holds this closed form, and tests/test_model.py checks the solver against it at several slope codes. The tree itself is taken as ideal (joint equals code, no current), so only the transistor sweep sees its wiring.
+
+At tt each code raises kb by 521 ppm of ka, lowers vref at code 16 by about 2.07 mV and turns the chord from 27 to 85 C up by 10.50 ppm/C (`model_slope_step_ppm`, taken between slope codes 4 and 12 at vref code 16). fast_hot gives 10.60 ppm/C. The procedure uses one step for every part, the silicon view's (8.7 ppm/C in these runs), so on the kit a chord that is far from its target can be turned a code too far.
+
+## Trim
+
+`Model.trim` runs the production procedure on the model, calling the functions of lemtrimref.procedure and reading its constants. vref at 27 C and at 85 C, 1.8 V, at the nominal codes (vref code 16, slope code 8) gives the chord, `slope_code()` aims it at `target_chord_ppm(CURVATURE["kit"])`, and `vref_code()` then picks the tap nearest 600 mV at 27 C at that slope code. The kit view is the model's, because it is fitted to the kit as ngspice simulates it.
+
+The bench sets `circuit["slope"]` to the model's slope code and runs the whole circuit's sweep at the model's two codes. `transistor_code` is the vref code that the transistors' taps at 27 C and 1.8 V pick at that slope code. The mismatch study trims every one of its draws the same way, each with its own chord and codes. A draw is cut short on the slope field where `slope_code()` clipped its code, and out of the vref field's reach where 600 mV lies more than half an end step beyond its 32 taps at the chosen slope code.
+
+| figure | meaning |
+|---|---|
+| model_code, model_slope_code | the codes the procedure gives the nominal model |
+| transistor_code | the vref code of the transistor taps at 27 C at the model's slope code |
+| model_chord_ppm, target_chord_ppm | chord at the nominal codes, and the chord the slope code aims at |
+| model_slope_step_ppm | chord turned by one slope code |
+| agreement_mv | largest model minus transistors from -40 to 85 C at the corner's supply and the model's codes (row model_agreement, at most 1 mV) |
+| model_untrimmed_mv | the model at 27 C, 1.8 V and the nominal codes |
+| model_code16_mv, transistor_code16_mv | vref code 16 at 27 C, 1.8 V and the model's slope code |
+| spread_3sigma_mv | 3 sigma of the draws at the nominal codes, untrimmed (stretch row untrimmed_spread) |
+| trimmed_yield_pct | draws within 6 mV after both trims over 1.62 to 1.98 V and -40 to 85 C |
+| slope_unreachable_pct, vref_unreachable_pct, unreachable_pct | draws the slope field cut short, draws the vref field cannot reach at their slope code, and draws either field cannot reach |
+| drift_worst_ppm, drift_p99_ppm, drift_over_limit_pct | box drift after both trims at the corner's supply: worst draw, 99th percentile, and share over 50 ppm/C |
+
+draws.csv in the run folder holds every draw's untrimmed vref, chord, both codes, trimmed error and drift.
+
+## Block decks
+
+Each block simulation is a plain ngspice deck in benches/model, with its title line, circuit and analysis. The bench fills the placeholders written `${name}` with the corner's values (header, cell netlist, supply, temperatures) and with the pieces that come from the schematics (the Q2 units, the resistor bars, the OTA's half circuits, the string's node sets). It writes the filled deck into the run folder under the deck's own name, runs it there and reads the results. ngspice's own `$variables` are left alone. A placeholder without a value, or a value without a placeholder, stops the bench.
+
+| deck | circuit | results |
+|---|---|---|
+| pnp.sp | Q1 and the Q2 units at one emitter current, 0.1 to 3 uA | pnp_N.txt |
+| core.sp | bgr_core with equal branch currents, 0.8 to 4 uA | core_N.txt: na, nb, sa, sb0 to sb15 |
+| string.sp | the trim block with a current into top, 2.5 to 6.5 uA | string_N.txt: the 32 taps |
+| bars.sp | one bar each of R1, R2, the string base and a segment | bars_N.txt |
+| devices.sp | the OTA's pair half and load half as diodes | devices_N.txt |
+| forward.sp | the OTA and the mirror with a servo in place of the core | forward_N.txt |
+| core_noise.sp | `.noise` of bgr_core across sa and the chosen joint | core_noise.txt |
+| forward_noise.sp | `.noise` of the OTA and the mirror at one balance point | forward_noise_in.txt, _copy.txt, _top.txt |
+
+The decks with one result per temperature loop over the twelve temperatures in their control section, with N counting 0 to 11. For example, core.sp runs
+
+    let index = 0
+    foreach celsius ${temps}
+      option temp=$celsius
+      dc Ina 0.8u 4u 0.05u
+      wrdata core_{$&index}.txt v(na) v(nb) v(sa) v(sb0) ... v(sb15)
+      let index = index + 1
+    end
+
+The loop variable must not be called temp, because `option temp=$temp` then fails with "bad type given for option temp". The forward deck gives its load levels for each temperature as quoted lists, because ngspice keeps a bare number in a list to six digits only.
+
+Moving the decks out of the Python changed nothing. On commit 743f9dc, before the slope field, the bench with the deck files at tt printed the same figures as the bench with the decks written in Python, and wrote byte-identical result files (every pnp, core, string, bars, devices and forward file, and draws.csv), both from `signoff sim signoff/lemtrimref.toml model --corner tt --schematic -j 1` on 2026-12-26.
 
 ## Silicon view
 
@@ -10,9 +77,33 @@ The model used to give a silicon estimate as well: it put the kit's res_xhigh_po
 
 There were two ways forward. We could extend the model with a fitted path from every resistor of the OTA and the mirror to vref, or we could simulate the silicon view at transistor level. We took the second. lemtrimref/silicon_bench.py gives every res_xhigh_po body the kit's coefficient and thermal noise and runs the trim procedure on the whole circuit, so it sees every resistor through the circuit itself and needs no extra fit that could miss one. Its rows (drift_silicon, vref_trimmed_silicon, noise_silicon_1khz) replace the model's silicon_drift and silicon_error, and the model and its bench no longer compute a silicon estimate or the body shares that fed it.
 
-## Figures
+## Figures with the slope field
 
-From the whole run of record, a clean clone of commit 8d1ceb4 under `.ci/run` on 2026-12-26, with bgr_core, ota and fvf_mirror extracted and the OTA of the design note "OTA at every corner":
+These come from scratch runs of the working tree that brings the slope field, before it was committed, with every block simulated from its schematic because bgr_core's layout was being redrawn: `signoff sim signoff/lemtrimref.toml model --corner tt --schematic -j 1` and the same at fast_hot, 2026-12-26. slow_cold and fs_hot were not run.
+
+| figure | tt | fast_hot |
+|---|---|---|
+| agreement, largest model minus transistors from -40 to 85 C | 0.125 mV | 0.144 mV |
+| codes, model (vref, slope) and transistors (vref) | 19, 11 and 19 | 19, 11 and 19 |
+| chord at the nominal codes, against a target of -40.76 ppm/C | -66.88 ppm/C | -63.47 ppm/C |
+| chord turned by one slope code | 10.50 ppm/C | 10.60 ppm/C |
+| box drift after both trims, model and transistors | 19.94, 19.14 ppm/C | 21.20, 20.62 ppm/C |
+| trimmed error of the model, 1.62 to 1.98 V | 1.56 mV | 1.78 mV |
+| untrimmed spread, 3 sigma of 10,000 draws | 25.8 mV | 25.0 mV |
+| draws within 6 mV after both trims | 100 % (worst 3.92 mV) | 100 % (worst 3.43 mV) |
+| draws cut short by the slope field, out of the vref field's reach, either | 0.12 %, 0.01 %, 0.13 % | 0.16 %, 0.02 %, 0.18 % |
+| slope codes of the draws | 3 to 15 | 3 to 15 |
+| drift of the draws after both trims: worst, 99th percentile, over 50 ppm/C | 56.9 ppm/C, 33.4 ppm/C, 0.01 % | 37.0 ppm/C, 29.8 ppm/C, 0 % |
+| noise 0.1 to 10 Hz | 67.5 uV rms | 67.6 uV rms |
+| CPU time of the run (user and system) | 56 s | 735 s |
+
+The spread at tt comes from the OTA offset (19.1 mV at 3 sigma), MP1 against MP2 (14.8 mV), MPV (6.3 mV), the tap ratios (5.7 mV), the resistors (2.2 mV) and the pnps (1.0 mV). The sigmas are the kit's mismatch coefficients read from the model files that the corner header includes.
+
+At fast_hot the transistor sweep had to take two of its points (-35.5 and -40 C at 1.98 V) again, in two half steps and then from a start-up transient. The continued point at -40 C failed Newton, gmin and source stepping and then spent 526 s in ngspice's transient operating point before that failed too, and the two points cost 647 s of the 735 s. The trim bench at fast_hot met the same point (`signoff sim signoff/lemtrimref.toml trim --corner fast_hot --schematic --samples 0 -j 1`, 736 s of CPU). The same model bench at fast_hot on commit 743f9dc, before the slope field, retried no point and took 65 s. The bench's budget of about 3 minutes a corner is therefore kept at tt but not at fast_hot until the continuation gets past that point.
+
+## Figures before the slope field
+
+From the whole run of record, a clean clone of commit 8d1ceb4 under `.ci/run` on 2026-12-26, with bgr_core, ota and fvf_mirror extracted and the OTA of the design note "OTA at every corner". The trim then had one field, and the model picked the vref code alone.
 
 | figure | tt | slow_cold | fast_hot | fs_hot |
 |---|---|---|---|---|
@@ -24,7 +115,7 @@ From the whole run of record, a clean clone of commit 8d1ceb4 under `.ci/run` on
 | parts within 6 mV after trim, and parts the trim cannot reach | 99.97 %, 0.07 % | 99.94 %, 0.07 % | 99.97 %, 0.04 % | 99.97 %, 0.05 % |
 | noise 0.1 to 10 Hz | 66.6 uV rms | 67.8 uV rms | 66.9 uV rms | 52.3 uV rms |
 
-The spread at tt comes from the OTA offset (19.1 mV at 3 sigma), MP1 against MP2 (14.9 mV), MPV (6.3 mV), the tap ratios (5.7 mV), the resistors (2.2 mV) and the pnps (1.0 mV). The sigmas are the kit's mismatch coefficients read from the model files that the corner header includes. The 20 transistor samples at tt in the same run give 24.2 mV at 3 sigma.
+The 20 transistor samples at tt in the same run give 24.2 mV at 3 sigma.
 
 ## fs_hot
 
@@ -34,6 +125,6 @@ Before the OTA was re-biased the bench stopped at fs_hot before the model was fi
 
 The stretch row on the spread misses by about 10 mV at every corner.
 
-The model counts threshold and resistor-body mismatch only, and leaves out the mismatch of the contact heads, the pnps' beta, MNIN, the OTA tail and the bias sinks. Its noise leaves out the correlation between sources, and it adds the bodies' thermal noise for the core and the string but not for the OTA's and the mirror's resistors. It evaluates only at the 12 temperatures it simulated.
+The model counts threshold and resistor-body mismatch only, and leaves out the mismatch of the contact heads, the pnps' beta, MNIN, the OTA tail, the bias sinks and the short bars of the two tap strings. It takes every joint's kb at the balance of the nominal slope code. Its noise leaves out the correlation between sources, and it adds the bodies' thermal noise for the core and the string but not for the OTA's and the mirror's resistors. It evaluates only at the 12 temperatures it simulated.
 
 The bench's forward deck gave 22 mA/V from the OTA's input difference to the core current at tt on the former OTA (26.7 mA/V at tt and 18.6 to 26.7 mA/V over the four corners on the present one, in the run of record at commit 8d1ceb4), which corresponds to about 58 dB of loop gain, where the stability bench reads 36 to 37 dB at 10 Hz at tt. The cause is not settled, and the model uses only the DC relation.
