@@ -5,7 +5,7 @@
 set res_width 5.73        ;# every bar
 set r1_length 173.8       ;# XR1
 set bar_length 191.56     ;# XR2A1a .. XR2B2bc, three bars to a 574.67 um unit
-set tap_length 0.51       ;# XRSA15 .. XRSA1 and XRSB15 .. XRSB1
+set tap_length 0.77       ;# XRSA15 .. XRSA1 and XRSB15 .. XRSB1, the slope step
 # The generator draws l = 0.5 as a 0.34 um body, which Magic's P+ poly.1a
 # rejects, so 0.51 is the shortest clean bar (design note "Layout generator hazards").
 

@@ -407,8 +407,7 @@ class Model:
         hot = self.vref(hot_index, procedure.TRIM_SUPPLY, _at(mismatch, hot_index))[..., procedure.VREF_NOMINAL]
         chord = procedure.chord_ppm(untrimmed[..., procedure.VREF_NOMINAL], hot)
         _finite("chord at the nominal codes", chord)
-        target = procedure.target_chord_ppm(procedure.CURVATURE[view])
-        slope, slope_cut = procedure.slope_code(chord, target)
+        slope, slope_cut, target = procedure.trim_slope(chord, view)
         by_code = self.vref(trim_index, procedure.TRIM_SUPPLY, _at(mismatch, trim_index), slope)
         _finite("vref at the chosen slope code", by_code)
         return Trim(chord, target, slope, slope_cut, untrimmed, by_code, procedure.vref_code(by_code),

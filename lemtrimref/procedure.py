@@ -14,11 +14,11 @@ SLOPE_CODES = 16
 SLOPE_NOMINAL = 8
 SLOPE_BITS = 4
 
-# Chord from 27 to 85 C turned by one slope code, ppm/C of 600 mV. One value
-# for every part, because the tester does not know the part's corner. It is
-# the silicon view's step at tt, the part that the tester trims; the kit as
-# simulated turns 9.9 to 10.3 ppm/C a code (design note "Slope trim field").
-SLOPE_STEP_PPM = 8.7
+# Chord from 27 to 85 C turned by one slope code, ppm/C of 600 mV, in each
+# view at tt. The silicon view turns less per code, because the added current
+# is a fraction of VEB over R1 and R1 falls with temperature there. A tester
+# uses the silicon view's figures (design note "Slope trim field").
+SLOPE_STEP_PPM = {"kit": 14.6, "silicon": 12.2}
 
 # Curvature of vref in temperature, V/C^2, from the nominal curves at tt of
 # each view (design note "Slope trim field"). The kit as ngspice simulates it
@@ -48,7 +48,7 @@ def target_chord_ppm(curvature):
     return curvature * (TRIM_TEMP - RANGE_LOW) / TARGET * 1e6
 
 
-def slope_code(chord, target, nominal=SLOPE_NOMINAL, step=SLOPE_STEP_PPM):
+def slope_code(chord, target, step, nominal=SLOPE_NOMINAL):
     """The slope code that brings a chord measured at the nominal code nearest the target.
 
     Returns the code and whether the field's range cut it short. Works on arrays.
@@ -57,6 +57,13 @@ def slope_code(chord, target, nominal=SLOPE_NOMINAL, step=SLOPE_STEP_PPM):
     wanted = nominal + np.round((np.asarray(target) - np.asarray(chord)) / step)
     code = np.clip(wanted, 0, SLOPE_CODES - 1).astype(int)
     return code, wanted != code
+
+
+def trim_slope(chord, view):
+    """The slope code of a part of one view, its target chord, and whether the field cut it short."""
+    target = target_chord_ppm(CURVATURE[view])
+    code, cut = slope_code(chord, target, SLOPE_STEP_PPM[view])
+    return code, cut, target
 
 
 def vref_code(by_code, target=TARGET):

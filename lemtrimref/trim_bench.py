@@ -382,8 +382,7 @@ def trim_sweep(folder, circuit, windows=OPERATING_WINDOWS, view="kit"):
     tally = Tally()
     hot = hot_insertion(folder, circuit, search_nodes, untrimmed[CODE_NOMINAL], tally, windows)
     chord = procedure.chord_ppm(untrimmed[CODE_NOMINAL], hot)
-    target = procedure.target_chord_ppm(procedure.CURVATURE[view])
-    slope, cut = procedure.slope_code(chord, target)
+    slope, cut, target = procedure.trim_slope(chord, view)
     circuit["slope"] = int(slope)
     if circuit["slope"] == procedure.SLOPE_NOMINAL:
         by_code = untrimmed

@@ -53,24 +53,25 @@ XR2A1c r2a1_bc ta15 vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 
 * tap string of the a side, fifteen shortest bars, sa fixed at joint 9
 * It copies the b side's string, so that the two dividers match at slope
-* code 9 and carry the same contact heads. Code 8, the untrimmed code, sits
-* one step above 600 mV, and the codes that the kit as simulated and the
-* silicon view need (about 11 and 4) lie on either side of the middle.
-XRSA15 ta15 ta14 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA14 ta14 ta13 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA13 ta13 ta12 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA12 ta12 ta11 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA11 ta11 ta10 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA10 ta10 sa vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA9 sa ta8 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA8 ta8 ta7 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA7 ta7 ta6 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA6 ta6 ta5 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA5 ta5 ta4 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA4 ta4 ta3 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA3 ta3 ta2 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA2 ta2 ta1 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSA1 ta1 ta0 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+* code 9 and carry the same contact heads. Code 8, the untrimmed code, reads
+* one step (3 mV) above the balanced divider, which brings vref at code 16
+* back near 600 mV, and the codes that the kit as simulated and the silicon
+* view need at tt (10 and 4) lie on either side of the middle.
+XRSA15 ta15 ta14 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA14 ta14 ta13 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA13 ta13 ta12 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA12 ta12 ta11 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA11 ta11 ta10 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA10 ta10 sa vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA9 sa ta8 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA8 ta8 ta7 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA7 ta7 ta6 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA6 ta6 ta5 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA5 ta5 ta4 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA4 ta4 ta3 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA3 ta3 ta2 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA2 ta2 ta1 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSA1 ta1 ta0 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
 
 * R2A2a and R2A2b, the two units below the tap
 XR2A2aa ta0 r2a2a_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
@@ -88,24 +89,26 @@ XR2B1b r2b1_ab r2b1_bc vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 XR2B1c r2b1_bc sb15 vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56
 
 * tap string of the b side, the slope field's taps sb15 (top) to sb0
-* Each bar is about 0.22 kOhm, 0.055 % of the divider below the tap, which
-* turns vref's temperature slope by about 10 ppm/C. The slope tree in the
-* trim block picks the joint that the OTA sees, so no switch carries current.
-XRSB15 sb15 sb14 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB14 sb14 sb13 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB13 sb13 sb12 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB12 sb12 sb11 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB11 sb11 sb10 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB10 sb10 sb9 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB9 sb9 sb8 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB8 sb8 sb7 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB7 sb7 sb6 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB6 sb6 sb5 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB5 sb5 sb4 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB4 sb4 sb3 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB3 sb3 sb2 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB2 sb2 sb1 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
-XRSB1 sb1 sb0 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.51
+* Each bar is about 0.32 kOhm, 0.08 % of the divider below the tap, which
+* turns vref's chord from 27 to 85 C by about 15 ppm/C in simulation and
+* 12 ppm/C in silicon. Sixteen codes of that step cover the spread of the
+* mismatch samples. The slope tree in the trim block picks the joint that the
+* OTA sees, so no switch carries current.
+XRSB15 sb15 sb14 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB14 sb14 sb13 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB13 sb13 sb12 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB12 sb12 sb11 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB11 sb11 sb10 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB10 sb10 sb9 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB9 sb9 sb8 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB8 sb8 sb7 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB7 sb7 sb6 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB6 sb6 sb5 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB5 sb5 sb4 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB4 sb4 sb3 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB3 sb3 sb2 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB2 sb2 sb1 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
+XRSB1 sb1 sb0 vss sky130_fd_pr__res_xhigh_po_5p73 l=0.77
 
 * R2B2a and R2B2b
 XR2B2aa sb0 r2b2a_ab vss sky130_fd_pr__res_xhigh_po_5p73 l=191.56

@@ -234,7 +234,7 @@ def test_trim_follows_the_procedure():
     target = procedure.target_chord_ppm(procedure.CURVATURE[model.VIEW])
     assert trim.chord == pytest.approx(chord, rel=1e-12)
     assert trim.target == target
-    assert trim.slope == procedure.slope_code(chord, target)[0]
+    assert trim.slope == procedure.trim_slope(chord, model.VIEW)[0]
     assert trim.slope != NOMINAL_SLOPE
     assert trim.by_code == pytest.approx(fitted.vref(6, procedure.TRIM_SUPPLY, slope=trim.slope), rel=1e-12)
     assert trim.code == procedure.vref_code(trim.by_code)

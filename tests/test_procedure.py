@@ -4,7 +4,7 @@ import pytest
 from lemtrimref import procedure
 
 NOMINAL = procedure.SLOPE_NOMINAL
-STEP = procedure.SLOPE_STEP_PPM
+STEP = procedure.SLOPE_STEP_PPM["kit"]
 
 
 # chord and its target
@@ -40,15 +40,15 @@ def test_target_chord_levels_both_ends_of_a_parabola():
 
 def test_chord_above_the_target_gives_a_code_below_nominal():
     target = -40.0
-    code, cut = procedure.slope_code(target + 2 * STEP, target)
+    code, cut = procedure.slope_code(target + 2 * STEP, target, STEP)
     assert (code, cut) == (NOMINAL - 2, False)
-    code, cut = procedure.slope_code(target - 3 * STEP, target)
+    code, cut = procedure.slope_code(target - 3 * STEP, target, STEP)
     assert (code, cut) == (NOMINAL + 3, False)
 
 
 def test_slope_code_with_a_step_of_known_size():
     # 20 ppm/C above the target at 10 ppm/C a code is two codes down; 31 below is three up
-    code, cut = procedure.slope_code(np.array([-20.0, -71.0, -40.0]), -40.0, step=10.0)
+    code, cut = procedure.slope_code(np.array([-20.0, -71.0, -40.0]), -40.0, 10.0)
     assert code.tolist() == [NOMINAL - 2, NOMINAL + 3, NOMINAL]
     assert not cut.any()
 
@@ -57,7 +57,7 @@ def test_slope_code_clipped_at_both_ends_is_flagged():
     target = -40.0
     chords = target + STEP * np.array([NOMINAL, NOMINAL + 1, 0, -(procedure.SLOPE_CODES - 1 - NOMINAL),
                                        -(procedure.SLOPE_CODES - NOMINAL), -20])
-    code, cut = procedure.slope_code(chords, target)
+    code, cut = procedure.slope_code(chords, target, STEP)
     last = procedure.SLOPE_CODES - 1
     assert code.tolist() == [0, 0, NOMINAL, last, last, last]
     assert cut.tolist() == [False, True, False, False, True, True]
@@ -65,9 +65,9 @@ def test_slope_code_clipped_at_both_ends_is_flagged():
 
 def test_nan_chord_gives_no_slope_code():
     with pytest.raises(ValueError):
-        procedure.slope_code(np.nan, -40.0)
+        procedure.slope_code(np.nan, -40.0, STEP)
     with pytest.raises(ValueError):
-        procedure.slope_code(np.array([-40.0, np.nan]), -40.0)
+        procedure.slope_code(np.array([-40.0, np.nan]), -40.0, STEP)
 
 
 # vref code
@@ -96,3 +96,13 @@ def test_nan_reading_gives_no_vref_code():
 def test_code_margin():
     assert procedure.code_margin(np.array([0, 3, 16, 30, 31]), procedure.VREF_CODES).tolist() == [0, 3, 15, 1, 0]
     assert procedure.code_margin(NOMINAL, procedure.SLOPE_CODES) == procedure.SLOPE_CODES - 1 - NOMINAL
+
+
+@pytest.mark.parametrize("view", ["kit", "silicon"])
+def test_trim_slope_uses_the_view_own_target_and_step(view):
+    target = procedure.target_chord_ppm(procedure.CURVATURE[view])
+    step = procedure.SLOPE_STEP_PPM[view]
+    code, cut, aimed = procedure.trim_slope(target - 2.4 * step, view)
+    assert (code, cut, aimed) == (NOMINAL + 2, False, target)
+    code, cut, _ = procedure.trim_slope(target + 1.6 * step, view)
+    assert (code, cut) == (NOMINAL - 2, False)

@@ -208,7 +208,7 @@ def fake_procedure(monkeypatch, chord_ppm):
 @pytest.mark.parametrize("offset_codes", [3, -4])
 def test_procedure_sets_slope_then_vref(monkeypatch, view, offset_codes):
     target = procedure.target_chord_ppm(procedure.CURVATURE[view])
-    calls = fake_procedure(monkeypatch, target - offset_codes * procedure.SLOPE_STEP_PPM)
+    calls = fake_procedure(monkeypatch, target - offset_codes * procedure.SLOPE_STEP_PPM[view])
     result = trim_bench.trim_sweep(None, {}, view=view)
     assert result.slope == procedure.SLOPE_NOMINAL + offset_codes
     assert calls[:3] == [("search", 8), ("hot", 8), ("search", result.slope)]
@@ -228,7 +228,7 @@ def test_procedure_keeps_the_nominal_search(monkeypatch):
 
 
 def test_procedure_flags_a_cut_slope(monkeypatch):
-    fake_procedure(monkeypatch, procedure.target_chord_ppm(procedure.CURVATURE["kit"]) + 30 * procedure.SLOPE_STEP_PPM)
+    fake_procedure(monkeypatch, procedure.target_chord_ppm(procedure.CURVATURE["kit"]) + 30 * procedure.SLOPE_STEP_PPM["kit"])
     result = trim_bench.trim_sweep(None, {})
     assert result.slope == 0 and result.slope_cut
     assert "slope_cut = 1" in trim_bench.trim_figures(result, 1.8)

@@ -27,7 +27,10 @@ Vsb sb cm dc 0 ac 1
 
 * operating point started from the gate line and ctl of the forward transient
 .nodeset v(y)=${y} v(ctl)=${ctl}
-.options method=gear reltol=1e-4
+* A node between two of the mirror's capacitors floats at DC, and Newton failed
+* at slow_cold without a path to ground. 1 TOhm on every node gives it one
+* and moves the noise by less than 2e-5.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set wr_vecnames
