@@ -14,8 +14,8 @@ hand from the kit's model cards. For the first review one of them also built
 the first plan as transistors in scratch space and simulated it at tt and at
 -40 and 85 C. That build is not kept, and its figures below serve only as
 evidence for a fault. Rows A1 to D5 come from the first review and S1 to S3
-from the second, R1 to R7 from the review of the first circuit, and E1 to E7
-from the review of the extracted design, and P1 and P5 from the review of the
+from the second, R1 to R7 from the review of the first circuit, and E1 to E8
+from the review of the extracted design, and P1 to P5 from the review of the
 plan beyond the specification. The fix column describes the netlists as they stand now. In
 the last column "now" marks a check that exists in the project.
 Each figure in the last column names the run that made it.
@@ -472,6 +472,18 @@ Each figure in the last column names the run that made it.
        settling 9.8 to 21.5 us and 1 to 7 releases, listed; the locked
        20 us is met at every corner (19.6 us at slow_cold) and at the four
        crossings (14.3 to 17.8 us).
+   * - E8
+     - The 3 x 3 pnp array has no dummy ring, so every Q2 unit is an edge
+       device and Q1 the only interior one, and edge effects add a
+       systematic Q1 to Q2 mismatch.
+     - margin risk
+     - bgr_core is redrawn as a 5 x 5 array: Q1 in the middle, the eight Q2
+       units around it, and sixteen dummy units (every terminal on vss)
+       outside, so that every active unit has a neighbour on each side.
+     - Now: bgr_core's configuration, DRC and LVS at four corners (74
+       devices and 20 ports), and its layout fault (a Q2 emitter left off
+       its strap) caught by LVS. Signoff run of that configuration on
+       commit 988cdf4, 2026-12-26: SIGNOFF PASS.
    * - P1
      - In power-down a 0.15 um pfet with its gate high leaks 37 nA at
        fast_hot, so the trim pins' inverters alone would take 227 nA with

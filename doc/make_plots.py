@@ -28,7 +28,7 @@ RECORD = Path("build/signoff/lemtrimref/spec")
 RECORD_NAME = "signoff run of commit d782220"
 TRIM_RUNS = Path("build/datasheet")
 SLOPE_RUNS = Path("build/slope_codes")
-SLOPE_RUN_NAME = "slope-codes run on this working tree"
+SLOPE_RUN_NAME = "make slope-codes on the netlists of the signoff run of commit 988cdf4"
 PLOTS = Path("doc/plots")
 LIMITS = Path("signoff/lemtrimref.limits.toml")
 
@@ -367,10 +367,10 @@ def vref_slope_codes():
     views = {"kit": "kit as ngspice simulates it", "silicon": "silicon view"}
     fig, panels = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
     fig.suptitle("Vref against temperature at tt, 1.8 V at five slope codes, each at its 27 C vref code "
-                 f"(schematics)\n{SLOPE_RUN_NAME}, build/slope_codes/VIEW.csv", fontsize=10)
+                 f"(mixed)\n{SLOPE_RUN_NAME}, build/slope_codes/tt/VIEW.csv", fontsize=10)
     colours = plt.get_cmap("viridis")
     for axes, (view, label) in zip(panels, views.items()):
-        path = SLOPE_RUNS / f"{view}.csv"
+        path = SLOPE_RUNS / "tt" / f"{view}.csv"
         slope, code, temperature, vref = table(path, "slope_code", "vref_code", "temp_c", "vref_mv")
         for level in slopes:
             chosen = slope == level
@@ -393,7 +393,8 @@ def vref_slope_codes():
     panels[0].set_ylabel("vref (mV)")
 
     # room under the curves for the legends
-    panels[0].set_ylim(589, 606)
+    lowest = min(line.get_ydata().min() for axes in panels for line in axes.get_lines())
+    panels[0].set_ylim(lowest - 8, 606)
     save(fig, "vref_slope_codes.png")
 
 

@@ -14,15 +14,15 @@ xp1 in1 selb out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * charges the OTA gate through the taps' 135 kOhm, so small devices do.
 * nfets alone, and lvt ones: at slow_cold regular nfets opened only once vdd
 * passed about 1.25 V, so on a 1 ms ramp the OTA lost its input while the
-* start-up let go and vref reached 1088 mV. A pfet's well on vdd also put
-* supply ripple on the OTA's input, 4 dB of PSRR at slow_cold.
+* start-up let go and vref reached 1088 mV. Pfets' wells on vdd also put
+* supply ripple on the OTA's input.
 .subckt slope_select in0 in1 sel selb out vdd vss
 xn0 in0 selb out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1 in1 sel out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends slope_select
 
 .subckt trim vdd vss top vref trim4 trim3 trim2 trim1 trim0 slope3 slope2 slope1 slope0
-+ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sbp sa sap
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sbp
 
 * Base of R3, 142 kOhm
 * Eight long units of the same 5.73 um width as the segments and the core
@@ -169,13 +169,4 @@ xssel2_1 spick2_2 spick2_3 slope2 slopeb2 spick3_1 vdd vss slope_select
 * slope level 3, slope3
 xssel3_0 spick3_0 spick3_1 slope3 slopeb3 sbp vdd vss slope_select
 
-
-* a-side replica of one path of the tree, always on
-* The OTA's pair sits in wells on vdd, whose capacitance injects supply
-* ripple into each input through its source resistance, so sa passes the
-* same four levels as sbp to keep the two inputs' resistances equal.
-xsrep0 sa sa vss vdd sarep1 vdd vss slope_select
-xsrep1 sarep1 sarep1 vss vdd sarep2 vdd vss slope_select
-xsrep2 sarep2 sarep2 vss vdd sarep3 vdd vss slope_select
-xsrep3 sarep3 sarep3 vss vdd sap vdd vss slope_select
 .ends trim

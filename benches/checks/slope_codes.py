@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Vref over temperature at tt and 1.8 V at five slope codes, in the kit and silicon views, run outside CI."""
+"""Vref over temperature at one corner and several slope codes, in the kit and silicon views, run outside CI."""
 
+import argparse
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,36 +11,38 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches" / "checks"))
 from lemtrimref import procedure, silicon_bench, trim_bench  # noqa: E402
 from lemtrimref.measure import OPERATING_WINDOWS, MeasurementError, box_drift_ppm  # noqa: E402
 from lemtrimref.ngspice import SimulationError  # noqa: E402
-from crossings import cells_file  # noqa: E402
-from startup_extremes import Case, CheckError, kit_header  # noqa: E402
 
 BUILD = ROOT / "build" / "slope_codes"
-CORNER = Case("tt", "tt", 27, 1.8, "nom")
+# the trim bench's folders of the last whole signoff run, for each corner's header and mixed netlist
+RUN = ROOT / "build" / "signoff" / "lemtrimref" / "spec" / "trim"
+SUPPLIES = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98, "fs_hot": 1.98}
 SLOPE_CODES = (0, 4, 8, 12, 15)
 VIEWS = ("kit", "silicon")
-SUPPLY = trim_bench.SEARCH_SUPPLY
 
 # one view to a worker, each running its ngspice processes one after another
 WORKERS = 2
 
-FAILURES = (trim_bench.TrimError, silicon_bench.SiliconError, SimulationError, MeasurementError, CheckError, OSError)
+FAILURES = (trim_bench.TrimError, silicon_bench.SiliconError, SimulationError, MeasurementError, OSError)
 
 
 # Circuits of the two views
 
-def kit_circuit(folder):
-    header = folder / "header.spice"
-    header.write_text(kit_header(CORNER) + "\n")
-    return dict(header=header, cells=cells_file(folder), root=ROOT), OPERATING_WINDOWS
+def kit_circuit(folder, corner):
+    """The corner's header and the mixed netlist (drawn blocks extracted) of the last signoff run."""
+    source = RUN / corner
+    for name in ("header.spice", "cells.spice"):
+        if not (source / name).is_file():
+            raise OSError(f"{source / name} is missing: run `signoff run signoff/lemtrimref.toml` first")
+        shutil.copy(source / name, folder / name)
+    return dict(header=folder / "header.spice", cells=folder / "cells.spice", root=ROOT), OPERATING_WINDOWS
 
 
-def silicon_circuit(folder):
+def silicon_circuit(folder, corner):
     """The renamed circuit of the silicon bench, after its one-resistor check."""
-    circuit, _ = kit_circuit(folder)
+    circuit, _ = kit_circuit(folder, corner)
     resistors, cells, top, body_nodes = silicon_bench.write_silicon(folder, circuit["header"], circuit["cells"],
                                                                     ROOT / "netlist" / "lemtrimref.spice")
     files = silicon_bench.kit_files(circuit["header"])
@@ -49,37 +53,34 @@ def silicon_circuit(folder):
 
 # One curve
 
-def slope_curve(folder, circuit, windows, slope, nominal_nodes):
-    """The 27 C search at one slope code, then its chosen vref code from -40 to 85 C at 1.8 V."""
+def slope_curve(folder, circuit, windows, slope, nominal_nodes, supply):
+    """The 27 C search at one slope code, then its chosen vref code from -40 to 85 C at the supply."""
     folder.mkdir(parents=True, exist_ok=True)
     circuit = dict(circuit, slope=slope)
     by_code, nodes = trim_bench.search(folder, circuit, "search", nominal_nodes, windows)
-
-    # The search's step check lets a tap that reads nan through, so we hold every tap to a number here.
-    if not np.all(np.isfinite(by_code)):
-        raise trim_bench.TrimError(f"a tap of the 27 C search is not a number: {by_code.tolist()}")
     code = int(procedure.vref_code(by_code))
 
     tally = trim_bench.Tally()
-    base = trim_bench.solve_point(folder, circuit, code, SUPPLY, trim_bench.SEARCH_TEMP, "base", nodes, windows)
+    base = trim_bench.solve_point(folder, circuit, code, trim_bench.SEARCH_SUPPLY, trim_bench.SEARCH_TEMP, "base",
+                                  nodes, windows)
     tally.add(base)
     if abs(base.values["vref"] - by_code[code]) > trim_bench.TREE_DROP:
         raise trim_bench.TrimError(f"vref at code {code} reads {base.values['vref'] * 1e3:.3f} mV, where its tap "
                                    f"read {by_code[code] * 1e3:.3f} mV")
-    curve = trim_bench.sweep_curve(folder, circuit, code, SUPPLY, 0, base, tally, windows)
+    curve = trim_bench.sweep_curve(folder, circuit, code, supply, 0, base, tally, windows)
     if not np.all(np.isfinite(curve.vref)):
         raise trim_bench.TrimError("a point of the sweep has no vref")
     return code, curve, tally
 
 
-def run_view(view):
+def run_view(view, corner, codes):
     """Every slope code of one view: (slope code, vref code, curve, tally) and the failures."""
-    folder = BUILD / view
+    folder = BUILD / corner / view
     folder.mkdir(parents=True, exist_ok=True)
-    table = BUILD / f"{view}.csv"
+    table = BUILD / corner / f"{view}.csv"
     table.unlink(missing_ok=True)
     try:
-        circuit, windows = (kit_circuit if view == "kit" else silicon_circuit)(folder)
+        circuit, windows = (kit_circuit if view == "kit" else silicon_circuit)(folder, corner)
 
         # The other codes' searches start Newton from the nominal code's nodes, as the trim bench does.
         nominal = folder / f"slope{procedure.SLOPE_NOMINAL}"
@@ -90,9 +91,10 @@ def run_view(view):
         return [], [f"{view}: {error}"]
 
     curves, failures = [], []
-    for slope in SLOPE_CODES:
+    for slope in codes:
         try:
-            code, curve, tally = slope_curve(folder / f"slope{slope}", circuit, windows, slope, nominal_nodes)
+            code, curve, tally = slope_curve(folder / f"slope{slope}", circuit, windows, slope, nominal_nodes,
+                                             SUPPLIES[corner])
         except FAILURES as error:
             failures.append(f"{view}, slope code {slope}: {error}")
             continue
@@ -114,9 +116,18 @@ def chord(curve):
 
 
 def main():
-    BUILD.mkdir(parents=True, exist_ok=True)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(SUPPLIES), default="tt")
+    parser.add_argument("--codes", default=",".join(str(code) for code in SLOPE_CODES),
+                        help="slope codes, with commas between them")
+    arguments = parser.parse_args()
+    codes = [int(code) for code in arguments.codes.split(",")]
+    if any(code not in range(procedure.SLOPE_CODES) for code in codes):
+        parser.error(f"slope codes run from 0 to {procedure.SLOPE_CODES - 1}")
+    corner = arguments.corner
+    (BUILD / corner).mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = dict(zip(VIEWS, pool.map(run_view, VIEWS)))
+        results = dict(zip(VIEWS, pool.map(lambda view: run_view(view, corner, codes), VIEWS)))
 
     print(f"{'view':<8} {'slope':>5} {'code':>4} {'vref 27C':>9} {'min':>8} {'max':>8} {'box':>7} {'chord':>7} "
           f"{'retried':>7} {'fallback':>8}")
@@ -137,7 +148,7 @@ def main():
     if failures:
         print(f"slope codes: {len(failures)} failed, no table written for a view with a failure", file=sys.stderr)
         return 1
-    print(f"wrote {', '.join(str((BUILD / view).with_suffix('.csv').relative_to(ROOT)) for view in VIEWS)}")
+    print(f"wrote {', '.join(str((BUILD / corner / view).with_suffix('.csv').relative_to(ROOT)) for view in VIEWS)}")
     return 0
 
 

@@ -1,6 +1,6 @@
 # lemtrimref
 
-lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130A), made for the ADC and bias network of a battery-powered sensing chip. It gives 600 mV on `vref` at code 16, with a 5-bit trim in 2 mV steps, and sources 2 uA on `iref`, from a 1.62 to 1.98 V supply over -40 to 85 C. With its enable pin `en` low it draws leakage only, 0.5 nA at typical. Every current source in it is an output of one PMOS flipped-voltage-follower (FVF) current mirror whose output drains are all held at one reference level vx, so the core branches, the Vref branch and the 2 uA output are copies of one device at one source-drain voltage.
+lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130A), made for the ADC and bias network of a battery-powered sensing chip. It gives 600 mV on `vref` at code 16, with a 5-bit trim in 2 mV steps and a 4-bit trim of the temperature slope, and sources 2 uA on `iref`, from a 1.62 to 1.98 V supply over -40 to 85 C. With its enable pin `en` low it draws leakage only, 0.5 nA at typical. Every current source in it is an output of one PMOS flipped-voltage-follower (FVF) current mirror whose output drains are all held at one reference level vx, so the core branches, the Vref branch and the 2 uA output are copies of one device at one source-drain voltage.
 
 ## Block diagram
 
@@ -14,13 +14,14 @@ lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130
        └──────────────────────┼─────────────┼─────────────┼──────────────────────┼────────┘
                               na            nb            top                    iref
   bgr_core   na: Q1 (x1) with R2A (tap sa at 2/3)       trim   top ── R3 string, 32 taps,
-             nb: R1 ── Q2 (x8) with R2B (tap sb)               transmission-gate tree ──► vref
-  ota        sa, sb ──► degenerated lvt pair in wells on vdd, degenerated lvt load, 11 pF ──► ctl
+             nb: R1 ── Q2 (x8) with R2B (taps sb0 to sb15)     transmission-gate tree ──► vref
+                                                               4-bit tree: one of sb0..sb15 ──► sbp
+  ota        sap, sbp ──► degenerated lvt pair in wells on vdd, degenerated lvt load, 11 pF ──► ctl
   startup    na against a replica VEB (vrep); until release it pulls y down and ctl up,
              and the OTA ties ctl to its diode node; en low turns every source off
 ```
 
-The OTA moves ctl until the taps sa and sb are level, which makes na equal nb and sets the PTAT-plus-VEB current of a Banba cell. MNIN draws that current from x, the FVF makes the gate line y carry it to every bank device, and two bank units feed the trim string, so Vref = 2 I R3(code). MNIN and the OTA's load share one current density and one source degeneration, so ctl rests at the load's diode voltage.
+The OTA moves ctl until the taps sa and sb are level, which makes na equal nb and sets the PTAT-plus-VEB current of a Banba cell. MNIN draws that current from x, the FVF makes the gate line y carry it to every bank device, and two bank units feed the trim string, so Vref = 2 I R3(code). MNIN and the OTA's load share one current density and one source degeneration, so ctl rests at the load's diode voltage. The four slope pins pick which joint of a short tap string in R2B the OTA compares with sa, through a tree of switches that carries no DC current. Each slope code tilts vref's temperature slope by about 15 ppm/C in simulation (12 ppm/C in the silicon view) and moves vref at 27 C by about -3 mV, so the tester sets the slope code from two test temperatures first and the vref code after it (design note "Slope trim field").
 
 ## Results
 

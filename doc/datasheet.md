@@ -10,7 +10,8 @@ lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130
 - 30 uA supply current at typical
 - Supply rejection of 59.3 dB or more at 1 kHz with 10 pF on vref
 - Settles within 20 us of the end of a 10 us supply ramp (9.8 to 19.6 us simulated), with a start-up that tracks VEB and keeps vref under 624 mV on supply ramps of 1 us to 1 ms and on wake-ups
-- Five static trim pins, with no decoder and no clock
+- Five static trim pins for the value and four for the temperature slope, with no decoder and no clock
+- Drift after the two-field trim of about 20 ppm/C in simulation and in the silicon view, where ngspice's dropped resistor coefficient otherwise leaves 46 ppm/C
 - Enable pin en, with 0.48 nA of supply current in power-down at typical and at most 16.5 nA at the corners
 
 ## Block diagram
@@ -25,13 +26,14 @@ lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130
        └──────────────────────┼─────────────┼─────────────┼──────────────────────┼────────┘
                               na            nb            top                    iref
   bgr_core   na: Q1 (x1) with R2A (tap sa at 2/3)       trim   top ── R3 string, 32 taps,
-             nb: R1 ── Q2 (x8) with R2B (tap sb)               transmission-gate tree ──► vref
-  ota        sa, sb ──► degenerated lvt pair, wells on vdd, degenerated lvt load, 11 pF ──► ctl
+             nb: R1 ── Q2 (x8) with R2B (taps sb0 to sb15)     transmission-gate tree ──► vref
+                                                               4-bit tree: one of sb0..sb15 ──► sbp
+  ota        sap, sbp ──► degenerated lvt pair, wells on vdd, degenerated lvt load, 11 pF ──► ctl
   startup    na against a replica VEB (vrep); until release it pulls y down and ctl up,
              and the OTA ties ctl to its diode node; en low turns every source off
 ```
 
-The OTA drives ctl until the taps sa and sb are level, which makes na equal nb. MNIN then draws the core current from x, the FVF puts it on the gate line y, and every bank device copies it. Two bank units (4 uA) feed the trim string, so vref = 2 I R3(code), a ratio of resistors times VEB and VT. The start-up compares na with a replica VEB and, until Q1 conducts, pulls y down and ctl up, while the OTA ties its output to its own diode node so that ctl follows the tail current. With en low, switches in the mirror, the OTA and the start-up turn every current source off.
+The OTA drives ctl until the tap sa and the joint of the b-side tap string that the slope code picks (sbp) are level, which makes na equal nb at slope code 9 and tilts the core current at every other code. MNIN then draws the core current from x, the FVF puts it on the gate line y, and every bank device copies it. Two bank units (4 uA) feed the trim string, so vref = 2 I R3(code), a ratio of resistors times VEB and VT. The start-up compares na with a replica VEB and, until Q1 conducts, pulls y down and ctl up, while the OTA ties its output to its own diode node so that ctl follows the tail current. With en low, switches in the mirror, the OTA and the start-up turn every current source off.
 
 The OTA is an lvt pfet pair (w=60 l=10 a side) with 38 kOhm of source degeneration a side, made of two 76 kOhm bars in parallel, over an lvt nfet load (w=12 l=20) with 75 kOhm under each device. Its output carries about 11 pF of compensation in eight 26 um MIM units. The pair's n-wells sit on vdd, so body effect lifts the pair's sources most at fs_hot, where the pair needs the room, and least at slow_cold, where the tail needs it. MNIN (w=18 l=20) works at the load's current density over 50 kOhm, so ctl rests at the load's diode voltage.
 
@@ -49,6 +51,10 @@ The OTA is an lvt pfet pair (w=60 l=10 a side) with 38 kOhm of source degenerati
 | trim1 | input | trim code |
 | trim0 | input | trim code, least significant bit |
 | en | input | enable, high for on; low turns every current source off |
+| slope3 | input | slope code, most significant bit |
+| slope2 | input | slope code |
+| slope1 | input | slope code |
+| slope0 | input | slope code, least significant bit |
 
 ## Operating conditions
 
@@ -58,10 +64,10 @@ The OTA is an lvt pfet pair (w=60 l=10 a side) with 38 kOhm of source degenerati
 | temperature | -40 to 85 C, 27 C typical | |
 | vref load | up to 10 pF into a high-impedance input | the testbenches use a 10 pF mim capacitor |
 | iref load | 0.1 to 1.0 V at the pin | the testbenches use an nfet diode (w=32 l=2, near 0.5 V at 2 uA) with 200 fF of wiring |
-| trim pins | static, at vss or at vdd | the testbenches drive each pin through 1 kOhm |
+| trim and slope pins | static, at vss or at vdd | the testbenches drive each pin through 1 kOhm |
 | en | static, at vss (off) or at vdd (on) | the testbenches tie it to vdd, or drive it with 100 ns edges |
 
-vref comes from a tap of a 150 kOhm string, so its source resistance is about 150 kOhm plus at most 3 kOhm of tree. The input it drives must draw almost no current. For example, 1 nA drawn from vref lowers it by about 0.15 mV. The trim pins and en have no pull resistor inside the block and must never float. In power-down the trim pins may stay at their code, high or low, and draw no current.
+vref comes from a tap of a 150 kOhm string, so its source resistance is about 150 kOhm plus at most 3 kOhm of tree. The input it drives must draw almost no current. For example, 1 nA drawn from vref lowers it by about 0.15 mV. The trim pins, the slope pins and en have no pull resistor inside the block and must never float. In power-down the trim and slope pins may stay at their codes, high or low, and draw no current.
 
 ## Electrical characteristics
 
