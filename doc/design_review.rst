@@ -502,6 +502,46 @@ Each figure in the last column names the run that made it.
        pd_current_tt. Signoff run of commit d782220: 0.48, 0.35, 5.6 and
        16.5 nA at tt, slow_cold, fast_hot and fs_hot, vref under 0.8 mV,
        iref under 0.03 nA.
+   * - P2
+     - A slope switch in series with R1, or across part of it, carries the
+       branch current, and a transmission gate there is 7.05 kOhm at
+       slow_cold, -40 C and 0.35 kOhm at 85 C, about 350 ppm/C of vref.
+     - misses drift at slow_cold
+     - The slope field's switches carry no DC current. A 4-bit tree of lvt
+       nfets in the trim block picks which of sixteen joints of a short
+       tap string in R2B the OTA's inverting input sees (design note
+       "Slope trim field").
+     - Now: rows drift and drift_silicon at every corner after the
+       two-field procedure, slope_code_margin on the 20 samples at every
+       corner, and the fault slope_bits_crossed (the tree's first and last
+       levels on each other's bit), caught by function_typical.
+       {P2_FIGURES}
+   * - P3
+     - A slope step moves vref at 27 C by 0.18 to 0.22 mV per ppm/C, so a
+       slope trimmed after the vref code undoes the vref trim, and a large
+       slope correction can push a part out of the vref field's reach.
+     - misses code_margin and the trimmed-error rows
+     - The procedure sets the slope code first and the vref code after it
+       at the chosen slope code. The step is not neutral at 27 C (about
+       -3 mV a code). The vref field's reach is checked after both trims
+       instead, and in the simulated samples the slope trim moves a part
+       towards 600 mV, because the OTA's offset shifts the value and the
+       chord together.
+     - Now: code_margin and slope_code_margin on the 20 samples at every
+       corner, and the model's share of 10,000 draws that either field
+       cannot reach. {P3_FIGURES}
+   * - P4
+     - At 27 C both views are the same circuit, so a slope code from 27 C
+       data alone cannot serve both, and nulling the chord from 27 to 85 C
+       leaves 48.7 ppm/C at tt from the curvature.
+     - misses drift or drift_silicon
+     - Two test temperatures, 85 C and 27 C. Each part is trimmed to the
+       chord that levels both ends of the box for its view's curvature
+       (c (27 + 40) from 27 to 85 C), with its view's step per code. The
+       hot insertion costs the tester a second temperature and one stored
+       reading per part.
+     - Now: the trim bench and the silicon bench run the procedure on
+       their own circuits, and the model on its draws. {P4_FIGURES}
    * - P5
      - The slow ramps at a 20 ns step and 20 samples at two corners would
        add about 17 minutes to CI.

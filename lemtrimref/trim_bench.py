@@ -28,8 +28,8 @@ TEMP_LOW, TEMP_HIGH = -40.0, 85.0
 TEMPS_UP = (39.5, 52.0, 64.5, 77.0, 85.0)
 TEMPS_DOWN = (14.5, 2.0, -10.5, -23.0, -35.5, -40.0)
 
-# the hot insertion, walked up from 27 C in two steps
-HOT_STEPS = (56.0, 85.0)
+# the hot insertion, one step up from 27 C
+HOT_STEPS = (85.0,)
 
 # a code step is about 1.96 mV; a 12.5 C step moves vref by about 1 mV at most
 STEP_MV = (1.0, 3.0)
@@ -50,8 +50,8 @@ OPTRAN_START = "optran 0 0 0 100n 100u 0"
 OPTRAN_CONTINUE = "optran 1 1 1 100n 100u 0"
 FALLBACK = "Transient op started"
 
-# supply walked from 1.8 V at 27 C in steps of at most 45 mV
-SUPPLY_STEP = 0.045
+# supply walked from 1.8 V at 27 C in steps of at most 90 mV
+SUPPLY_STEP = 0.09
 
 # Nodes that a source drives take no node set, and neither do the code pins,
 # the tree and vref, which the code sets. A node set from another code put

@@ -25,87 +25,92 @@ The OTA moves ctl until the taps sa and sb are level, which makes na equal nb an
 
 ## Results
 
-Every figure below comes from one whole run of the configuration lemtrimref, `signoff run signoff/lemtrimref.toml` on commit d782220 on 2026-12-26 (35 of 45 spec items and 3 of 3 faults passed; the items that failed are on the pending list). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". The silicon view is the same circuit with every res_xhigh_po body given the kit's temperature coefficient and thermal noise back (testbench `silicon`). A sampled row gives the range over its 20 fixed-seed mismatch samples. The later commits changed only documents, plots and the plot script, the pending list, one start-up comment, the crossings script (which now also runs wakeup and brownout), the startup post (which now takes the ramp from the record alone) and its tests, the time steps of the startup, wakeup and brownout testbenches (50 and 100 ns in place of 20 ns), and the brown-out row, which now accepts a recovery with no release. `.ci/run` on a clean clone of commit 2e711d8, which holds all of these but the review's edits, ran on 2026-12-26 and exited 0 in 1611 s, and the run on the final commit is reported in the issue's closing note. Its lemtrimref run gave the same figures as the run above, except that the start-up, wake-up and brown-out figures moved by at most 0.04 us and 0.03 mV with the new steps, and the wake-up peak at fast_hot by 0.9 mV, to 623.6 mV. The brown-out row then passes, and the configuration ends in SIGNOFF OPEN with 36 of 45 spec items, every failure on the pending list.
+Every figure below comes from one whole run of the configuration lemtrimref, `signoff run signoff/lemtrimref.toml` on commit fc21d7f on 2026-12-26, which ended in SIGNOFF OPEN (39 of 47 spec items and 4 of 4 faults passed, every failure on the pending list). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". The silicon view is the same circuit with every res_xhigh_po body given the kit's temperature coefficient and thermal noise back (testbench `silicon`). A sampled row gives the range over its 20 fixed-seed mismatch samples. Both views trim every part by the two-field procedure (section "Trim" below). The later commits changed documents, plots and the pending list, and the trim bench's walk to its points (fewer steps in supply and one step to the hot insertion), which reaches the same points.
 
 | row | limit | tt | slow_cold | fast_hot | fs_hot | state and view |
 |---|---|---|---|---|---|---|
-| vref_trimmed | at most 6 mV | 2.14 | 2.01 | 2.15 | 1.98 | trimmed, extracted |
-| vref_trimmed_mismatch | at most 6 mV | 1.07 to 3.99 | | | | trimmed, extracted |
-| vref_trimmed_mismatch_corners (project row) | at most 6 mV | | 1.29 to 3.74 | 0.75 to 3.33 | 1.39 to 3.97 | trimmed, extracted |
-| code_margin (project row) | at least 2 | 10 to 15 | 10 to 15 | 11 to 15 | 11 to 15 | trimmed, extracted |
-| drift | at most 50 ppm/C | 32.9 | 34.2 | 30.8 | 34.9 | trimmed, extracted |
-| drift_silicon (project row) | at most 50 ppm/C | 46.0 | 47.5 | 46.1 | 46.9 | trimmed, silicon view |
-| vref_trimmed_silicon (project row) | at most 6 mV | 2.64 | 2.44 | 2.83 | 2.18 | trimmed, silicon view |
-| function_typical | 594 to 606 mV | 600.1 | | | | untrimmed, extracted |
-| function_corners | 584 to 616 mV | 600.1 | 599.9 | 597.9 | 598.2 | untrimmed, extracted |
-| untrimmed_corners (project row) | 592 to 608 mV | | 600.3 | 600.0 | 600.5 | untrimmed, extracted |
-| untrimmed_spread_samples (project row, stretch) | within +-15 mV at 3 sigma | -12.9 to +14.0 | | | | untrimmed, extracted |
-| iref_typical | 1.9 to 2.1 uA | 2.000 | | | | untrimmed, extracted |
-| iref_regulation | at most 1 % | 0.0010 | 0.0014 | 0.0009 | 0.0011 | untrimmed, extracted |
-| supply_current | at most 60 uA | 30.2 | | | | untrimmed, extracted |
-| psrr | at least 55 dB | 69.5 | 59.3 | 74.5 | 68.6 | untrimmed, extracted |
-| startup_settle | at most 20 us | 13.8 | 19.6 | 9.8 | 16.0 | untrimmed, extracted |
-| startup_settle_samples (project row) | at most 20 us | | 19.1 to 20.1 | | 15.5 to 16.7 | untrimmed, extracted, missed |
-| startup_level | at least 500 mV | 600.1 | 599.9 | 597.9 | 598.2 | untrimmed, extracted |
-| ota_loop_gain (project row) | at least 30 dB | 36.7 | 37.5 | 34.8 | 32.2 | untrimmed, extracted |
-| ota_saturation (project row) | at least 50 mV | 412 | 101 | 247 | 165 | untrimmed, extracted |
-| ota_phase_margin | at least 50 deg | 59.3 | 63.2 | 56.2 | 62.6 | untrimmed, extracted |
-| input_loop_phase_margin | at least 50 deg | 57.9 | 67.6 | 52.3 | 60.2 | untrimmed, extracted |
-| output_loop_phase_margin | at least 50 deg | 70.7 | 82.9 | 61.3 | 69.8 | untrimmed, extracted |
-| mirror_peaking | at most 1 dB | 0 | 0 | 0 | 0 | untrimmed, extracted |
-| noise_1khz (stretch) | at most 250 nV/rtHz | 1086 | 1084 | 1116 | 997 | untrimmed, extracted, missed |
-| noise_silicon_1khz (project row, stretch) | at most 250 nV/rtHz | 1369 | 1443 | 1331 | 1322 | untrimmed, silicon view, missed |
-| model_agreement | at most 1 mV | 0.040 | 0.059 | 0.044 | 0.043 | trimmed, model against extracted |
-| untrimmed_spread (stretch) | at most 15 mV | 25.8 | 26.7 | 25.1 | 25.6 | untrimmed, model, missed |
+| vref_trimmed | at most 6 mV | 0.80 | 0.92 | 2.17 | 2.44 | trimmed, mixed |
+| vref_trimmed_mismatch | at most 6 mV | 0.86 to 2.62 | | | | trimmed, mixed |
+| vref_trimmed_mismatch_corners (project row) | at most 6 mV | | 0.99 to 2.98 | 0.87 to 2.52 | 0.88 to 2.60 | trimmed, mixed |
+| code_margin (project row) | at least 2 | 6 to 15 | 5 to 15 | 6 to 15 | 5 to 15 | trimmed, mixed |
+| slope_code_margin (project row) | at least 1 | 1 to 7 | 1 to 7 | 2 to 7 | 1 to 7 | trimmed, mixed |
+| drift | at most 50 ppm/C | 18.7 | 18.4 | 23.2 | 18.7 | trimmed, mixed |
+| drift_silicon (project row) | at most 50 ppm/C | 14.4 | 12.7 | 15.0 | 12.6 | trimmed, silicon view |
+| drift_silicon_25 (project row, stretch) | at most 25 ppm/C | 14.4 | 12.7 | 15.0 | 12.6 | trimmed, silicon view |
+| slope_code_margin_silicon (project row) | at least 1 | 4 | 4 | 4 | 4 | trimmed, silicon view |
+| vref_trimmed_silicon (project row) | at most 6 mV | 0.78 | 0.54 | 0.93 | 0.73 | trimmed, silicon view |
+| function_typical | 594 to 606 mV | 600.6 | | | | untrimmed, mixed |
+| function_corners | 584 to 616 mV | 600.6 | 600.5 | 598.3 | 598.7 | untrimmed, mixed |
+| untrimmed_corners (project row) | 592 to 608 mV | | 600.9 | 600.5 | 601.0 | untrimmed, mixed |
+| untrimmed_spread_samples (project row, stretch) | within +-15 mV at 3 sigma | -19.4 to +24.1 | | | | untrimmed, mixed, missed |
+| iref_typical | 1.9 to 2.1 uA | 2.002 | | | | untrimmed, mixed |
+| iref_regulation | at most 1 % | 0.0010 | 0.0014 | 0.0009 | 0.0011 | untrimmed, mixed |
+| supply_current | at most 60 uA | 30.2 | | | | untrimmed, mixed |
+| psrr | at least 55 dB | 62.7 | 57.0 | 65.7 | 62.7 | untrimmed, mixed |
+| startup_settle | at most 20 us | 13.5 | 19.2 | 9.6 | 15.7 | untrimmed, mixed |
+| startup_settle_samples (project row) | at most 20 us | | 18.6 to 19.8 | | 14.8 to 16.4 | untrimmed, mixed |
+| startup_level | at least 500 mV | 600.6 | 600.5 | 598.3 | 598.7 | untrimmed, mixed |
+| ota_loop_gain (project row) | at least 30 dB | 36.8 | 37.5 | 34.7 | 32.1 | untrimmed, mixed |
+| ota_saturation (project row) | at least 50 mV | 411 | 101 | 247 | 164 | untrimmed, mixed |
+| ota_phase_margin | at least 50 deg | 58.0 | 62.2 | 55.7 | 62.2 | untrimmed, mixed |
+| input_loop_phase_margin | at least 50 deg | 57.9 | 67.6 | 52.3 | 60.2 | untrimmed, mixed |
+| output_loop_phase_margin | at least 50 deg | 70.7 | 83.0 | 61.3 | 69.8 | untrimmed, mixed |
+| mirror_peaking | at most 1 dB | 0 | 0 | 0 | 0 | untrimmed, mixed |
+| noise_1khz (stretch) | at most 250 nV/rtHz | 1087 | 1078 | 1113 | 999 | untrimmed, mixed, missed |
+| noise_silicon_1khz (project row, stretch) | at most 250 nV/rtHz | 1365 | 1436 | 1333 | 1350 | untrimmed, silicon view, missed |
+| model_agreement | at most 1 mV | 0.104 | 0.107 | 0.074 | 0.109 | trimmed, model against mixed |
+| untrimmed_spread (stretch) | at most 15 mV | 25.8 | 26.6 | 25.0 | 25.6 | untrimmed, model, missed |
+
+The procedure picks slope code 10 (9 at fast_hot) and vref codes 17 to 19 in the kit as simulated, and slope code 4 with vref code 10 in the silicon view, at every corner. Before the slope field the same core trimmed to 30.8 to 34.9 ppm/C simulated and 46.0 to 47.5 ppm/C in the silicon view (signoff run of commit d782220). The slope field's tree on the OTA's inverting input costs PSRR: 57.0 dB at slow_cold where the design before it gave 59.3 dB, and 62.7 dB at tt where it gave 69.5 dB (design note "Slope trim field").
 
 Power-on, wake-up, brown-out and power-down are project rows. The ramp rows run the startup testbench with ramps of 1, 10, 100 and 1000 us, and the figures are given in that order.
 
 | row | limit | tt | slow_cold | fast_hot | fs_hot | state |
 |---|---|---|---|---|---|---|
-| startup_peak | at most 660 mV | 607.2, 604.4, 605.9, 600.1 | 600.5, 600.6, 599.9, 599.9 | 612.6, 603.4, 611.7, 597.9 | 599.3, 600.7, 600.9, 598.2 | met |
-| startup_settle_12us | at most 12 us | 20.7, 13.8, 0, 0 | 21.5, 19.6, 0.4, 0 | 18.9, 9.8, 0, 0 | 17.9, 16.0, 0, 0 | missed |
+| startup_peak | at most 660 mV | 608.9, 605.3, 606.6, 600.7 | 601.5, 601.8, 600.5, 600.5 | 614.3, 603.9, 612.1, 598.4 | 599.9, 601.5, 600.5, 598.7 | met |
+| startup_settle_12us | at most 12 us | 20.9, 13.5, 0, 0 | 21.2, 19.2, 0.6, 0 | 18.8, 9.6, 0, 0 | 17.2, 15.7, 0, 0 | missed |
 | startup_settle_8us (stretch) | at most 8 us | as above | | | | missed |
-| startup_releases | exactly 1 | 2, 3, 4, 7 | 4, 4, 5, 7 | 1, 2, 3, 2 | 2, 2, 2, 1 | missed |
-| startup_peak_samples | at most 660 mV | | 588.4 to 610.7 | | 592.3 to 609.2 | met |
-| startup_samples_12us | at most 12 us | | 19.1 to 20.1 | | 15.5 to 16.7 | missed |
+| startup_releases | exactly 1 | 2, 3, 3, 6 | 4, 4, 5, 5 | 1, 2, 3, 2 | 2, 2, 2, 1 | missed |
+| startup_peak_samples | at most 660 mV | | 585.1 to 619.0 | | 587.8 to 616.5 | met |
+| startup_samples_12us | at most 12 us | | 18.6 to 19.8 | | 14.8 to 16.4 | missed |
 | startup_releases_samples | exactly 1 | | 4 | | 2 | missed |
-| brownout_peak | at most 660 mV | 607.5 | 600.6 | 611.8 | 602.8 | met |
-| brownout_settle | at most 20 us | 14.2 | 13.2 | 9.9 | 11.8 | met |
+| brownout_peak | at most 660 mV | 609.6 | 601.9 | 615.8 | 603.0 | met |
+| brownout_settle | at most 20 us | 14.7 | 13.6 | 11.2 | 10.4 | met |
 | brownout_releases | at most 1 | 1 | 1 | 0 | 0 | met |
-| wake_time | at most 20 us | 19.9 | 21.0 | 18.7 | 22.9 | missed |
-| wake_time_12us (stretch) | at most 12 us | 19.9 | 21.0 | 18.7 | 22.9 | missed |
-| wake_peak | at most 660 mV | 606.8 | 600.5 | 622.7 | 602.9 | met |
+| wake_time | at most 20 us | 20.0 | 20.9 | 18.6 | 21.9 | missed |
+| wake_time_12us (stretch) | at most 12 us | 20.0 | 20.9 | 18.6 | 21.9 | missed |
+| wake_peak | at most 660 mV | 608.2 | 601.9 | 632.5 | 604.4 | met |
 | wake_releases | at most 1 | 2 | 4 | 1 | 1 | missed |
-| wake_restarts | at least 1 | 2 | 4 | 1 | 1 | met |
-| wake_off | at most 10 mV | 0.09 | 0.15 | 0.23 | 0.82 | met |
-| wake_time_samples | at most 20 us | | 20.6 to 21.4 | | | missed |
-| wake_peak_samples | at most 660 mV | | 588.3 to 610.7 | | | met |
+| wake_restarts | at least 1 | 2 | 3 | 1 | 1 | met |
+| wake_off | at most 10 mV | 0.09 | 0.15 | 0.23 | 0.81 | met |
+| wake_time_samples | at most 20 us | | 20.0 to 21.0 | | | missed |
+| wake_peak_samples | at most 660 mV | | 584.9 to 619.2 | | | met |
 | wake_releases_samples | at most 1 | | 4 | | | missed |
-| pd_current_tt | at most 10 nA | 0.48 | | | | met |
-| pd_current_1na (stretch) | at most 1 nA | 0.48 | | | | met |
-| pd_current | at most 200 nA | 0.48 | 0.35 | 5.6 | 16.5 | met |
+| pd_current_tt | at most 10 nA | 0.49 | | | | met |
+| pd_current_1na (stretch) | at most 1 nA | 0.49 | | | | met |
+| pd_current | at most 200 nA | 0.49 | 0.36 | 5.7 | 16.5 | met |
 | pd_vref | at most 10 mV | 0.05 | 0.04 | 0.23 | 0.79 | met |
 | pd_iref | at most 1 nA | 0.006 | 0.001 | 0.017 | 0.028 | met |
 
-Every power-down figure is the larger of the two trim levels (every pin low, every pin high), which differ by less than 0.1 nA. The planted fault powerdown_feed_left_on (the comparator's feed left on in power-down) is caught by pd_current_tt. The start-up keeps vref under 624 mV on every ramp, wake-up and dip, where the design before this change peaked at 834 mV at fs_hot, but it still lets go more than once and settles in up to 21.5 us (design note "Start-up settling, attempts"). The 20 samples at slow_cold now settle in up to 20.1 us, over the project's 20 us, where they took 17.0 us before. The locked startup_settle row is met at every corner and at the four crossings (design note "Benches at the crossings").
-
-With en high every other row stays met. PSRR at slow_cold reads 59.3 dB against 58.7 dB before, and the stretch noise row at fast_hot 1116 against 948 nV/rtHz. For the noise, commit dc9f95f itself gives 948 nV/rtHz on the extracted blocks and 1116 nV/rtHz on the schematics (`signoff sim signoff/lemtrimref.toml noise --corner fast_hot`, with and without `--schematic`, 2026-12-26), so this figure follows small changes of the OTA's drawn devices, which we have not traced further.
+Every power-down figure is the larger of the two trim levels (every pin low, every pin high). The planted faults are caught: trim_level3_swapped and slope_bits_crossed (the slope tree's first and last levels on each other's bit) by function_typical, startup_feed_on_sense by model_agreement, and powerdown_feed_left_on by pd_current_tt. The start-up keeps vref under 633 mV on every ramp, wake-up and dip, but still lets go more than once and settles in up to 21.9 us (design note "Start-up settling, attempts"). The 20 samples at slow_cold now settle within the project's 20 us (19.8 us at most), so startup_settle_samples is met again.
 
 The silicon bench also prints the range of iref and of the supply current over its sweep, which the datasheet gives beside the simulated one. In silicon iref follows the res_xhigh_po resistance, about +2500 ppm/C, where ngspice shows it flat.
 
-The mismatch samples changed with the drawn blocks. The kit draws one value per device instance in the order of the netlist, and the OTA and the mirror gained switches, so every seed now draws a new sample. The 20 samples at tt give a sigma of 4.5 mV untrimmed (8.05 mV in the previous set), and the worst trimmed sample is 3.99 mV (5.65 mV before). On the schematics the same kind of re-draw moved the sigma from 6.85 to 8.47 mV (`signoff sim signoff/lemtrimref.toml op --corner tt --schematic --samples 20` on commits dc9f95f and d782220), so we read the change as the spread of 20 samples, not as a better design. The model's 10,000 draws, which do not depend on instance order, still give 25.1 to 26.7 mV at 3 sigma.
+The three drawn blocks also sign off alone, each in its own configuration at the same four corners: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the extracted block. The planted layout fault (a Q2 emitter left off its strap) is caught there by LVS. bgr_core's figures come from `signoff run signoff/bgr_core.toml` on commit fc21d7f (SIGNOFF PASS, 2026-12-26), and the ota and fvf_mirror figures from the runs of commit d782220, whose blocks are unchanged.
 
-The three drawn blocks also sign off alone, each in its own configuration at the same four corners: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the extracted block. The planted layout fault (a Q2 emitter left off its strap) is caught there by LVS. The OTA's row drives its inputs at the balanced core's own tap level, 451, 531, 378 and 379 mV at the four corners. The ota and fvf_mirror figures come from `signoff run` of their configurations with the netlists and layout scripts of commit d782220 (SIGNOFF PASS, 2026-12-26), and bgr_core's from the run of record of commit 8d1ceb4, whose core is unchanged.
-
-| block | area | wiring capacitance | row | tt | slow_cold | fast_hot | fs_hot |
-|---|---|---|---|---|---|---|---|
-| bgr_core | 33432 um2 | 196 fF | balance_current, 1.6 to 2.5 uA | 2.00 | 1.74 | 2.35 | 1.74 |
-| ota | 47755 um2 | 1300 fF | dc_gain, at least 30 dB | 44.9 | 45.1 | 43.9 | 40.1 |
-| fvf_mirror | 47601 um2 | 2460 fF | copy_error, at most 0.5 % | 0.00007 | 0.00005 | 0.0003 | 0.0001 |
+| block | area | row | tt | slow_cold | fast_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| bgr_core | 57275 um2 | balance_current, 1.6 to 2.5 uA | 2.00 | 1.74 | 2.35 | 1.74 |
+| ota | 47755 um2 | dc_gain, at least 30 dB | 44.9 | 45.1 | 43.9 | 40.1 |
+| fvf_mirror | 47601 um2 | copy_error, at most 0.5 % | 0.00007 | 0.00005 | 0.0003 | 0.0001 |
 
 The transistor noise figure leaves out the thermal noise of every res_xhigh_po body, which ngspice does not model (design note "res_xhigh_po body in ngspice"), and the silicon view puts it back. The mirror's copy error is taken on nominal devices, so it shows the bank's wiring, not its mismatch.
 
 Rows that are not met, and parts that are not built, are listed with their reasons in signoff/pending, which CI prints.
+
+### Trim
+
+Each part is trimmed at two temperatures: the chord of vref from 27 to 85 C at the nominal codes sets the slope code, and the vref code is then the tap nearest 600 mV at 27 C at that slope code. The datasheet gives the tester's steps and a worked example.
 
 ## Blocks
 

@@ -246,27 +246,35 @@ The iref output moves by 8 to 13 ppm as its node swings from 0.1 to 1.0 V. The d
 
 ## Trim procedure
 
-The trim is done once on the tester, at 27 C and 1.8 V. The code is the binary number on trim4 (most significant) to trim0, with a pin at vdd for 1 and at vss for 0. Code 16 is nominal, and each code step changes vref by about 2 mV. Because a step is one 0.5 kOhm segment of a 150 kOhm string, it scales with the untrimmed value (V16 / 300).
+Two fields are trimmed once on the tester, at two insertions. The slope code is the binary number on slope3 (most significant) to slope0, and the vref code on trim4 to trim0, each pin at vdd for 1 and at vss for 0. Slope code 8 and vref code 16 are nominal. Each slope code turns the chord of vref from 27 to 85 C by about 12.2 ppm/C in the silicon view (14.6 ppm/C in the kit as simulated) and moves vref at 27 C by about -3 mV. Each vref code changes vref by about 2 mV, and because a step is one 0.5 kOhm segment of a 150 kOhm string, it scales with the value (V16 / 300). The slope is set first, because its code moves the value that the vref code then trims (design note "Slope trim field").
 
-1. Apply 1.8 V at 27 C with en at vdd and code 16, and wait at least 25 us after the supply is up. The start-up settles within 21.5 us of the end of every ramp simulated.
-2. Measure vref as V16.
-3. Take the estimate code = 16 + round(300 (600 mV / V16 - 1)).
-4. Measure vref at that code and at its two neighbours, and keep the code nearest 600 mV. This is the same rule as the trim bench's, which reads every tap.
-5. Reject the part if the estimate lies outside 0 to 31.
+Hot insertion, at 85 C:
 
-For example, a part that reads V16 = 588.0 mV gives 16 + round(6.12) = 22, and code 22 should read about 588.0 x 153 / 150 = 599.8 mV. The nearest code leaves at most half a step, about 1 mV, at 27 C.
+1. Apply 1.8 V with en at vdd, slope code 8 and vref code 16, and wait at least 25 us after the supply is up. The start-up settles within 22 us of the end of every ramp simulated.
+2. Measure vref as V85 and keep it with the part's identity.
 
-| code | trim4 | trim3 | trim2 | trim1 | trim0 | vref at tt, 27 C, 1.8 V (mV) |
+Insertion at 27 C:
+
+3. With the same supply and codes, measure vref as V27.
+4. Take the chord = (V85 - V27) / 58 C / 600 mV, in ppm/C, and set the slope code to 8 + round((-25.1 ppm/C - chord) / 12.2 ppm/C). Reject the part if that lies outside 0 to 15.
+5. At that slope code and vref code 16, measure vref as V16.
+6. Take the estimate code = 16 + round(300 (600 mV / V16 - 1)), measure vref at that code and at its two neighbours, and keep the code nearest 600 mV. Reject the part if the estimate lies outside 0 to 31.
+
+The target chord, -25.1 ppm/C, is the one that levels both ends of the box for the silicon view's curvature (-0.225 uV/C^2) over -40 to 85 C. Nulling the chord instead would leave the whole bow of the curvature at -40 C. The trim bench applies the same steps to the kit as ngspice simulates it, with that view's own target (-40.8 ppm/C for -0.365 uV/C^2) and step (14.6 ppm/C), and the silicon bench to the silicon view. The second insertion costs a hot chuck and its soak on the test floor, and one stored reading per part, because the slope code can only be chosen once both readings exist. A single insertion at 27 C cannot replace it, because at 27 C the kit as simulated and the silicon view are the same circuit and give the same code, while their chords differ by {VIEW_CHORD_GAP} ppm/C.
+
+{WORKED_EXAMPLE}
+
+| slope code | slope3 | slope2 | slope1 | slope0 | vref at 27 C, vref code 16 (mV) | chord from 27 to 85 C, kit as simulated (ppm/C) | chord, silicon view (ppm/C) |
+|---|---|---|---|---|---|---|---|
+{SLOPE_TABLE}
+
+{SLOPE_TABLE_NOTE}
+
+| vref code | trim4 | trim3 | trim2 | trim1 | trim0 | vref at tt, 27 C, 1.8 V, slope code 8 (mV) |
 |---|---|---|---|---|---|---|
-| 0 | vss | vss | vss | vss | vss | 568.17 |
-| 8 | vss | vdd | vss | vss | vss | 584.15 |
-| 15 | vss | vdd | vdd | vdd | vdd | 598.13 |
-| 16 | vdd | vss | vss | vss | vss | 600.12 |
-| 17 | vdd | vss | vss | vss | vdd | 602.12 |
-| 24 | vdd | vdd | vss | vss | vss | 616.10 |
-| 31 | vdd | vdd | vdd | vdd | vdd | 630.08 |
+{VREF_TABLE}
 
-The vref column is the untrimmed part on nominal devices, from build/datasheet/trim.tt (datasheet runs on commit 8d1ceb4, 2026-12-26).
+{VREF_TABLE_NOTE}
 
 ## Layout
 

@@ -6,7 +6,7 @@ The model works on the kit as ngspice simulates it. It gives the agreement with 
 
 ## Slope field
 
-The b-side shunt of bgr_core carries a string of fifteen short bars, whose joints sb0 (bottom) to sb15 (top) go to the slope tree in the trim block. The tree hands the OTA's inverting input (sbp) the joint of the slope code, and the a side holds sa at joint 8 of an identical string, so slope code 8 is the balanced divider. The core deck leaves every joint open and reads all sixteen. The model keeps kb for every slope code at every temperature (`Core.kb`, temperatures by codes), each read where sa crosses sb8 in the equal-current sweep.
+The b-side shunt of bgr_core carries a string of fifteen short bars, whose joints sb0 (bottom) to sb15 (top) go to the slope tree in the trim block. The tree hands the OTA's inverting input (sbp) the joint of the slope code, and the a side holds sa at joint 9 of an identical string, so slope code 9 is the balanced divider and the nominal code 8 sits one step below it. The core deck leaves every joint open and reads all sixteen. The model keeps kb for every slope code at every temperature (`Core.kb`, temperatures by codes), each read where sa crosses sb8 in the equal-current sweep.
 
 The Banba solve (`Model.solve`) takes the slope code as a number or as an array over draws, and the OTA then holds
 
@@ -18,13 +18,13 @@ With ideal copies and no offset, and r = ka / kb, this becomes
 
 A higher code raises kb and holds nb lower by (1 - r) VEB1. That CTAT share is lost from R1's drop and from R2B's current alike, so vref falls and its slope turns up. `model.vref_ideal` holds this closed form, and tests/test_model.py checks the solver against it at several slope codes. The tree itself is taken as ideal (joint equals code, no current), so only the transistor sweep sees its wiring.
 
-At tt each code raises kb by 521 ppm of ka, lowers vref at code 16 by about 2.07 mV and turns the chord from 27 to 85 C up by 10.50 ppm/C (`model_slope_step_ppm`, taken between slope codes 4 and 12 at vref code 16). fast_hot gives 10.60 ppm/C. The procedure uses one step for every part, the silicon view's (8.7 ppm/C in these runs), so on the kit a chord that is far from its target can be turned a code too far.
+{MODEL_STEP_PARAGRAPH}
 
 ## Trim
 
-`Model.trim` runs the production procedure on the model, calling the functions of lemtrimref.procedure and reading its constants. vref at 27 C and at 85 C, 1.8 V, at the nominal codes (vref code 16, slope code 8) gives the chord, `slope_code()` aims it at `target_chord_ppm(CURVATURE["kit"])`, and `vref_code()` then picks the tap nearest 600 mV at 27 C at that slope code. The kit view is the model's, because it is fitted to the kit as ngspice simulates it.
+`Model.trim` runs the production procedure on the model, calling the functions of lemtrimref.procedure and reading its constants. vref at 27 C and at 85 C, 1.8 V, at the nominal codes (vref code 16, slope code 8) gives the chord, `trim_slope()` aims it at the kit view's target chord with the kit view's step, and `vref_code()` then picks the tap nearest 600 mV at 27 C at that slope code. The kit view is the model's, because it is fitted to the kit as ngspice simulates it.
 
-The bench sets `circuit["slope"]` to the model's slope code and runs the whole circuit's sweep at the model's two codes. `transistor_code` is the vref code that the transistors' taps at 27 C and 1.8 V pick at that slope code. The mismatch study trims every one of its draws the same way, each with its own chord and codes. A draw is cut short on the slope field where `slope_code()` clipped its code, and out of the vref field's reach where 600 mV lies more than half an end step beyond its 32 taps at the chosen slope code.
+The bench sets `circuit["slope"]` to the model's slope code and runs the whole circuit's sweep at the model's two codes. `transistor_code` is the vref code that the transistors' taps at 27 C and 1.8 V pick at that slope code. The mismatch study trims every one of its draws the same way, each with its own chord and codes. A draw is cut short on the slope field where the procedure clipped its slope code, and out of the vref field's reach where 600 mV lies more than half an end step beyond its 32 taps at the chosen slope code.
 
 | figure | meaning |
 |---|---|
