@@ -142,7 +142,8 @@ Each figure in the last column names the run that made it.
      - margin risk (silicon only)
      - The plan kept R2/R1 centred and left the silicon slope to the model and
        to the second trim field for the temperature slope, the
-       specification's later work. The core now follows S1 instead. The model
+       specification's later work. The core follows S1, and the slope field
+       (P2 to P4) now trims each part's slope in either view. The model
        is to apply the kit's expression at each corner and report the silicon
        estimate beside every drift figure.
      - Now: the one-resistor deck (benches/checks/res_xhigh_po.sp) at -40, 27
@@ -515,7 +516,9 @@ Each figure in the last column names the run that made it.
        two-field procedure, slope_code_margin on the 20 samples at every
        corner, and the fault slope_bits_crossed (the tree's first and last
        levels on each other's bit), caught by function_typical.
-       {P2_FIGURES}
+       Signoff run of commit fc21d7f, 2026-12-26: drift 18.7, 18.4, 23.2
+       and 18.7 ppm/C and drift_silicon 14.4, 12.7, 15.0 and 12.6 ppm/C at
+       tt, slow_cold, fast_hot and fs_hot; the fault caught.
    * - P3
      - A slope step moves vref at 27 C by 0.18 to 0.22 mV per ppm/C, so a
        slope trimmed after the vref code undoes the vref trim, and a large
@@ -529,7 +532,10 @@ Each figure in the last column names the run that made it.
        chord together.
      - Now: code_margin and slope_code_margin on the 20 samples at every
        corner, and the model's share of 10,000 draws that either field
-       cannot reach. {P3_FIGURES}
+       cannot reach. Signoff run of commit fc21d7f: code_margin 5 to 15 and
+       slope_code_margin 1 to 7 on the samples, trimmed error 0.86 to
+       2.98 mV on them; the model's 10,000 draws leave 0.01 to 0.03 %
+       that either field cannot reach.
    * - P4
      - At 27 C both views are the same circuit, so a slope code from 27 C
        data alone cannot serve both, and nulling the chord from 27 to 85 C
@@ -541,7 +547,9 @@ Each figure in the last column names the run that made it.
        hot insertion costs the tester a second temperature and one stored
        reading per part.
      - Now: the trim bench and the silicon bench run the procedure on
-       their own circuits, and the model on its draws. {P4_FIGURES}
+       their own circuits, and the model on its draws. Signoff run of commit fc21d7f: slope code 10 (9 at fast_hot) in the
+       kit as simulated and 4 in the silicon view at every corner, from
+       chords of -69.0 to -61.6 and +20.2 to +23.0 ppm/C.
    * - P5
      - The slow ramps at a 20 ns step and 20 samples at two corners would
        add about 17 minutes to CI.

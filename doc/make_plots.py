@@ -3,6 +3,7 @@
 
 import csv
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -25,10 +26,10 @@ from matplotlib.patches import Patch  # noqa: E402
 from lemtrimref.measure import MeasurementError, box_drift_ppm, read_wrdata  # noqa: E402
 
 RECORD = Path("build/signoff/lemtrimref/spec")
-RECORD_NAME = "signoff run of commit d782220"
+RECORD_NAME = "signoff run of commit fc21d7f"
 TRIM_RUNS = Path("build/datasheet")
 SLOPE_RUNS = Path("build/slope_codes")
-SLOPE_RUN_NAME = "make slope-codes on the netlists of the signoff run of commit 988cdf4"
+SLOPE_RUN_NAME = "make slope-codes on the netlists of the signoff run of commit fc21d7f"
 PLOTS = Path("doc/plots")
 LIMITS = Path("signoff/lemtrimref.limits.toml")
 
@@ -122,8 +123,7 @@ def vref_curves(bench, title, name):
     handles = []
     for corner in CORNERS:
         path = trim_file(corner, "curves.csv", bench)
-        codes, by_code = table(trim_file(corner, "codes.csv"), "code", "vref_mv")
-        code = int(codes[np.argmin(np.abs(by_code - 600.0))])
+        code, slope = printed_codes(trim_file(corner, "command.log", bench))
         supply, temperature, vref = table(path, "supply_v", "temp_c", "vref_mv")
         for level, style in SUPPLY_STYLES.items():
             chosen = np.isclose(supply, level)
@@ -132,7 +132,7 @@ def vref_curves(bench, title, name):
             order = np.argsort(temperature[chosen])
             axes.plot(temperature[chosen][order], vref[chosen][order], style, marker=".", markersize=4,
                       color=COLOURS[corner])
-        handles.append(Line2D([], [], color=COLOURS[corner], label=f"{corner}, code {code}"))
+        handles.append(Line2D([], [], color=COLOURS[corner], label=f"{corner}, codes {slope}, {code}"))
 
     # one legend entry for each corner and each supply
     handles += [Line2D([], [], color="grey", linestyle=style, label=f"{level:g} V")
@@ -146,15 +146,28 @@ def vref_curves(bench, title, name):
     save(fig, name)
 
 
+def printed_codes(path):
+    """The vref code and the slope code that a trim or silicon run printed."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror or error}") from None
+    found = {}
+    for name in ("code", "slope_code"):
+        values = re.findall(rf"(?m)^{name} = (\d+)\s*$", text)
+        if len(values) != 1:
+            raise PlotError(f"{path}: {len(values)} values of {name}")
+        found[name] = int(values[0])
+    return found["code"], found["slope_code"]
+
+
 def vref_temperature():
-    vref_curves("trim", "Vref against temperature after the 27 C trim (trimmed, extracted core, OTA and mirror)",
-                "vref_temperature.png")
+    vref_curves("trim", "Vref against temperature after both trims, legend with slope and vref codes (trimmed, "
+                "extracted core, OTA and mirror)", "vref_temperature.png")
 
 
-# The silicon bench writes no code table. Its bodies keep their ngspice value at 27 C, where
-# the trim is taken, so the trim run's table gives the same code.
 def vref_temperature_silicon():
-    vref_curves("silicon", "Vref against temperature after the 27 C trim, silicon view (trimmed, every "
+    vref_curves("silicon", "Vref against temperature after both trims, silicon view (trimmed, every "
                 "res_xhigh_po body\nwith the kit's temperature coefficient, extracted core, OTA and mirror)",
                 "vref_temperature_silicon.png")
 
@@ -194,7 +207,8 @@ def iref_temperature():
 def vref_code():
     path = trim_file("tt", "codes.csv")
     codes, vref = table(path, "code", "vref_mv")
-    fig, axes = figure("Vref against trim code at tt, 27 C, 1.8 V (extracted core, OTA and mirror)",
+    fig, axes = figure("Vref against trim code at tt, 27 C, 1.8 V, at the chosen slope code (extracted core, OTA "
+                       "and mirror)",
                        "signoff sim trim --samples 0, build/datasheet/trim.tt")
     axes.plot(codes, vref, "o-", color=COLOURS["tt"], markersize=4)
     axes.axhline(600, color="grey", linewidth=0.8)

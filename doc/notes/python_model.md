@@ -18,7 +18,7 @@ With ideal copies and no offset, and r = ka / kb, this becomes
 
 A higher code raises kb and holds nb lower by (1 - r) VEB1. That CTAT share is lost from R1's drop and from R2B's current alike, so vref falls and its slope turns up. `model.vref_ideal` holds this closed form, and tests/test_model.py checks the solver against it at several slope codes. The tree itself is taken as ideal (joint equals code, no current), so only the transistor sweep sees its wiring.
 
-{MODEL_STEP_PARAGRAPH}
+With the tap bars at 0.77 um each code raises kb by about 0.08 % of ka, lowers vref at code 16 by about 3 mV and turns the chord from 27 to 85 C up by 14.5 to 14.7 ppm/C (`model_slope_step_ppm`, taken between slope codes 4 and 12 at vref code 16). The procedure's step for the kit view, 14.6 ppm/C, agrees with that.
 
 ## Trim
 
@@ -79,27 +79,25 @@ There were two ways forward. We could extend the model with a fitted path from e
 
 ## Figures with the slope field
 
-These come from scratch runs of the working tree that brings the slope field, before it was committed, with every block simulated from its schematic because bgr_core's layout was being redrawn: `signoff sim signoff/lemtrimref.toml model --corner tt --schematic -j 1` and the same at fast_hot, 2026-12-26. slow_cold and fs_hot were not run.
+From the whole signoff run of commit fc21d7f, `signoff run signoff/lemtrimref.toml` on 2026-12-26, with bgr_core, ota and fvf_mirror extracted.
 
-| figure | tt | fast_hot |
-|---|---|---|
-| agreement, largest model minus transistors from -40 to 85 C | 0.125 mV | 0.144 mV |
-| codes, model (vref, slope) and transistors (vref) | 19, 11 and 19 | 19, 11 and 19 |
-| chord at the nominal codes, against a target of -40.76 ppm/C | -66.88 ppm/C | -63.47 ppm/C |
-| chord turned by one slope code | 10.50 ppm/C | 10.60 ppm/C |
-| box drift after both trims, model and transistors | 19.94, 19.14 ppm/C | 21.20, 20.62 ppm/C |
-| trimmed error of the model, 1.62 to 1.98 V | 1.56 mV | 1.78 mV |
-| untrimmed spread, 3 sigma of 10,000 draws | 25.8 mV | 25.0 mV |
-| draws within 6 mV after both trims | 100 % (worst 3.92 mV) | 100 % (worst 3.43 mV) |
-| draws cut short by the slope field, out of the vref field's reach, either | 0.12 %, 0.01 %, 0.13 % | 0.16 %, 0.02 %, 0.18 % |
-| slope codes of the draws | 3 to 15 | 3 to 15 |
-| drift of the draws after both trims: worst, 99th percentile, over 50 ppm/C | 56.9 ppm/C, 33.4 ppm/C, 0.01 % | 37.0 ppm/C, 29.8 ppm/C, 0 % |
-| noise 0.1 to 10 Hz | 67.5 uV rms | 67.6 uV rms |
-| CPU time of the run (user and system) | 56 s | 735 s |
+| figure | tt | slow_cold | fast_hot | fs_hot |
+|---|---|---|---|---|
+| agreement, largest model minus transistors from -40 to 85 C | 0.104 mV | 0.107 mV | 0.074 mV | 0.109 mV |
+| codes, model (vref, slope) and transistors (vref) | 19, 10 and 19 | 19, 10 and 19 | 17, 9 and 17 | 18, 10 and 18 |
+| chord at the nominal codes, against a target of -40.76 ppm/C | -66.3 ppm/C | -68.6 ppm/C | -62.5 ppm/C | -70.3 ppm/C |
+| chord turned by one slope code | 14.60 ppm/C | 14.53 ppm/C | 14.71 ppm/C | 14.59 ppm/C |
+| box drift after both trims, model and transistors | 19.39, 18.72 ppm/C | 18.94, 18.45 ppm/C | 23.56, 23.17 ppm/C | 19.30, 18.73 ppm/C |
+| untrimmed spread, 3 sigma of 10,000 draws | 25.8 mV | 26.6 mV | 25.0 mV | 25.6 mV |
+| draws within 6 mV after both trims, and the worst | 100 %, 5.00 mV | 100 %, 5.92 mV | 100 %, 4.01 mV | 100 %, 5.30 mV |
+| draws cut short by the slope field, out of the vref field's reach, either | 0, 0.02 %, 0.02 % | 0.01 %, 0.02 %, 0.03 % | 0, 0.01 %, 0.01 % | 0, 0.02 %, 0.02 % |
+| slope codes of the draws | 5 to 15 | 4 to 15 | 5 to 14 | 5 to 15 |
+| drift of the draws after both trims: worst, 99th percentile, over 50 ppm/C | 45.5, 33.3 ppm/C, 0 % | 48.8, 36.0 ppm/C, 0 % | 38.4, 30.1 ppm/C, 0 % | 39.6, 30.8 ppm/C, 0 % |
+| noise 0.1 to 10 Hz | 67.5 uV rms | 68.7 uV rms | 67.0 uV rms | 52.7 uV rms |
 
-The spread at tt comes from the OTA offset (19.1 mV at 3 sigma), MP1 against MP2 (14.8 mV), MPV (6.3 mV), the tap ratios (5.7 mV), the resistors (2.2 mV) and the pnps (1.0 mV). The sigmas are the kit's mismatch coefficients read from the model files that the corner header includes.
+The spread at tt comes from the OTA offset, MP1 against MP2, MPV, the tap ratios, the resistors and the pnps, in that order, as before the slope field. The sigmas are the kit's mismatch coefficients read from the model files that the corner header includes.
 
-At fast_hot the transistor sweep had to take two of its points (-35.5 and -40 C at 1.98 V) again, in two half steps and then from a start-up transient. The continued point at -40 C failed Newton, gmin and source stepping and then spent 526 s in ngspice's transient operating point before that failed too, and the two points cost 647 s of the 735 s. The trim bench at fast_hot met the same point (`signoff sim signoff/lemtrimref.toml trim --corner fast_hot --schematic --samples 0 -j 1`, 736 s of CPU). The same model bench at fast_hot on commit 743f9dc, before the slope field, retried no point and took 65 s. The bench's budget of about 3 minutes a corner is therefore kept at tt but not at fast_hot until the continuation gets past that point.
+The agreement is 0.07 to 0.11 mV with both fields, against 0.04 to 0.06 mV with the vref field alone before the slope field. We have not traced the difference. The model takes the slope tree as ideal (joint equals code), while the transistors see its wiring.
 
 ## Figures before the slope field
 

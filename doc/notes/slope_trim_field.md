@@ -1,6 +1,6 @@
 # Slope trim field
 
-The vref field trims the value at 27 C, but not the temperature slope, and the two views of the design disagree on the slope. With the slope pins at their nominal code the trimmed core's chord from 27 to 85 C is about -66 ppm/C in the kit as ngspice simulates it and about +19 ppm/C in the silicon view, where every res_xhigh_po body gets its coefficient back (design note "res_xhigh_po body in ngspice"). A single R2/R1 cannot centre both, and mismatch moves the chord of each part by another -58 to +83 ppm/C (the 20 samples at tt and slow_cold). The slope field lets the tester set the slope of each part.
+The vref field trims the value at 27 C, but not the temperature slope, and the two views of the design disagree on the slope. With the slope pins at their nominal code the core's chord from 27 to 85 C is -65.2 ppm/C at tt in the kit as ngspice simulates it and +20.2 ppm/C in the silicon view, where every res_xhigh_po body gets its coefficient back (design note "res_xhigh_po body in ngspice"). A single R2/R1 cannot centre both, and mismatch moves the chord of each part by another -58 to +77 ppm/C (the 20 samples at each corner). With the vref code alone the tt part drifts 33.9 ppm/C simulated and 44.5 ppm/C in the silicon view. The slope field lets the tester set the slope of each part.
 
 ## Circuit
 
@@ -12,15 +12,31 @@ Moving the b tap by one bar changes the tap ratio kb by about 0.08 %, so the OTA
 |---|---|---|
 | chord 27 to 85 C, per code | 14.6 ppm/C | 12.2 ppm/C |
 | vref at 27 C, per code | -2.96 mV | -2.96 mV |
-| chord at the nominal codes | -66.6 ppm/C | +19.4 ppm/C |
+| chord at the nominal codes | -65.2 ppm/C | +20.2 ppm/C |
 | target chord | -40.8 ppm/C | -25.1 ppm/C |
 | code the procedure picks | 10 | 4 |
 
-The steps come from the trim bench's search and hot insertion at slope codes 4, 8 and 12 on the netlists of commit 988cdf4 (scratch runs with the drawn core extracted, 2026-12-26). The silicon view turns less per code because the added current is a fraction of VEB over R1, and R1 falls with temperature there.
+The steps come from the trim bench's search and hot insertion at slope codes 4, 8 and 12 on the netlists of commit 988cdf4 (scratch runs with the drawn core extracted, 2026-12-26), whose core is that of commit fc21d7f. The last three rows come from the signoff run of commit fc21d7f. The silicon view turns less per code because the added current is a fraction of VEB over R1, and R1 falls with temperature there.
 
 The tree is made of lvt nfets alone. Each switch passes a tap near 0.4 V, where an nfet has overdrive to spare once vdd is up and a pfet has almost none.
 
 A step moves vref at 27 C by about 0.2 mV per ppm/C, so the slope trim must come first and the vref trim after it (review finding P3). We did not make the step neutral at 27 C. That would need a PTAT term that switches without DC current, and a tap of the divider gives only the VEB term. Two things keep the vref field's reach. In the simulated samples the chord and the untrimmed error come mostly from the OTA's offset and go together, so the slope trim moves a part back towards 600 mV (sample 19 at tt reads +14.5 mV untrimmed and its slope code moves vref by -14.5 mV). And the field is centred so that the codes the two views need lie on either side of the middle. The rows code_margin and slope_code_margin check the reach after both trims on the 20 samples at every corner, and the model checks it on 10,000 draws.
+
+## Results
+
+From the signoff run of commit fc21d7f (2026-12-26), each view trimmed by its own run of the procedure, and beside it the same parts with the vref code alone (slope code 8, `make slope-codes` on the same netlists):
+
+| figure | tt | slow_cold | fast_hot | fs_hot |
+|---|---|---|---|---|
+| drift, kit as simulated, vref trim alone | 33.9 ppm/C | 35.0 ppm/C | 31.8 ppm/C | 35.5 ppm/C |
+| drift, kit as simulated, both trims (row drift) | 18.7 ppm/C | 18.4 ppm/C | 23.2 ppm/C | 18.7 ppm/C |
+| drift, silicon view, vref trim alone | 44.5 ppm/C | 46.1 ppm/C | 44.5 ppm/C | 44.7 ppm/C |
+| drift, silicon view, both trims (row drift_silicon) | 14.4 ppm/C | 12.7 ppm/C | 15.0 ppm/C | 12.6 ppm/C |
+| slope code, kit and silicon | 10, 4 | 10, 4 | 9, 4 | 10, 4 |
+| trimmed error, kit and silicon | 0.80, 0.78 mV | 0.92, 0.54 mV | 2.17, 0.93 mV | 2.44, 0.73 mV |
+| 20 samples: slope codes, drift, trimmed error | 5 to 14, 18.0 to 24.3 ppm/C, 0.86 to 2.62 mV | 5 to 14, 17.8 to 27.2 ppm/C, 0.99 to 2.98 mV | 4 to 13, 16.9 to 23.6 ppm/C, 0.87 to 2.52 mV | 5 to 14, 17.3 to 24.0 ppm/C, 0.88 to 2.60 mV |
+
+The tree costs PSRR: 57.0 dB at slow_cold and 62.7 dB at tt, where the design before the slope field gave 59.3 and 69.5 dB. The OTA's inverting input now has four switches in series that its other input does not, and a replica path on sa won back 1.3 dB at slow_cold (attempt 8 below), but we have not traced the rest of the loss.
 
 ## Procedure
 
@@ -43,7 +59,7 @@ Nulling the chord would leave the curvature's whole bow at one end of the range.
 | 4 | With one step for both views (10.3 ppm/C), a silicon part at tt rounded to code 4 where code 3 fitted. | The silicon view turns less per code. | Each view has its own step in the procedure. |
 | 5 | At 0.51 um bars (about 10 ppm/C a code) the 20 samples at tt needed codes 2 to beyond 15, and sample 10 was cut at 15 (slope_code_margin 0, signoff run of commit 92763f9). | The OTA's offset drifts with temperature, and mismatch spreads the chord by about 140 ppm/C. | Bars of 0.77 um, about 15 ppm/C a code, so sixteen codes cover 220 ppm/C. |
 | 6 | On a 1 ms supply ramp at slow_cold vref reached 1088 mV, and a brown-out at slow_cold gave two releases (signoff run of commit 92763f9). | The tree's regular nfets opened only once vdd passed about 1.25 V at ss, -40 C, so the OTA lost its inverting input while the start-up let go. | lvt nfets, which conduct from about 1 V. The peak on that ramp is 600.5 mV. |
-| 7 | PSRR at slow_cold fell from 59.3 to 54.9 dB, under the 55 dB row (signoff run of commit 92763f9). | The tree's pfets sit in wells on vdd, which put supply ripple on the OTA's inverting input through the tap's 135 kOhm. | nfets alone: 57.0 dB (scratch run on commit 988cdf4's netlists). |
+| 7 | PSRR at slow_cold fell from 59.3 to 54.9 dB, under the 55 dB row (signoff run of commit 92763f9). | The tree's pfets sit in wells on vdd, which put supply ripple on the OTA's inverting input through the tap's 135 kOhm. | nfets alone: 57.0 dB (signoff run of commit fc21d7f). |
 | 8 | A replica of one path of the tree on sa, which evens out the two inputs' source resistance, gave 58.3 dB, but two releases after a brown-out at slow_cold (signoff run of commit 988cdf4). | The replica changes how sa returns after the supply dip. | Left out. |
 | 9 | The trim bench's points at fast_hot, -40 C and the model's transistor sweep there failed Newton, gmin and source stepping, and each retry cost a minute or more (736 s for one run). | The trees' nodes were left out of the node sets, even between neighbours at the same codes. | Node sets carry the codes they were solved at, and the trees' nodes are set from a neighbour at the same codes (tests/test_trim_bench.py). |
 | 10 | The model bench stopped at slow_cold on a failed source stepping in its noise deck of the OTA and the mirror (signoff run of commit 92763f9). | A node between two of the mirror's capacitors floats at DC in that deck. | rshunt = 1 TOhm in that deck, which moves its spectra by less than 2e-5. |
