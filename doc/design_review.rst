@@ -413,7 +413,11 @@ Each figure in the last column names the run that made it.
        stretch row noise_silicon_1khz. In the whole run of record, a clean clone of commit 8d1ceb4 under .ci/run, 2026-12-26: 46.0, 47.6, 46.2 and
        46.9 ppm/C, 2.64, 2.44, 2.83 and 2.18 mV, and 1367, 1438, 1331 and
        1332 nV/rtHz (stretch, missed and listed). The re-biased OTA took the
-       silicon drift at fast_hot from 85.2 to 46.2 ppm/C.
+       silicon drift at fast_hot from 85.2 to 46.2 ppm/C. With the slope
+       field (P2 to P4) and each part trimmed by the two-field procedure,
+       the signoff run of commit fc21d7f gives 14.4, 12.7, 15.0 and 12.6
+       ppm/C, 0.78, 0.54, 0.93 and 0.73 mV, and the stretch row
+       drift_silicon_25 (25 ppm/C) is met.
    * - E3
      - iref is flat in simulation but runs about +2500 ppm/C in silicon
        (1.46 to 2.71 uA over the corners), and the datasheet showed neither.

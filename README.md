@@ -61,7 +61,7 @@ Every figure below comes from one whole run of the configuration lemtrimref, `si
 | model_agreement | at most 1 mV | 0.104 | 0.107 | 0.074 | 0.109 | trimmed, model against mixed |
 | untrimmed_spread (stretch) | at most 15 mV | 25.8 | 26.6 | 25.0 | 25.6 | untrimmed, model, missed |
 
-The procedure picks slope code 10 (9 at fast_hot) and vref codes 17 to 19 in the kit as simulated, and slope code 4 with vref code 10 in the silicon view, at every corner. Before the slope field the same core trimmed to 30.8 to 34.9 ppm/C simulated and 46.0 to 47.5 ppm/C in the silicon view (signoff run of commit d782220). The slope field's tree on the OTA's inverting input costs PSRR: 57.0 dB at slow_cold where the design before it gave 59.3 dB, and 62.7 dB at tt where it gave 69.5 dB (design note "Slope trim field").
+The procedure picks slope code 10 (9 at fast_hot) and vref codes 17 to 19 in the kit as simulated, and slope code 4 with vref code 10 in the silicon view, at every corner. With the vref code alone (slope code 8) the same parts drift 31.8 to 35.5 ppm/C simulated and 44.5 to 46.1 ppm/C in the silicon view (`make slope-codes` on the netlists of that run), and the design before the slope field trimmed to 30.8 to 34.9 and 46.0 to 47.5 ppm/C (signoff run of commit d782220). The slope field's tree on the OTA's inverting input costs PSRR: 57.0 dB at slow_cold where the design before it gave 59.3 dB, and 62.7 dB at tt where it gave 69.5 dB (design note "Slope trim field").
 
 Power-on, wake-up, brown-out and power-down are project rows. The ramp rows run the startup testbench with ramps of 1, 10, 100 and 1000 us, and the figures are given in that order.
 
