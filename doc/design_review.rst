@@ -320,10 +320,11 @@ Each figure in the last column names the run that made it.
        run and most of CI's time, and could not sweep a working circuit at
        fast_hot, -40 to -15 C.
      - blocks the design
-     - Continuation: node sets from the neighbouring point, a 45 mV supply
-       step and a 12.5 C temperature step, the code pins and tree left out of
-       the node sets, and a failed point taken again in two halves and then
-       from a start-up transient (design note "Trim bench by continuation").
+     - Continuation: node sets from the neighbouring point, a 90 mV supply
+       step and a 12.5 C temperature step, the code pins and trees left out of
+       the node sets when the codes change, and a failed point taken again in
+       two halves and then from a start-up transient (design note "Trim bench
+       by continuation").
      - Now: every trim run of the whole run passes, 63 runs with 6 retried
        points and no fallback, about 35 s a run at tt.
    * - R4

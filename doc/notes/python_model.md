@@ -67,6 +67,8 @@ The decks with one result per temperature loop over the twelve temperatures in t
       let index = index + 1
     end
 
+forward_noise.sp gives every node 1 TOhm to ground (`rshunt`), because a node between two of the mirror's capacitors floats at DC in that deck, and its operating point failed at slow_cold without that path. The shunt moved the spectra at tt by less than 2e-5.
+
 The loop variable must not be called temp, because `option temp=$temp` then fails with "bad type given for option temp". The forward deck gives its load levels for each temperature as quoted lists, because ngspice keeps a bare number in a list to six digits only.
 
 Moving the decks out of the Python changed nothing. On commit 743f9dc, before the slope field, the bench with the deck files at tt printed the same figures as the bench with the decks written in Python, and wrote byte-identical result files (every pnp, core, string, bars, devices and forward file, and draws.csv), both from `signoff sim signoff/lemtrimref.toml model --corner tt --schematic -j 1` on 2026-12-26.
