@@ -19,7 +19,8 @@ Ibank y 0 2u
 * The servo integrates na - nb into equal branch currents (1 uA per V of
 * servo), so the operating point has na equal to nb and the taps sit at the
 * corner's level. The nodeset keeps it off the zero-current state.
-Xcore na nb sa sb 0 bgr_core
+* the OTA sees joint 8 of the b side's tap string, slope code 8
+Xcore na nb sa sbx0 sbx1 sbx2 sbx3 sbx4 sbx5 sbx6 sbx7 sb sbx9 sbx10 sbx11 sbx12 sbx13 sbx14 sbx15 0 bgr_core
 Gservo 0 servo na nb 1m
 Cservo servo 0 1n
 Rservo servo 0 1T
