@@ -22,7 +22,10 @@ Rslope2 slope2 0 1k
 Rslope1 slope1 0 1k
 Rslope0 slope0 0 1k
 
-XCload vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* vref load, the 70 um MIM unless vref_mim is 0, which leaves vref unloaded
+.param vref_mim=1
+XCload vrefload 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+Rload vref vrefload {vref_mim > 0 ? 1m : 1e15}
 * next stage on iref: a bias input's nfet diode, near 0.5 V at 2 uA, and its wiring
 Viref iref irefd 0
 XMiref irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
