@@ -29,7 +29,12 @@ Cwireiref iref 0 200f
 Xdut vdd 0 vref iref trim4 trim3 trim2 trim1 trim0 en slope3 slope2 slope1 slope0 lemtrimref
 
 * A 100 ns step gives the figures of a 20 ns one at a third of the time.
-.options method=gear reltol=1e-4
+* gmin is ten times the default, because with the default ngspice stopped on
+* a time step too small in a trim switch's drain junction, a few
+* microseconds into a wake-up, on one of the 20 samples at slow_cold. It
+* leaves vref about 0.4 mV higher at the end of each power-down and moves
+* no other figure by more than 0.02 us or 0.4 mV.
+.options method=gear reltol=1e-4 gmin=1e-11
 .control
 set wr_vecnames
 set wr_singlescale

@@ -1,5 +1,6 @@
 * lemtrimref start-up and enable: releases once Q1 conducts, by comparing na
-* with a replica VEB, and holds the whole reference off while en is low
+* with a replica VEB, presets ctl to its working level meanwhile, and holds
+* the whole reference off while en is low
 .subckt startup vdd vss sense y ctl start en enx enb
 
 * en buffer, the only gates that stay powered in power-down besides the trim
@@ -53,30 +54,66 @@ XMLA da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMLB cmp da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down: start and the comparator output held low, so that the pull-down,
-* the pull-up and the OTA's preset switch stay off and no gate floats
+* the preset and the OTA's preset switch stay off and no gate floats
 XMSOFF start enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMCOFF cmp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * inverting stage on its own feed
 XMINV start cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pull-down on the gate line
-* It is kept weak, 5 to 6 uA at full gate, so that the bank does not overshoot
-* the working current. A strong pull-down drove the OTA to the bottom rail, and the loop
-* then fell back under the release point and restarted every few microseconds.
-XMPD y start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* pull-up on the OTA output while the start-up runs
-* MNIN is then already conducting at release, so the OTA does not have to
-* climb out of the range where MNIN is off through its compensation capacitor.
-* The OTA ties its output to its diode node meanwhile, so the pull-up raises
-* ctl and the bank together. It is 3.5 um long, 2 to 5 uA, because a 2 um
-* pull-up drove ctl 0.2 V past its working level before the output cascodes
-* opened, and vref rose to 1.04 V on a wake-up at fast_hot.
-* Its gate needs a full swing, because the comparator output stops about
-* 0.8 V below vdd and would leave the pull-up conducting after release.
+* full-swing copy of start for the preset and the limit
+* The comparator output stops about 0.8 V below vdd, which would leave
+* the pfets on startb conducting after release.
 XMSN startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSP startb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPU ctl startb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* pull-down on the gate line, 5 to 12 uA at full gate
+* It stops once a copy of the bank carries about 0.8 of the working current
+* (limit below), so that the bank never runs past its working current
+* before release. Left on until Q1 conducted, it drove the bank to twice its
+* working current at the hot corners, and the loop then took up to 24 us to
+* settle after a wake-up.
+XMPD y start pulldown vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPDS pulldown limitb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* reference current while the start-up runs, a Widlar cell
+* About 0.3 uA at 27 C. It grows with temperature and falls with the
+* resistor corner, as the core's current does, and moves only 20 % from
+* 1.62 to 1.98 V, where a plain pfet source moves 2 to 3 times.
+XMWS refin startb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; 0.3 to 1 uA
+XMWA refin refin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWB refmirror refin refsource vss sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=42.58 ps=42.58   ; 50 times XMWA
+XRWB refsource vss vss sky130_fd_pr__res_xhigh_po_0p69 l=180   ; 520 kOhm
+XMWP refmirror refmirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWQ preset refmirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The Widlar's input node carries about 1 pF of gate and would hold XMWB on
+* for microseconds after release.
+XMWOFF refin startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* preset of ctl: a follower on ctl from a replica of the OTA load
+* The replica is half the load at half its working current, so that its
+* gate sits at the load's diode voltage, and ctl at release lies within
+* about 50 mV of its working level at every corner. MNIN then carries its
+* share of the working current at release, and the OTA only trims the rest.
+* The follower only sources, so once the bank's own tail lifts the OTA's
+* tied diode node above the preset, the follower turns off.
+XMPG preset preset presetmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; replica of XMPF at a quarter of its width
+XMPN presetmid presetmid presetres vss sky130_fd_pr__nfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRPN presetres vss vss sky130_fd_pr__res_xhigh_po_5p73 l=425.7   ; 150 kOhm, twice the load resistor
+XMPF vdd preset ctl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPOFF preset startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* limit of the pull-down: a copy of about a fifth of a bank unit against
+* 0.8 of the reference current, on only while the start-up runs
+* The copy is short, because a copy at the bank's length (w=4 l=15) put
+* 0.5 pF more on y and cost 0.2 to 0.5 dB of PSRR at 1 kHz. Its switch sits
+* on the drain, so that at rest the copy's channel stays at vdd.
+XMKC copy y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMKS limit startb copy vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMKB limit refin limitsource vss sky130_fd_pr__nfet_01v8 w=16.8 l=1 ad=4.87 as=4.87 pd=34.18 ps=34.18
+XRKB limitsource vss vss sky130_fd_pr__res_xhigh_po_0p69 l=225
+XMKOFF limit startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMKIP limitb limit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMKIN limitb limit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends startup
