@@ -8,16 +8,16 @@
 + ctlo ctl ino ing c1o c1g c2o c2g cvo cvg cio cig
 
 Xcore na nb sa sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vss bgr_core
-Xota vdd vss y sa sbp ctlo start enb ota
+Xota vdd vss y sap sbp ctlo start enb ota
 Xmirror vdd vss ctl y na nb top iref ino ing c1o c1g c2o c2g cvo cvg cio cig enx enb fvf_mirror
 Xstartup vdd vss na y ctlo start en enx enb startup
 Xtrim vdd vss top vref trim4 trim3 trim2 trim1 trim0 slope3 slope2 slope1 slope0
-+ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sbp trim
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sbp sa sap trim
 
 * estimated wire loads between blocks
 Cwna na vss 40f      ; core to mirror, about 300 um
 Cwnb nb vss 40f
-Cwsa sa vss 20f      ; core to OTA
+Cwsa sap vss 20f     ; core to OTA through the replica path
 Cwsb sbp vss 20f     ; core to OTA through the slope tree
 Cwy y vdd 60f        ; gate line across the bank, OTA tail and start-up
 Cwctl ctl vss 20f

@@ -22,7 +22,7 @@ xn1 in1 sel out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 .ends slope_select
 
 .subckt trim vdd vss top vref trim4 trim3 trim2 trim1 trim0 slope3 slope2 slope1 slope0
-+ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sbp
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sbp sa sap
 
 * Base of R3, 142 kOhm
 * Eight long units of the same 5.73 um width as the segments and the core
@@ -169,4 +169,12 @@ xssel2_1 spick2_2 spick2_3 slope2 slopeb2 spick3_1 vdd vss slope_select
 * slope level 3, slope3
 xssel3_0 spick3_0 spick3_1 slope3 slopeb3 sbp vdd vss slope_select
 
+* a-side replica of one path of the slope tree, always on
+* The OTA pair's wells on vdd inject supply ripple into both inputs through
+* their source resistances, so sa passes the same four levels as sbp to keep
+* the two inputs' resistances equal.
+xsrep0 sa sa vss vdd sarep1 vdd vss slope_select
+xsrep1 sarep1 sarep1 vss vdd sarep2 vdd vss slope_select
+xsrep2 sarep2 sarep2 vss vdd sarep3 vdd vss slope_select
+xsrep3 sarep3 sarep3 vss vdd sap vdd vss slope_select
 .ends trim

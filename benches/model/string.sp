@@ -3,9 +3,9 @@
 .include ${cells}
 
 Vsupply vdd 0 dc ${supply}
-* vref code 0 and slope code 0, with the slope tree's taps on ground
+* vref code 0 and slope code 0, with the slope tree's taps and the replica on ground
 Xtrim vdd 0 top vref 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sbp trim
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sbp 0 sap trim
 Itop 0 top dc ${first}
 
 * From zero, Newton's first step put the whole drop across the top segment,
