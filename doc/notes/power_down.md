@@ -15,7 +15,8 @@ The start-up block buffers en into enb and enx with two inverters. Each switch s
 | fvf_mirror | XSWD, nfet | MPI's drain di to vss | MPI's leakage goes to vss instead of iref |
 | ota | XMOFF, nfet | out (ctl) to vss | MNIN off |
 | startup | feeds' gates on enb | replica, comparator tail and start feeds off | the only paths from vdd that need no bank current |
-| startup | XMSOFF, XMCOFF, nfets | start and the comparator output to vss | pull-down, pull-up and the OTA's preset switch off |
+| startup | XMSOFF, XMCOFF, nfets | start and the comparator output to vss | pull-down, the preset of ctl and its reference, the pull-down's limit and the OTA's preset switch off |
+| startup | XMWOFF, XMPOFF, XMKOFF, nfets on startb | the reference's input, the preset and the limit to vss | no gate of the preset floats |
 
 Every switch is 0.5 um long, and so are both devices of the en buffer and of the trim pins' inverters, which stay powered in power-down. A 0.15 um pfet with its gate high leaks tens of nA at 85 C on the fast pfet corners, which alone would use up the 200 nA row with all five trim pins high. No switch sits in series with a current that flows at en high, so the working point and every row at en high are unchanged.
 
@@ -25,4 +26,4 @@ The powerdown testbench ramps the supply with en held low and averages the suppl
 
 ## Wake-up
 
-When en rises the start-up sees the dead core as at power-on, with the supply already up. The replica of the comparator and the bank come up within a fraction of a microsecond of each other, so the wakeup testbench toggles en three times on one record and counts the releases of each wake-up. The wake-up has the start-up's own limits (design note "Start-up settling, attempts"): vref stays under 624 mV, but the start-up releases up to four times and the wake-up takes 18.7 to 22.9 us in the signoff run of commit d782220.
+When en rises the start-up sees the dead core as at power-on, with the supply already up. The replica of the comparator and the bank come up within a fraction of a microsecond of each other, so the wakeup testbench toggles en three times on one record and counts the releases of each wake-up. Each wake-up is a start-up with the supply up, with the same preset of ctl (design note "Start-up settling, attempts"), and its figures of record are in the README.

@@ -33,3 +33,20 @@ The trim bench now reaches each temperature by node-set continuation (design not
 ## After the fourth corner
 
 The pair's wells moved to vdd for fs_hot, which cost 7 dB at slow_cold through the wells' coupling into the taps, and half the pair's area won it back (design note "OTA at every corner"). The run of record at commit 8d1ceb4 gives 69.4, 58.7, 74.5 and 68.4 dB at tt, slow_cold, fast_hot and fs_hot.
+
+## The cold, low-supply crossings
+
+The slope tree in series with the OTA's inverting input took slow_cold from 59.3 to 57.0 dB, and the crossings were not run again after it. The psrr testbench then gave 54.3 dB at ss, -40 C, 1.62 V with the passives low and 53.3 dB at sf, -40 C, 1.62 V with them high, against 55 dB (`signoff sim signoff/crossings.toml psrr` on commit 1e34881). The configuration crossings holds both cases as one row since commit b64497a.
+
+The attempts below ran on scratch decks that repeat the psrr testbench with the extracted cells of the signoff run of commit 8627e45 and the start-up of commit 1e34881.
+
+| attempt | change | ss, passives low | sf, passives high |
+|---|---|---|---|
+| 7 | a-side replica path: sa passes four always-on levels of the tree's switches | 54.8 dB | 53.9 dB |
+| 8 | 7 with a balancing resistor after the replica, 3, 5 and 7 kOhm | 54.8, 55.1 and 54.7 dB | 54.0 dB at 5 kOhm |
+| 9 | a resistor on sa in place of the replica, 10, 15, 20, 25 and 40 kOhm | 54.4, 55.1, 55.0, 54.6 and 53.4 dB | not run |
+| 10 | 7 with the OTA's tail a third longer at the same W/L (w=26.67 l=20, the longest lvt pfet the kit's models bin) | 55.0 dB | 53.3 dB |
+
+Attempt 7 raises every corner: 66.2, 58.8, 69.7 and 65.7 dB at tt, slow_cold, fast_hot and fs_hot, against 62.7, 57.0, 65.7 and 62.6 dB without it (`signoff sim` on commit c18b056). It moves the noise at 1 kHz by 0.6 % at most and leaves the start-up, wake-up, brown-out and loop margins where they were, so it is kept. It had been dropped in commit fc21d7f because it doubled the releases after a brown-out at slow_cold, which the start-up of commit 1e34881 no longer does. Attempts 8 and 9 reach 55 dB only in a notch a few kOhm wide, which no resistor corner or sample would hold, so neither is kept, and attempt 10 stays on the scratch deck.
+
+With the pair's wells tied to their sources the same deck gives 61.2 dB at the ss crossing, and with an ideal current source in place of the OTA's tail 65.9 and 62.9 dB at the two crossings. The tail is a bank unit with no cascode, and at these crossings the pair's body effect and the low supply leave it little headroom, so its current follows the supply (the residue already traced under "Where the rest comes from"). A longer tail (attempt 10) barely moves the ss crossing and loses 0.5 dB at sf, so the tail's own output resistance is not the whole of it: the bank's gate line y also follows the supply imperfectly at 1 kHz, and every other bank output has a super-cascode where the tail has none. A remedy lies in the drawn blocks, in the tail of the five-transistor OTA, the FVF's tracking of y or the core's tap ratio that sets the pair's common mode, and the row stays on the pending list with 54.8 dB.

@@ -53,3 +53,32 @@ The kept design keeps vref under 615 mV on every ramp and wake-up tried, at the 
 Attempt 19 showed the limit behind all of them. The gate line y can fall only as fast as the follower's bias IB1 (0.5 uA into about 20 pF of bank gates) or the start-up's pull-down lets it, so the bank lags ctl by microseconds after the pull-down lets go. A preset of ctl that waits for the core's balance then sees the balance late and overshoots. Any extra sink on y adds its own current to the bank, because the follower must supply it from x. A slew boost that acts only while the follower is cut off (attempt 21) was still on at rest at fs_hot, where the fast pfet copy outruns the slow nfet dead zone, and moved vref by 6 mV there, and with the balance comparator of attempt 19 it oscillated.
 
 None of these attempts reaches one release and 12 us at every corner. Both need a start-up that hands over within a few percent of the working current, which only the OTA's own input knows, or a loop that is several times faster during the hand-over. The figures of the signoff runs are in the README, and the rows are on the pending list.
+
+## Slow devices at 85 C and 1.62 V, attempts of 2026-12-26
+
+The startup testbench at ss, 85 C, 1.62 V with the passives high, a case that lies inside the specification's ranges but outside the four corners, settled 22.8 us after the 10 us ramp with the 70 um MIM on vref and 25.2 us with vref unloaded, against the locked 20 us (`signoff sim signoff/lemtrimref.toml startup --corner slow_cold --at temp=85 --at vref_mim=1,0 --at ramp_us=10` on commit 8627e45). The project row startup_settle_slow_hot holds this case since commit 823af6f.
+
+### Cause
+
+At that corner the comparator wakes only once vdd passes about 1.15 V, 7 us into the ramp, and Q1 conducts as the ramp ends. The pull-up on ctl (w=0.42 l=3.5, 1.8 uA there) had those 3 us to charge the OTA's 11 pF and left ctl at 320 mV, where its working level is 606 mV. The pull-down had meanwhile driven the bank to 1.5 times its working current. After release MNIN carried a few percent of its share, the bank fell to half its current within 1.5 us, and the OTA then raised ctl by about 13 mV/us with 20 mV between its inputs. The same hand-over, with more time before release, is what made the other corners settle in 10 to 19 us.
+
+### Attempts
+
+The attempts ran on scratch decks that repeat the committed startup, wakeup and brownout testbenches with the extracted cells of the signoff run of commit 8627e45 and only the start-up changed. The figures are settling times after the 10 us ramp at ss, 85 C, 1.62 V with the MIM, unless the row says otherwise.
+
+| attempt | change | result |
+|---|---|---|
+| 22 | OTA tie held 2 us after release, pull-up and pull-down released at once | 18.8 us, 20.2 us unloaded, 11.4 to 15.8 us at the four corners |
+| 23 | pull-up replaced by a preset: an lvt follower on ctl from a replica of the OTA load, fed by a pfet w=0.42 l=16 | 16.9 us and one release everywhere, but 860 to 962 mV on 1 us ramps and wake-ups at the fast corners, where the pfet gives three times the current of the slow corners |
+| 24 | 23 with an ideal reference current (0.30 uA times T/300 K) and an ideal limit on the pull-down at the working current | 16.3 us, every ramp and wake-up within 19 us and under 631 mV: the preset needs a reference that does not follow the supply |
+| 25 | 23 fed by a Widlar cell, the pull-down stopped by a bank copy at 1.5 times the reference | 690 mV on a wake-up at fast_hot, because the copy tripped only as the core came on |
+| 26 | 25 with the limit at 0.8 times the reference | 14.5 us, 11.9 us unloaded, 7 to 15 us at the four corners, but two releases after the brown-out at slow_cold |
+| kept | 26 with the Widlar's resistor at 520 kOhm instead of 550 kOhm, and a short bank copy | one release after the brown-out, and the figures below |
+
+A bank copy at the bank's length (w=4 l=15) in attempts 25 and 26 put 0.5 pF more on y and cost 0.2 to 0.5 dB of PSRR, so the kept copy is w=0.84 l=3. With the old netlists a wake-up sample at slow_cold also stopped in ngspice with a time step too small in a trim switch's drain junction, so the wakeup testbench sets gmin to 1e-11.
+
+### Kept design
+
+While the start-up runs, a Widlar cell (XMWS to XMWOFF) gives about 0.3 uA at 27 C, rising with temperature and falling with the resistor corner as the core's current does, and moving by 20 % from 1.62 to 1.98 V. Through a pfet mirror it feeds a stack of a follower replica and a replica of the OTA load at half its size and half its working current, whose gate drives the follower XMPF on ctl. At release ctl then lies 36 mV under to 5 mV over its working level over the four corners and ss, 85 C, 1.62 V (scratch deck on commit c18b056), so MNIN carries most of its share. The pull-down on y stops once a copy of a fifth of a bank unit carries 0.8 of the reference current, so the bank no longer overshoots before release. Every new device acts only while start is high, and the power-down switches hold their nodes at vss.
+
+`signoff sim` of the startup, wakeup, brownout, powerdown, op and psrr testbenches on commit 1e34881 gave 12.8 us with the MIM and 9.8 us unloaded at ss, 85 C, 1.62 V, 8.5 to 14.6 us after the 10 us ramp at the four corners (10.6 to 16.1 us on the samples), wake-ups of 10.8 to 17.5 us, one release on every 1 and 10 us ramp, wake-up and sample, and peaks of 633.6 mV at most. The 100 us and 1 ms ramps at tt and slow_cold still release twice or three times, because the core starts while the supply is low and the preset reference is short of its level, and the 12 us rows are still missed at fs_hot and on the 1 us ramps. The signoff run of commit 79a9deb, with the a-side replica path of the slope tree added, gives 13.1 us with the MIM and 10.2 us unloaded at ss, 85 C, 1.62 V, 8.6 to 14.2 us after the 10 us ramp at the four corners (10.2 to 15.9 us on the samples), wake-ups of 11.1 to 17.4 us and peaks of 631.2 mV at most, and its other figures are in the README.
