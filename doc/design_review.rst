@@ -15,8 +15,9 @@ the first plan as transistors in scratch space and simulated it at tt and at
 -40 and 85 C. That build is not kept, and its figures below serve only as
 evidence for a fault. Rows A1 to D5 come from the first review and S1 to S3
 from the second, R1 to R7 from the review of the first circuit, and E1 to E8
-from the review of the extracted design, and P1 to P5 from the review of the
-plan beyond the specification. The fix column describes the netlists as they stand now. In
+from the review of the extracted design, P1 to P5 from the review of the
+plan beyond the specification, and X1 to X3 from faults found in the built
+design at crossings and in the datasheet. The fix column describes the netlists as they stand now. In
 the last column "now" marks a check that exists in the project.
 Each figure in the last column names the run that made it.
 
@@ -336,13 +337,13 @@ Each figure in the last column names the run that made it.
        the ramp. Seven start-up changes (clamped pull-ups, hysteresis, a filter on the start node) did not
        give one release and 12 us at every corner together with the slow_cold
        samples (design note "Start-up settling, attempts").
-     - Now: the project rows of E7. One release within 12 us is not met and
-       is listed, with 21 attempts in the design note. The 20 samples at
-       slow_cold settle in 19.1 to 20.1 us (signoff run of commit d782220),
-       two over the project's 20 us, where they took 15.5 to 17.0 us before
-       E7 (listed). The crossing ff, 85 C, 1.98 V, res high took 21.8 us
-       with the first OTA and 17.8 us now (schematics, scratch run of the
-       crossings script's cases on the netlists of commit d782220).
+     - Now: the project rows of E7 and X1. One release within 12 us is not
+       met on every ramp and is listed, with 26 attempts in the design note.
+       The 20 samples settle in 10.8 to 13.0 us at slow_cold and 10.2 to
+       15.9 us at fs_hot (signoff run of commit 79a9deb). The crossing ff,
+       85 C, 1.98 V, res high took 21.8 us with the first OTA and 17.8 us
+       on the netlists of commit d782220 (schematics, scratch run of the
+       crossings script's cases).
    * - R5
      - Rx and RB are 0.69 um res_xhigh_po against 5.73 um in the core, so
        the vx drop is no exact resistor ratio over the resistor corners.
@@ -468,16 +469,17 @@ Each figure in the last column names the run that made it.
        is 3.5 um long (2 to 5 uA). One release within 12 us is not reached:
        the follower's 0.5 uA bias slews the gate line's 20 pF slowly, and
        the OTA moves ctl through 11 pF with a small differential current
-       (design note "Start-up settling, attempts", 21 attempts).
+       (design note "Start-up settling, attempts", 26 attempts). Since X1
+       a Widlar-fed replica of the OTA load presets ctl through a follower
+       in place of the pull-up.
      - Now: project rows startup_peak, startup_settle_12us (aim 8 us as a
        stretch row) and startup_releases at every corner over ramps of 1,
        10, 100 and 1000 us, the same on 20 samples at slow_cold and fs_hot,
-       brownout rows and wake-up rows. Signoff run of commit d782220,
-       2026-12-26: every peak under 623 mV (623.6 mV on the wake-up at
-       fast_hot in the CI run of commit 2e711d8), and 660 mV is met everywhere;
-       settling 9.8 to 21.5 us and 1 to 7 releases, listed; the locked
-       20 us is met at every corner (19.6 us at slow_cold) and at the four
-       crossings (14.3 to 17.8 us).
+       brownout rows and wake-up rows. Signoff run of commit 79a9deb,
+       2026-12-27: every peak under 632 mV with the MIM on vref, and 660 mV
+       is met everywhere; settling 7.4 to 14.2 us after the 1 and 10 us
+       ramps and one release on each, but 2 or 3 releases on some 100 us
+       and 1 ms ramps, listed; the locked 20 us is met at every corner.
    * - E8
      - The 3 x 3 pnp array has no dummy ring, so every Q2 unit is an edge
        device and Q1 the only interior one, and edge effects add a
@@ -566,6 +568,21 @@ Each figure in the last column names the run that made it.
      - Now: .ci/run prints its time. On a clean clone of commit 2e711d8,
        2026-12-26, it took 1611 s, 1279 s of them in the spec rows of
        lemtrimref.
+   * - X1
+     - Start-up at ss, 85 C, 1.62 V, passives high: 22.8 us, 25.2 us unloaded.
+     - misses startup_settle
+     - Widlar-fed preset of ctl; pull-down stopped by a bank copy.
+     - Now: row startup_settle_slow_hot, 13.1 and 10.2 us (signoff run of commit 79a9deb).
+   * - X2
+     - PSRR 54.3 and 53.3 dB at ss and sf, -40 C, 1.62 V.
+     - misses psrr at crossings
+     - a-side replica switches; tail headroom remains.
+     - Now: row psrr_crossings, 54.8 and 53.9 dB (signoff run of commit 79a9deb), listed.
+   * - X3
+     - The datasheet's load, peak, wake-up, brown-out and crossing conditions were looser than the runs'.
+     - misleads a user
+     - Conditions stated as the benches run them.
+     - Now: datasheet and the design note "Benches at the crossings".
 
 The first review also worked through the OTA loop sign, the PMOS orientation of
 the FVF input and its DC levels at tt, the OTA's input and output range at

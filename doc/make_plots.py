@@ -26,10 +26,10 @@ from matplotlib.patches import Patch  # noqa: E402
 from lemtrimref.measure import MeasurementError, box_drift_ppm, read_wrdata  # noqa: E402
 
 RECORD = Path("build/signoff/lemtrimref/spec")
-RECORD_NAME = "signoff run of commit fc21d7f"
+RECORD_NAME = "signoff run of commit 79a9deb"
 TRIM_RUNS = Path("build/datasheet")
 SLOPE_RUNS = Path("build/slope_codes")
-SLOPE_RUN_NAME = "make slope-codes on the netlists of the signoff run of commit fc21d7f"
+SLOPE_RUN_NAME = "make slope-codes on the netlists of the signoff run of commit 79a9deb"
 PLOTS = Path("doc/plots")
 LIMITS = Path("signoff/lemtrimref.limits.toml")
 
@@ -222,7 +222,7 @@ def vref_code():
 
 
 def psrr():
-    fig, axes = figure("Supply rejection at vref with 10 pF, code 16 (untrimmed, extracted core, OTA and mirror)",
+    fig, axes = figure("Supply rejection at vref with the 70 um MIM, code 16 (untrimmed, extracted core, OTA and mirror)",
                        f"{RECORD_NAME}, spec/psrr/CORNER")
     for corner in CORNERS:
         frequency, supply, vref = wrdata(record_file("psrr", corner), "frequency", "v(vdd)", "v(vref)")

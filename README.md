@@ -16,87 +16,98 @@ lemtrimref is a trimmed 600 mV current-mode bandgap reference for SKY130 (sky130
   bgr_core   na: Q1 (x1) with R2A (tap sa at 2/3)       trim   top ── R3 string, 32 taps,
              nb: R1 ── Q2 (x8) with R2B (taps sb0 to sb15)     transmission-gate tree ──► vref
                                                                4-bit tree: one of sb0..sb15 ──► sbp
+                                                               four always-on switches: sa ──► sap
   ota        sap, sbp ──► degenerated lvt pair in wells on vdd, degenerated lvt load, 11 pF ──► ctl
-  startup    na against a replica VEB (vrep); until release it pulls y down and ctl up,
-             and the OTA ties ctl to its diode node; en low turns every source off
+  startup    na against a replica VEB (vrep); until release it pulls y down to a bank copy's
+             limit and presets ctl from a Widlar-fed replica of the OTA load, and the OTA
+             ties ctl to its diode node; en low turns every source off
 ```
 
-The OTA moves ctl until the taps sa and sb are level, which makes na equal nb and sets the PTAT-plus-VEB current of a Banba cell. MNIN draws that current from x, the FVF makes the gate line y carry it to every bank device, and two bank units feed the trim string, so Vref = 2 I R3(code). MNIN and the OTA's load share one current density and one source degeneration, so ctl rests at the load's diode voltage. The four slope pins pick which joint of a short tap string in R2B the OTA compares with sa, through a tree of switches that carries no DC current. Each slope code tilts vref's temperature slope by about 15 ppm/C in simulation (12 ppm/C in the silicon view) and moves vref at 27 C by about -3 mV, so the tester sets the slope code from two test temperatures first and the vref code after it (design note "Slope trim field").
+The OTA moves ctl until the taps sa and sb are level, which makes na equal nb and sets the PTAT-plus-VEB current of a Banba cell. MNIN draws that current from x, the FVF makes the gate line y carry it to every bank device, and two bank units feed the trim string, so Vref = 2 I R3(code). MNIN and the OTA's load share one current density and one source degeneration, so ctl rests at the load's diode voltage. The four slope pins pick which joint of a short tap string in R2B the OTA compares with sa, through a tree of switches that carries no DC current, and sa reaches the OTA through four always-on switches of the same kind, so that both inputs see the same switch levels. Each slope code tilts vref's temperature slope by about 15 ppm/C in simulation (12 ppm/C in the silicon view) and moves vref at 27 C by about -3 mV, so the tester sets the slope code from two test temperatures first and the vref code after it (design note "Slope trim field").
 
 ## Results
 
-Every figure below comes from one whole run of the configuration lemtrimref, `signoff run signoff/lemtrimref.toml` on commit fc21d7f on 2026-12-26, which ended in SIGNOFF OPEN (39 of 47 spec items and 4 of 4 faults passed, every failure on the pending list). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". The silicon view is the same circuit with every res_xhigh_po body given the kit's temperature coefficient and thermal noise back (testbench `silicon`). A sampled row gives the range over its 20 fixed-seed mismatch samples. Both views trim every part by the two-field procedure (section "Trim" below). The later commits changed documents, plots and the pending list, and the trim bench's walk to its points (fewer steps in supply and one step to the hot insertion), which reaches the same points.
+Every figure below comes from one whole run of the configuration lemtrimref, `signoff run signoff/lemtrimref.toml` on commit 79a9deb on 2026-12-27, which ended in SIGNOFF OPEN (45 of 48 spec items and 4 of 4 faults passed, every failure on the pending list). The core (bgr_core), the OTA and the FVF mirror are simulated from their Magic extraction (capacitance only), while the start-up and the trim stay schematics with estimated wire loads between the blocks. signoff calls such a mixed run "on the schematic". The silicon view is the same circuit with every res_xhigh_po body given the kit's temperature coefficient and thermal noise back (testbench `silicon`). A sampled row gives the range over its 20 fixed-seed mismatch samples. Both views trim every part by the two-field procedure (section "Trim" below). The later commits changed documents, plots and the pending list.
 
 | row | limit | tt | slow_cold | fast_hot | fs_hot | state and view |
 |---|---|---|---|---|---|---|
-| vref_trimmed | at most 6 mV | 0.80 | 0.92 | 2.17 | 2.44 | trimmed, mixed |
-| vref_trimmed_mismatch | at most 6 mV | 0.86 to 2.62 | | | | trimmed, mixed |
-| vref_trimmed_mismatch_corners (project row) | at most 6 mV | | 0.99 to 2.98 | 0.87 to 2.52 | 0.88 to 2.60 | trimmed, mixed |
-| code_margin (project row) | at least 2 | 6 to 15 | 5 to 15 | 6 to 15 | 5 to 15 | trimmed, mixed |
-| slope_code_margin (project row) | at least 1 | 1 to 7 | 1 to 7 | 2 to 7 | 1 to 7 | trimmed, mixed |
-| drift | at most 50 ppm/C | 18.7 | 18.4 | 23.2 | 18.7 | trimmed, mixed |
-| drift_silicon (project row) | at most 50 ppm/C | 14.4 | 12.7 | 15.0 | 12.6 | trimmed, silicon view |
-| drift_silicon_25 (project row, stretch) | at most 25 ppm/C | 14.4 | 12.7 | 15.0 | 12.6 | trimmed, silicon view |
+| vref_trimmed | at most 6 mV | 0.81 | 0.91 | 2.19 | 2.47 | trimmed, mixed |
+| vref_trimmed_mismatch | at most 6 mV | 0.91 to 2.82 | | | | trimmed, mixed |
+| vref_trimmed_mismatch_corners (project row) | at most 6 mV | | 0.91 to 2.94 | 0.84 to 2.43 | 0.93 to 2.38 | trimmed, mixed |
+| code_margin (project row) | at least 2 | 5 to 15 | 3 to 15 | 5 to 15 | 3 to 15 | trimmed, mixed |
+| slope_code_margin (project row) | at least 1 | 1 to 7 | 1 to 7 | 1 to 7 | 1 to 7 | trimmed, mixed |
+| drift | at most 50 ppm/C | 18.7 | 18.7 | 23.3 | 18.9 | trimmed, mixed |
+| drift_silicon (project row) | at most 50 ppm/C | 14.5 | 12.9 | 15.2 | 12.8 | trimmed, silicon view |
+| drift_silicon_25 (project row, stretch) | at most 25 ppm/C | 14.5 | 12.9 | 15.2 | 12.8 | trimmed, silicon view |
 | slope_code_margin_silicon (project row) | at least 1 | 4 | 4 | 4 | 4 | trimmed, silicon view |
-| vref_trimmed_silicon (project row) | at most 6 mV | 0.78 | 0.54 | 0.93 | 0.73 | trimmed, silicon view |
+| vref_trimmed_silicon (project row) | at most 6 mV | 0.80 | 0.53 | 0.95 | 0.72 | trimmed, silicon view |
 | function_typical | 594 to 606 mV | 600.6 | | | | untrimmed, mixed |
 | function_corners | 584 to 616 mV | 600.6 | 600.5 | 598.3 | 598.7 | untrimmed, mixed |
 | untrimmed_corners (project row) | 592 to 608 mV | | 600.9 | 600.5 | 601.0 | untrimmed, mixed |
-| untrimmed_spread_samples (project row, stretch) | within +-15 mV at 3 sigma | -19.4 to +24.1 | | | | untrimmed, mixed, missed |
+| untrimmed_spread_samples (project row, stretch) | within +-15 mV at 3 sigma | -24.4 to +28.3 | | | | untrimmed, mixed, missed |
 | iref_typical | 1.9 to 2.1 uA | 2.002 | | | | untrimmed, mixed |
 | iref_regulation | at most 1 % | 0.0010 | 0.0014 | 0.0009 | 0.0011 | untrimmed, mixed |
 | supply_current | at most 60 uA | 30.2 | | | | untrimmed, mixed |
-| psrr | at least 55 dB | 62.7 | 57.0 | 65.7 | 62.7 | untrimmed, mixed |
-| startup_settle | at most 20 us | 13.5 | 19.2 | 9.6 | 15.7 | untrimmed, mixed |
-| startup_settle_samples (project row) | at most 20 us | | 18.6 to 19.8 | | 14.8 to 16.4 | untrimmed, mixed |
+| psrr | at least 55 dB | 66.2 | 58.8 | 69.7 | 65.7 | untrimmed, mixed |
+| startup_settle | at most 20 us | 8.6 | 11.5 | 8.6 | 14.2 | untrimmed, mixed |
+| startup_settle_samples (project row) | at most 20 us | | 10.8 to 13.0 | | 10.2 to 15.9 | untrimmed, mixed |
+| startup_settle_slow_hot (project row, ss, 85 C, 1.62 V, passives high) | at most 20 us | | 13.1 with the MIM on vref, 10.2 unloaded | | | untrimmed, mixed |
 | startup_level | at least 500 mV | 600.6 | 600.5 | 598.3 | 598.7 | untrimmed, mixed |
-| ota_loop_gain (project row) | at least 30 dB | 36.8 | 37.5 | 34.7 | 32.1 | untrimmed, mixed |
+| ota_loop_gain (project row) | at least 30 dB | 36.7 | 37.5 | 34.9 | 31.9 | untrimmed, mixed |
 | ota_saturation (project row) | at least 50 mV | 411 | 101 | 247 | 164 | untrimmed, mixed |
-| ota_phase_margin | at least 50 deg | 58.0 | 62.2 | 55.7 | 62.2 | untrimmed, mixed |
+| ota_phase_margin | at least 50 deg | 58.3 | 62.1 | 55.1 | 62.5 | untrimmed, mixed |
 | input_loop_phase_margin | at least 50 deg | 57.9 | 67.6 | 52.3 | 60.2 | untrimmed, mixed |
 | output_loop_phase_margin | at least 50 deg | 70.7 | 83.0 | 61.3 | 69.8 | untrimmed, mixed |
 | mirror_peaking | at most 1 dB | 0 | 0 | 0 | 0 | untrimmed, mixed |
-| noise_1khz (stretch) | at most 250 nV/rtHz | 1087 | 1078 | 1113 | 999 | untrimmed, mixed, missed |
-| noise_silicon_1khz (project row, stretch) | at most 250 nV/rtHz | 1365 | 1436 | 1333 | 1350 | untrimmed, silicon view, missed |
-| model_agreement | at most 1 mV | 0.104 | 0.107 | 0.074 | 0.109 | trimmed, model against mixed |
+| noise_1khz (stretch) | at most 250 nV/rtHz | 1087 | 1083 | 1120 | 1005 | untrimmed, mixed, missed |
+| noise_silicon_1khz (project row, stretch) | at most 250 nV/rtHz | 1371 | 1443 | 1339 | 1341 | untrimmed, silicon view, missed |
+| model_agreement | at most 1 mV | 0.091 | 0.092 | 0.058 | 0.087 | trimmed, model against mixed |
 | untrimmed_spread (stretch) | at most 15 mV | 25.8 | 26.6 | 25.0 | 25.6 | untrimmed, model, missed |
 
-The procedure picks slope code 10 (9 at fast_hot) and vref codes 17 to 19 in the kit as simulated, and slope code 4 with vref code 10 in the silicon view, at every corner. With the vref code alone (slope code 8) the same parts drift 31.8 to 35.5 ppm/C simulated and 44.5 to 46.1 ppm/C in the silicon view (`make slope-codes` on the netlists of that run), and the design before the slope field trimmed to 30.8 to 34.9 and 46.0 to 47.5 ppm/C (signoff run of commit d782220). The slope field's tree on the OTA's inverting input costs PSRR: 57.0 dB at slow_cold where the design before it gave 59.3 dB, and 62.7 dB at tt where it gave 69.5 dB (design note "Slope trim field").
+The procedure picks slope code 10 (9 at fast_hot) and vref codes 17 to 19 in the kit as simulated, and slope code 4 with vref code 10 in the silicon view, at every corner. With the vref code alone (slope code 8) the same parts drift 32.0 to 35.7 ppm/C simulated and 44.4 to 46.0 ppm/C in the silicon view (`make slope-codes` on the netlists of that run), and the design before the slope field trimmed to 30.8 to 34.9 and 46.0 to 47.5 ppm/C (signoff run of commit d782220). The slope field's tree in series with the OTA's inverting input, with the a-side replica path in series with the other input, leaves PSRR at 58.8 dB at slow_cold, where the design before the slope field gave 59.3 dB, and at 66.2 dB at tt, where it gave 69.5 dB (design notes "Slope trim field" and "PSRR attempts").
+
+The configuration crossings (signoff/crossings.toml) holds the PSRR row at two crossings that the four corners leave out, on the same netlists, layouts and psrr testbench. `signoff run signoff/crossings.toml` on commit 79a9deb (2026-12-27) ended in SIGNOFF OPEN with its one row missed and listed:
+
+| row | limit | ss, -40 C, 1.62 V, passives low | sf, -40 C, 1.62 V, passives high | state |
+|---|---|---|---|---|
+| psrr_crossings (project row) | at least 55 dB | 54.8 | 53.9 | untrimmed, mixed, missed |
+
+At both cold, low-supply crossings the OTA's tail, a bank unit without a cascode, has little headroom, and its current follows the supply (design note "PSRR attempts").
 
 Power-on, wake-up, brown-out and power-down are project rows. The ramp rows run the startup testbench with ramps of 1, 10, 100 and 1000 us, and the figures are given in that order.
 
 | row | limit | tt | slow_cold | fast_hot | fs_hot | state |
 |---|---|---|---|---|---|---|
-| startup_peak | at most 660 mV | 608.9, 605.3, 606.6, 600.7 | 601.5, 601.8, 600.5, 600.5 | 614.3, 603.9, 612.1, 598.4 | 599.9, 601.5, 600.5, 598.7 | met |
-| startup_settle_12us | at most 12 us | 20.9, 13.5, 0, 0 | 21.2, 19.2, 0.6, 0 | 18.8, 9.6, 0, 0 | 17.2, 15.7, 0, 0 | missed |
+| startup_peak | at most 660 mV | 602.6, 602.8, 607.5, 600.7 | 601.0, 601.0, 601.4, 600.5 | 606.6, 607.6, 613.4, 598.3 | 604.4, 600.1, 598.8, 598.7 | met |
+| startup_settle_12us | at most 12 us | 10.4, 8.6, 0, 0 | 14.1, 11.5, 0, 0 | 9.1, 8.6, 0, 0 | 7.4, 14.2, 0, 0 | missed |
 | startup_settle_8us (stretch) | at most 8 us | as above | | | | missed |
-| startup_releases | exactly 1 | 2, 3, 3, 6 | 4, 4, 5, 5 | 1, 2, 3, 2 | 2, 2, 2, 1 | missed |
-| startup_peak_samples | at most 660 mV | | 585.1 to 619.0 | | 587.8 to 616.5 | met |
-| startup_samples_12us | at most 12 us | | 18.6 to 19.8 | | 14.8 to 16.4 | missed |
-| startup_releases_samples | exactly 1 | | 4 | | 2 | missed |
-| brownout_peak | at most 660 mV | 609.6 | 601.9 | 615.8 | 603.0 | met |
-| brownout_settle | at most 20 us | 14.7 | 13.6 | 11.2 | 10.4 | met |
+| startup_releases | exactly 1 | 1, 1, 2, 1 | 1, 1, 2, 3 | 1, 1, 2, 1 | 1, 1, 1, 1 | missed |
+| startup_peak_samples | at most 660 mV | | 580.0 to 620.9 | | 578.7 to 617.0 | met |
+| startup_samples_12us | at most 12 us | | 10.8 to 13.0 | | 10.2 to 15.9 | missed |
+| startup_releases_samples | exactly 1 | | 1 | | 1 | met |
+| brownout_peak | at most 660 mV | 601.5 | 601.6 | 614.1 | 604.1 | met |
+| brownout_settle | at most 20 us | 12.2 | 11.6 | 10.2 | 11.3 | met |
 | brownout_releases | at most 1 | 1 | 1 | 0 | 0 | met |
-| wake_time | at most 20 us | 20.0 | 20.9 | 18.6 | 21.9 | missed |
-| wake_time_12us (stretch) | at most 12 us | 20.0 | 20.9 | 18.6 | 21.9 | missed |
-| wake_peak | at most 660 mV | 608.2 | 601.9 | 632.5 | 604.4 | met |
-| wake_releases | at most 1 | 2 | 4 | 1 | 1 | missed |
-| wake_restarts | at least 1 | 2 | 3 | 1 | 1 | met |
-| wake_off | at most 10 mV | 0.09 | 0.15 | 0.23 | 0.81 | met |
-| wake_time_samples | at most 20 us | | 20.0 to 21.0 | | | missed |
-| wake_peak_samples | at most 660 mV | | 584.9 to 619.2 | | | met |
-| wake_releases_samples | at most 1 | | 4 | | | missed |
-| pd_current_tt | at most 10 nA | 0.49 | | | | met |
-| pd_current_1na (stretch) | at most 1 nA | 0.49 | | | | met |
-| pd_current | at most 200 nA | 0.49 | 0.36 | 5.7 | 16.5 | met |
+| wake_time | at most 20 us | 11.1 | 12.9 | 11.6 | 17.4 | met |
+| wake_time_12us (stretch) | at most 12 us | 11.1 | 12.9 | 11.6 | 17.4 | missed |
+| wake_peak | at most 660 mV | 601.5 | 601.4 | 612.1 | 631.2 | met |
+| wake_releases | at most 1 | 1 | 1 | 1 | 1 | met |
+| wake_restarts | at least 1 | 1 | 1 | 1 | 1 | met |
+| wake_off | at most 10 mV | 0.39 | 0.46 | 0.52 | 1.20 | met |
+| wake_time_samples | at most 20 us | | 11.9 to 14.5 | | | met |
+| wake_peak_samples | at most 660 mV | | 580.4 to 621.3 | | | met |
+| wake_releases_samples | at most 1 | | 1 | | | met |
+| pd_current_tt | at most 10 nA | 0.51 | | | | met |
+| pd_current_1na (stretch) | at most 1 nA | 0.51 | | | | met |
+| pd_current | at most 200 nA | 0.51 | 0.37 | 6.0 | 16.6 | met |
 | pd_vref | at most 10 mV | 0.05 | 0.04 | 0.23 | 0.79 | met |
 | pd_iref | at most 1 nA | 0.006 | 0.001 | 0.017 | 0.028 | met |
 
-Every power-down figure is the larger of the two trim levels (every pin low, every pin high). The planted faults are caught: trim_level3_swapped and slope_bits_crossed (the slope tree's first and last levels on each other's bit) by function_typical, startup_feed_on_sense by model_agreement, and powerdown_feed_left_on by pd_current_tt. The start-up keeps vref under 633 mV on every ramp, wake-up and dip, but still lets go more than once and settles in up to 21.9 us (design note "Start-up settling, attempts"). The 20 samples at slow_cold now settle within the project's 20 us (19.8 us at most), so startup_settle_samples is met again.
+Every power-down figure is the larger of the two trim levels (every pin low, every pin high). The planted faults are caught: trim_level3_swapped and slope_bits_crossed (the slope tree's first and last levels on each other's bit) by function_typical, startup_feed_on_sense by model_agreement, and powerdown_feed_left_on by pd_current_tt. With the MIM on vref the start-up keeps vref under 632 mV on every ramp, wake-up and dip, lets go once on every 1 and 10 us ramp, wake-up and sample and at most once after a dip, and settles within 14.2 us of the end of the 10 us ramp at the four corners and 13.1 us at ss, 85 C, 1.62 V. The 100 us and 1 ms ramps still release two or three times, and the 12 us rows are missed (design note "Start-up settling, attempts"). With nothing on vref, which the datasheet's operating conditions allow, the 10 us ramp settles within 12.8 us at every corner but peaks at 694 mV at fs_hot, over the 660 mV of startup_peak, and a wake-up there reaches 738 mV (`signoff sim signoff/lemtrimref.toml startup --at vref_mim=0` and a scratch copy of the wakeup testbench with the load removed, on the netlists of commit 79a9deb). No row holds the unloaded case yet, and the pending list carries it.
 
 The silicon bench also prints the range of iref and of the supply current over its sweep, which the datasheet gives beside the simulated one. In silicon iref follows the res_xhigh_po resistance, about +2500 ppm/C, where ngspice shows it flat.
 
-The three drawn blocks also sign off alone, each in its own configuration at the same four corners: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the extracted block. The planted layout fault (a Q2 emitter left off its strap) is caught there by LVS. bgr_core's figures come from `signoff run signoff/bgr_core.toml` on commit fc21d7f (SIGNOFF PASS, 2026-12-26), and the ota and fvf_mirror figures from the runs of commit d782220, whose blocks are unchanged.
+The three drawn blocks also sign off alone, each in its own configuration at the same four corners: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the extracted block. The planted layout fault (a Q2 emitter left off its strap) is caught there by LVS. The figures come from `signoff run` of signoff/bgr_core.toml, signoff/ota.toml and signoff/fvf_mirror.toml on commit 79a9deb (each SIGNOFF PASS, 2026-12-27).
 
 | block | area | row | tt | slow_cold | fast_hot | fs_hot |
 |---|---|---|---|---|---|---|
@@ -121,7 +132,7 @@ Each part is trimmed at two temperatures: the chord of vref from 27 to 85 C at t
 | OTA | netlist/ota.spice | layout/ota.tcl, doc/layout_ota.png | vdd vss y inp inn out start enb |
 | FVF mirror | netlist/fvf_mirror.spice | layout/fvf_mirror.tcl, doc/layout_fvf_mirror.png | vdd vss ctl y na nb top iref, a port pair for each local loop, en enb |
 | start-up and enable | netlist/startup.spice | not drawn | vdd vss sense y ctl start en enx enb |
-| trim | netlist/trim.spice | not drawn | vdd vss top vref trim4 trim3 trim2 trim1 trim0 slope3 slope2 slope1 slope0 sb0 to sb15 sbp |
+| trim | netlist/trim.spice | not drawn | vdd vss top vref trim4 trim3 trim2 trim1 trim0 slope3 slope2 slope1 slope0 sb0 to sb15 sbp sa sap |
 
 `lemtrimref_loops` in the top level brings out every loop (the OTA output and ctl, and each gain stage of the mirror with the gate it drives) so that the stability testbench can open them. `lemtrimref` joins the pairs. The drawn fvf_mirror labels each pair as two ports, so the loops open on its extraction too.
 
@@ -158,11 +169,11 @@ Longer runs outside CI:
 | bench | deck | figures |
 |---|---|---|
 | op | benches/op.sp, 100 us from a 10 us supply ramp | vref_mv, iref_ua, idd_ua, each bank drain against vx, ota_sat_margin_mv (the OTA device it comes from is named in the log) |
-| psrr | benches/psrr.sp, AC from the supply with 10 pF on vref | psrr_1k_db |
+| psrr | benches/psrr.sp, AC from the supply with the MIM load on vref | psrr_1k_db |
 | iref | benches/iref.sp, the iref node swept slowly from 0.1 to 1.0 V | change_pct |
 | startup | benches/startup.sp, a supply ramp through 10 Ohm of `ramp_us` (10 us unless a row sweeps it over 1 us to 1 ms, with the step capped at 200 ns on the slow ramps) | settle_us, vref_final_mv, vref_peak_mv, releases (falls of the start-up's output) |
 | wakeup | benches/wakeup.sp, supply up, en raised three times | wake_us (worst of three), wake_peak_mv, wake_releases_max, wake_releases_min, off_vref_mv |
-| brownout | benches/brownout.sp, supply dipped to 0.5 V for 20 us and back in 10 us | bo_settle_us, bo_peak_mv, bo_releases |
+| brownout | benches/brownout.sp, supply falls to 0.5 V in 5 us, stays 20 us and rises back in 10 us | bo_settle_us, bo_peak_mv, bo_releases |
 | powerdown | benches/powerdown.sp, en low, every trim pin low or, with `trim_high`, every pin high | pd_idd_na, pd_vref_mv, pd_iref_na, averaged over 250 to 300 us |
 | stability | benches/stability.sp, a Tian probe on each loop | ota_pm_deg, input_pm_deg, output_pm_deg, peaking_db, ota_dc_gain_db (at 10 Hz), ota_crossing_khz |
 | noise | benches/noise.sp, .noise at vref | vref_1k_nv |
@@ -171,7 +182,7 @@ Longer runs outside CI:
 | model | `python3 -m lemtrimref.model_bench`: block runs from the decks in benches/model, the model with both trim fields, then a whole-circuit sweep at the model's two codes | agreement_mv, model_code, model_slope_code, spread_3sigma_mv, the spread by source and the yield after both trims |
 | balance, gain, mirror | benches/blocks/*.sp, one drawn block alone | balance_ua, gain_db, copy_error_pct |
 
-Every whole-circuit bench loads vref with 10 pF and iref with an nfet diode near 0.5 V and 200 fF of wiring, the next stages. Every deck that works at a DC point (psrr, stability, noise) takes it from a transient and fails unless vref, iref and na lie in their windows. The trim bench takes one start-up transient at 27 C and 1.8 V and reaches every other supply and temperature by a node set from the neighbouring point, with the same windows and a 3 mV jump check on every point. A point that continuation, two half steps and a fresh start-up transient give alike is kept as a real step and counted (design note "Trim bench by continuation"). The silicon bench writes, at run time, a renamed copy of the kit's res_xhigh_po cells with the body's coefficient and a noise branch put back, renames every instance of the netlist it is given, checks one resistor against the kit and then runs the trim sweep with an iref window wide enough for the silicon current (design note "res_xhigh_po body in ngspice"); no kit text is kept in the project. Every deck ties en to vdd except wakeup and powerdown. A release is a fall of the start-up's output from above 0.6 to below 0.4 of the supply, counted once the supply is above 0.6 V, and the wakeup and brownout posts fail when vref does not come back into 0.55 to 0.65 V. The figures are computed by `lemtrimref.post` and `lemtrimref.measure`, which tests/ covers with curves of known answer.
+Every whole-circuit bench loads vref with a 70 by 70 um MIM capacitor (10 pF at typical and more with capacitors high; the startup bench leaves vref unloaded when its parameter `vref_mim` is 0) and iref with an nfet diode near 0.5 V and 200 fF of wiring, the next stages. Every deck that works at a DC point (psrr, stability, noise) takes it from a transient and fails unless vref, iref and na lie in their windows. The trim bench takes one start-up transient at 27 C and 1.8 V and reaches every other supply and temperature by a node set from the neighbouring point, with the same windows and a 3 mV jump check on every point. A point that continuation, two half steps and a fresh start-up transient give alike is kept as a real step and counted (design note "Trim bench by continuation"). The silicon bench writes, at run time, a renamed copy of the kit's res_xhigh_po cells with the body's coefficient and a noise branch put back, renames every instance of the netlist it is given, checks one resistor against the kit and then runs the trim sweep with an iref window wide enough for the silicon current (design note "res_xhigh_po body in ngspice"); no kit text is kept in the project. Every deck ties en to vdd except wakeup and powerdown. A release is a fall of the start-up's output from above 0.6 to below 0.4 of the supply, counted once the supply is above 0.6 V, and the wakeup and brownout posts fail when vref does not come back into 0.55 to 0.65 V. The figures are computed by `lemtrimref.post` and `lemtrimref.measure`, which tests/ covers with curves of known answer.
 
 ## Documents
 
