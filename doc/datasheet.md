@@ -379,4 +379,5 @@ The following rows and targets miss their limit, and the following parts are not
 | PSRR, our aim of 60 dB at 1 kHz at slow_cold | not met, 58.8 dB | The 55 dB row is met at the four corners. The slope tree in series with the OTA's inputs costs about 0.5 dB at slow_cold (design notes "Slope trim field" and "PSRR attempts"). |
 | start-up with a single release in 12 us (project rows, aim 8 us) | missed, 7.4 to 14.2 us on the 1 and 10 us ramps and up to 15.9 us on the samples, one release on those ramps but 2 to 3 on the 100 us and 1 ms ramps | The locked 20 us is met at the four corners and at ss, 85 C, 1.62 V. The gate line's slew and the OTA's small drive into 11 pF set the last part of the settling (design note "Start-up settling, attempts", 26 attempts). |
 | wake-up from en in 12 us (stretch row) | missed, 11.1 to 17.4 us | The project's 20 us and one release are met. The wake-up is the start-up with the supply up and has its limits. |
+| start-up peak with nothing on vref (the project's 660 mV) | missed at fs_hot, 694 mV on the 10 us ramp and 738 mV on a wake-up | The operating conditions allow 0 to 10 pF. The settling is met unloaded (6.1 to 12.8 us). No row holds the unloaded case yet. |
 | start-up, trim and top level | not drawn | They are simulated as schematics with estimated wire loads. |
