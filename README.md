@@ -147,7 +147,7 @@ make run     # draws the layouts, then the reference at tt: prints vref_mv, iref
 make test    # pytest on the measurement code, the layouts, then signoff run on each configuration
 ```
 
-Both commands install the Python packages that the project imports (numpy, scipy, pytest). `.ci/run` also installs make, runs `make run` on its fresh checkout and then calls `make test`, and it prints its wall time and the CPU time of all it ran.
+Both commands install the Python packages that the project imports (numpy, scipy, pytest). `.ci/run` also installs make, runs `make run` on its fresh checkout and then calls `make test`, and it prints signoff/pending, its wall time and the CPU time of all it ran.
 
 Longer runs outside CI:
 
